@@ -1,0 +1,1 @@
+# TAP has no transistors; the tie diffusions are drawn to the pSD.k and NW.e rules.

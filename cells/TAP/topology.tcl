@@ -1,0 +1,1 @@
+cell TAP -ports {VDD VSS} -kind tap

@@ -1,0 +1,177 @@
+Design review
+=============
+
+This is the project's record of the nine findings in *Design review of the
+architecture*. Each row gives the failing case, its severity, the fix as it now
+stands in *Ebbs architecture* and the test or run that covers the finding
+today. Where that test is not built yet, the row says so and names its pending
+entry.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 25 6 26 26
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Input-pin energy nets to zero
+     - An ideal CLK ramp takes back on the fall the charge it gave on the
+       rise. A 2.8 fF CLK pin (about 4.0 fJ per cycle from a real driver)
+       drops out of E_sim while the clock inverter width is free.
+     - high
+     - Energy per cycle counts VDD times the charge each input source
+       delivers while it rises. E_model sums the same nodes.
+     - Not built yet (``plan:energy-bench``).
+   * - 2
+     - Reset fights the unclocked master keeper
+     - With RESET_B low, CLK low and D against the reset value, the open
+       master write gate fights the keeper for as long as reset is held
+       (estimated at about 240 fJ per cycle).
+     - high
+     - The master data path is gated by RESET_B (and SET_B), so the value
+       written during reset equals the keeper's reset value. DFFR_X1 does this
+       with a NAND of D and RESET_B ahead of the master write gate. A
+       supply-current bench holds RESET_B or SET_B low at every CLK and D
+       level and bounds the current at four times the worst leakage state
+       (reference states as in case A below).
+     - Not built yet (``plan:reset-contention``).
+   * - 3
+     - Write margin measured on a closed loop
+     - A closed latch has two DC solutions and ``.op`` picks one by its
+       starting guess. A write that clears the trip point by 1 mV then reads
+       like one that clears it by 300 mV, and the 0.1 VDD bound never binds.
+     - high
+     - Write margin is measured with the loop open (keeper input driven at
+       the old value) against the trip point of the forward gate measured
+       alone. Hold strength sweeps a current into the storage node from a
+       forcing value through zero. A transient at the zero crossing of the
+       margin checks the DC result.
+     - Not built yet (``plan:write-margin``,
+       ``plan:hold-strength``, ``plan:fault-wide-keeper``).
+   * - 4
+     - Device bands do not fit 4.62 um
+     - The bands as first planned add up to 4.66 um before any gate contact
+       or Metal1. The generator's default gate contacts reach 0.37 um past
+       the diffusion. Points that cannot be drawn would be scored.
+     - high
+     - Band heights are computed in template/row.tcl from the rule stack with
+       a 0.62 um wiring allowance. The gate contact is on the gap side only,
+       via coverage is 0 and every device is single-finger. A build with any
+       Magic DRC error fails, and each flip-flop is built at both ends of
+       every free width.
+     - tests/row.test checks the band heights against a hand sum of the rules
+       and a case just past each band limit. Magic DRC errors are counted on
+       every build. ``make range`` in CI builds DFFR_X1 at the low and high
+       end of each free width, requires zero Magic DRC errors and matches each
+       build against its CDL with ``signoff extract``. ``signoff run
+       signoff/ebbs.toml`` runs in CI. The DRC count inside each loop
+       evaluation is not built yet (``plan:loop``).
+   * - 5
+     - Platform overlay names kit cells
+     - The flow's ihp-sg13g2 platform sets CTS_BUF_CELL to sg13g2_buf_2, puts
+       kit decap cells in FILL_CELLS and asks for a fast library that CI does
+       not build. CTS or fill would fail on every landing.
+     - high
+     - The overlay overrides every variable that names a kit cell or
+       library.
+     - Not built yet (``plan:platform-overlay``,
+       ``plan:routed-block``).
+   * - 6
+     - Write margin not checked at a skewed corner
+     - Writing 0 against a PMOS keeper sets NMOS against PMOS strength. The sf
+       corner weakens the NMOS and strengthens the PMOS, so a mux stack
+       trimmed to a 0.1 VDD margin at ss can fail at sf.
+     - medium
+     - The DC write margin runs at sf and fs for every loop point, and CI
+       checks the committed sizings at sf and fs.
+     - Not built yet (``plan:skewed-corners``).
+   * - 7
+     - A failed tool run becomes an infeasible point
+     - ngspice crashes at the grid's best point, which then scores infinite.
+       The grid and the loop both drop it and the acceptance test passes on
+       second-best points. With no feasible point the loop would commit its
+       start point.
+     - high
+     - A failed evaluation stops the loop and the grid, writes no sizing and
+       exits non-zero. A run with no feasible point also fails. Case D below
+       sets which results count as failed.
+     - Not built yet (``plan:loop``, ``plan:grid``,
+       ``plan:acceptance-energy-grid``).
+   * - 8
+     - The acceptance grid cannot see the keeper
+     - With D held the keeper does not switch, so one grid step on it moves
+       the score by under 0.5% and any keeper choice passes. A swap of min
+       and max on that axis could go unseen.
+     - medium
+     - The acceptance test frees the local clock inverter pair and the master
+       write transmission gate. Both are clocked and each moves the score by
+       well over 5%. The keeper is settled by the feedback sweep.
+     - Not built yet (``plan:acceptance-energy-grid``,
+       ``plan:fault-min-max``).
+   * - 9
+     - CI budget leaves out the fault rerun and assumes 2 cores are enough
+     - The min and max fault reruns the loop (12 to 17 CPU-minutes). With the
+       plan's own figures a 2-core runner needs about 65 minutes.
+     - medium
+     - The fault copy reuses the unpatched grid, the grid is 5 by 5 and the
+       whole CI run must stay under about 100 CPU-minutes. CI prints each
+       stage's wall and CPU time.
+     - The wall and CPU time that .ci/run prints for each stage. The measured
+       budget table is written later from those figures. The grid, the loop
+       and the fault rerun are not built yet, so their cost has not been
+       measured.
+
+Further cases
+-------------
+
+Four more cases were raised by reading the plan. None of them was simulated.
+Each row gives the rule we adopt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 35 10 22
+
+   * - #
+     - Case
+     - Rule adopted
+     - Status
+     - Pending entry
+   * - A
+     - The reset-contention bound is a multiple of the worst leakage state,
+       and a contending state is itself a leakage state, so the row can never
+       fail.
+     - The reference leakage is taken only from states with RESET_B (and
+       SET_B) high, at the same corner.
+     - not built yet
+     - ``plan:reset-contention``
+   * - B
+     - Reset contention and write margin are tested only through D, never
+       through a scan or enable-hold branch.
+     - Reset gates the data path after the mux. The contention bench runs
+       over every static input state, with both async pins low among them.
+       Write margin and function are measured through every mux branch.
+     - not built yet
+     - ``plan:write-margin``
+   * - C
+     - Clock-to-Q is bounded only at 4 fF, so the loop can shrink the output
+       driver.
+     - Clock-to-Q and output transition are also bounded against the kit
+       cell at a heavy load (the kit cell's max_capacitance), at both
+       corners.
+     - not built yet
+     - ``plan:clock-to-q-heavy-load``
+   * - D
+     - A sizing that cannot write its latch stops the loop when it should be
+       infeasible.
+     - The write-margin and functional benches run first. A completed run
+       that shows a failed write is logged as infeasible and its timing
+       benches are skipped. Any other missing measure still stops the loop.
+     - not built yet
+     - ``plan:loop``

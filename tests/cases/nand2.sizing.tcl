@@ -1,0 +1,3 @@
+width wn    0.5
+taper taper 0.7
+width wp    0.5

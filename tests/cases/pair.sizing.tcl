@@ -1,0 +1,2 @@
+width wn 0.4237
+width wp 0.6121

@@ -1,0 +1,50 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname $here] tcl]
+package require ebbs
+set cases [file join $here cases]
+
+proc caseTopology {cell name} {
+    ::ebbs::topology::load $cell [file join $::cases $name.topology.tcl]
+}
+
+# RAIL-FIRST ORDER
+test stack-tapered {narrower away from the rail is accepted} -body {
+    ::ebbs::sizing::check_stack s {0.5 0.4}
+} -result {}
+
+test stack-equal {equal widths are accepted} -body {
+    ::ebbs::sizing::check_stack s {0.5 0.5}
+} -result {}
+
+test stack-narrow-rail {narrower at the rail is refused} -body {
+    ::ebbs::sizing::check_stack s {0.4 0.5}
+} -returnCodes error -match glob -result {stack s: device 1 *wider than the device at the rail*}
+
+test stack-wide-middle {widest in the middle of three is refused} -body {
+    ::ebbs::sizing::check_stack s {0.4 0.5 0.3}
+} -returnCodes error -match glob -result {stack s: device 1 *}
+
+# GRADED WIDTHS
+test stack-graded {w0 0.5 with taper 0.7 gives 0.5 then 0.35} -body {
+    set topo [caseTopology NAND2 nand2]
+    set widths [::ebbs::sizing::widths $topo [::ebbs::sizing::load NAND2 [file join $::cases nand2.sizing.tcl]]]
+    list [dict get $widths MN1] [dict get $widths MN2]
+} -result {0.500 0.350}
+
+# TOPOLOGY SHAPE
+test stack-not-series {a device off the chain is refused} -body {
+    caseTopology OPEN stack_open
+} -returnCodes error -match glob -result {*stack pull_down: MN2 is not in series*}
+
+test stack-off-rail {a stack whose first device is not on the rail is refused} -body {
+    caseTopology FLOATING stack_floating
+} -returnCodes error -match glob -result {*stack pull_down: MN2 is not on VSS*}
+
+test stack-unknown-kind {an unknown device kind is refused} -body {
+    caseTopology NOKIT nokit
+} -returnCodes error -match glob -result {*device MN: unknown kind 'nokit_nmos'*}
+
+cleanupTests
