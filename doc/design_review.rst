@@ -61,11 +61,17 @@ Findings
        or Metal1. The generator's default gate contacts reach 0.37 um past
        the diffusion. Points that cannot be drawn would be scored.
      - high
-     - Band heights are computed in template/row.tcl from the rule stack with
-       a 0.62 um wiring allowance. The gate contact is on the gap side only,
-       via coverage is 0 and every device is single-finger. A build with any
-       Magic DRC error fails, and each flip-flop is built at both ends of
-       every free width.
+     - Band heights are computed in template/row.tcl from the rule stack.
+       The gate contacts sit on Metal1 tracks 4 and 6 with one routing track
+       between them, which leaves 1.28 um between the bands (at least the
+       0.62 um of NW.c plus NW.d and the 0.62 um wiring allowance). Diffusion
+       sits against its rail, and the drain strips must keep M1.b from the
+       0.44 um rail, so the rail-side clearance is 0.33 um rather than the
+       0.27 um of the poly end cap. The bands come out at 1.13 um (NMOS) and
+       1.55 um (PMOS). The gate contact is on the gap side only, via coverage
+       is 0 and every device is single-finger. A build with any Magic DRC
+       error fails, and each flip-flop is built at both ends of every free
+       width.
      - tests/row.test checks the band heights against a hand sum of the rules
        and a case just past each band limit. Magic DRC errors are counted on
        every build. ``make range`` in CI builds DFFR_X1 at the low and high
@@ -175,3 +181,24 @@ Each row gives the rule we adopt.
        benches are skipped. Any other missing measure still stops the loop.
      - not built yet
      - ``plan:loop``
+
+Found while building
+--------------------
+
+These came up while the first cells were drawn and signed off.
+
+- With every device at 0.42 um and a 0.30 um keeper, DFFR_X1 failed the
+  ``logic`` check of ``signoff run signoff/ebbs.toml`` at tt and ss: a 1
+  could not be written into the master, because the keeper's two-high NMOS
+  stack outpulled the series PMOS of the data NAND and the write gate. The
+  start point now has a 0.63 um data NAND PMOS and a write-gate PMOS of 1.5
+  times the NMOS, and the check passes at both corners. The write-margin bench
+  (``plan:write-margin``) is what will bound this from now on.
+- Magic's ``findlabel`` returns normally when no label matches. The port
+  step had then made whatever label sat under the box a port, which gave a
+  wrong port order without any error. The port step now fails when a label is
+  missing and reads every port index back (tests/build.test, build-1.4).
+- Widths under 0.30 um need dogbone diffusion at the contacts, which would
+  move the drain contact toward the rail and the gate contact off its track.
+  The layout procedures do not place such devices yet, so every free width
+  starts at 0.30 um (``plan:dogbone-widths``).

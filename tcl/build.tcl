@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 # Build one cell: CDL, Magic layout, GDS with the implant band, LEF.
-#   tclsh tcl/build.tcl CELL ?-sizing FILE? ?-out DIR? ?-set PARAM=VALUE ...? ?-views DIR?
+#   tclsh tcl/build.tcl CELL ?-cells DIR? ?-sizing FILE? ?-out DIR? ?-set PARAM=VALUE ...? ?-views DIR?
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path $here
 package require ebbs
 
 proc usage {} {
-    puts stderr "usage: tclsh tcl/build.tcl CELL ?-sizing FILE? ?-out DIR? ?-set PARAM=VALUE ...? ?-views DIR?"
+    puts stderr "usage: tclsh tcl/build.tcl CELL ?-cells DIR? ?-sizing FILE? ?-out DIR? ?-set PARAM=VALUE ...? ?-views DIR?"
     exit 2
 }
 
@@ -18,8 +18,15 @@ proc run {args} {
     return $output
 }
 
-proc ::ebbs::build {cell sizingfile out sets} {
-    set topo [::ebbs::topology::load $cell]
+proc ::ebbs::build {cell sizingfile out sets {cells ""}} {
+    if {$cells eq ""} {
+        set cells [file join $::ebbs::root cells]
+    }
+    set cells [file normalize $cells]
+    set topo [::ebbs::topology::load $cell [file join $cells $cell topology.tcl]]
+    if {$sizingfile eq ""} {
+        set sizingfile [file join $cells $cell sizing.tcl]
+    }
     set sizing [::ebbs::sizing::load $cell $sizingfile]
     foreach s $sets {
         if {![regexp {^([A-Za-z_0-9]+)=([0-9.]+)$} $s -> param value]} {
@@ -47,7 +54,7 @@ proc ::ebbs::build {cell sizingfile out sets} {
     puts $fh "namespace eval ::ebbs::layout {"
     puts $fh "    set topo [list $topo]"
     puts $fh "    set widths [list $widths]"
-    puts $fh "    if {\[catch {source [list [file join $::ebbs::root cells $cell layout.tcl]]} message\]} {"
+    puts $fh "    if {\[catch {source [list [file join $cells $cell layout.tcl]]} message\]} {"
     puts $fh "        puts \"EBBS_ERROR \$message \$::errorInfo\""
     puts $fh "        quit -noprompt"
     puts $fh "    }"
@@ -114,8 +121,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set out [file join build cells $cell]
     set sets {}
     set views ""
+    set cells ""
     foreach {key value} [lrange $argv 1 end] {
         switch -- $key {
+            -cells {set cells $value}
             -sizing {set sizingfile $value}
             -out {set out $value}
             -set {lappend sets $value}
@@ -123,7 +132,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             default usage
         }
     }
-    if {[catch {::ebbs::build $cell $sizingfile $out $sets} message]} {
+    if {[catch {::ebbs::build $cell $sizingfile $out $sets $cells} message]} {
         puts stderr "build $cell: $message"
         exit 1
     }

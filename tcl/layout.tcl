@@ -286,9 +286,13 @@ proc ::ebbs::layout::ports {} {
     set index 0
     foreach port [dict get $topo ports] {
         incr index
-        # Some Magic commands fail when called from inside a namespace
-        if {[catch {uplevel #0 [list findlabel $port]} message]} {
-            error "port $port has no label in the layout: $message"
+        # Some Magic commands fail when called from inside a namespace.
+        # findlabel returns normally when nothing matches, so the box is
+        # parked off the cell first and a box still there means no label.
+        box values -99 -99 -99 -99
+        set parked [box values]
+        if {[catch {uplevel #0 [list findlabel $port]} message] || [box values] eq $parked} {
+            error "port $port has no label in the layout"
         }
         switch -- [dict get $topo directions $port] {
             input {set class input; set use signal}
@@ -301,6 +305,13 @@ proc ::ebbs::layout::ports {} {
         uplevel #0 [list port make $index]
         uplevel #0 [list port class $class]
         uplevel #0 [list port use $use]
+    }
+    set index 0
+    foreach port [dict get $topo ports] {
+        incr index
+        if {[catch {uplevel #0 [list port $port index]} got] || $got != $index} {
+            error "port $port has index '$got', not $index"
+        }
     }
 }
 
@@ -334,7 +345,8 @@ proc ::ebbs::layout::finish {dir} {
     puts "EBBS_STEP gds"
     uplevel #0 [list gds write $cell.gds]
     puts "EBBS_STEP lef"
-    uplevel #0 [list lef write $cell.lef]
+    # Only the labelled bars are pins; the rest of each net, straps included, is OBS
+    uplevel #0 [list lef write $cell.lef -pinonly]
     cd $here
     return $count
 }

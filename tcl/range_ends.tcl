@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Builds each flip-flop at the low and the high end of every free width and
 # matches each build against its own CDL through signoff extract.
-#   tclsh tcl/range_ends.tcl CELL ... ?-jobs N?
+#   tclsh tcl/range_ends.tcl CELL ... ?-jobs N? ?-cells DIR? ?-out DIR?
 
 set here [file dirname [file normalize [info script]]]
 lappend auto_path $here
@@ -9,36 +9,43 @@ package require ebbs
 
 set cells {}
 set jobs 4
+set celldir [file join $::ebbs::root cells]
+set outdir build/range
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
-    if {$a eq "-jobs"} {
-        set jobs [lindex $argv [incr i]]
-    } else {
-        lappend cells $a
+    switch -- $a {
+        -jobs {set jobs [lindex $argv [incr i]]}
+        -cells {set celldir [file normalize [lindex $argv [incr i]]]}
+        -out {set outdir [lindex $argv [incr i]]}
+        default {lappend cells $a}
     }
 }
 if {![llength $cells] || ![string is integer -strict $jobs] || $jobs < 1} {
-    puts stderr "usage: tclsh tcl/range_ends.tcl CELL ... ?-jobs N?"
+    puts stderr "usage: tclsh tcl/range_ends.tcl CELL ... ?-jobs N? ?-cells DIR? ?-out DIR?"
     exit 2
 }
 
 # One shell command per point: build, then extract and match
 set points {}
 foreach cell $cells {
-    set topo [::ebbs::topology::load $cell]
+    set topo [::ebbs::topology::load $cell [file join $celldir $cell topology.tcl]]
+    if {![dict size [dict get $topo free]]} {
+        puts stderr "range ends: $cell has no free width"
+        exit 1
+    }
     dict for {param range} [dict get $topo free] {
         foreach end {min max} {
-            set dir build/range/$cell/${param}_$end
+            set dir $outdir/$cell/${param}_$end
             set value [dict get $range $end]
-            set command [list sh -c [format {tclsh tcl/build.tcl %s -out %s -set %s=%s && signoff extract signoff/loop.toml %s -D point=%s --to %s/extract --out %s/log} \
-                $cell $dir $param $value $cell $dir $dir $dir]]
+            set command [list sh -c [format {tclsh tcl/build.tcl %s -cells %s -out %s -set %s=%s && signoff extract signoff/loop.toml %s -D point=%s --to %s/extract --out %s/log} \
+                $cell $celldir $dir $param $value $cell $dir $dir $dir]]
             lappend points [list $cell $param $end $value $dir $command]
         }
     }
 }
 
 cd $::ebbs::root
-file delete -force build/range
+file delete -force $outdir
 set failed 0
 set running {}
 set queue $points

@@ -75,7 +75,7 @@ strap [get MSN x] [y $t7] [y $t4]
 pin_bar CLK $t4 1 2
 pin_bar D $t4 5 6
 htrack $t3 [get MDN2 x] [get MLN1 x]
-pin RESET_B [get MKN2 x] [expr {[y $t3] - 0.08}] [get MKN1 x] [expr {[y $t3] + 0.08}]
+pin RESET_B [bar_end 12 l] [expr {[y $t3] - 0.08}] [bar_end 13 r] [expr {[y $t3] + 0.08}]
 foreach d {MDN2 MLN1} {
     vwire [get $d x] [y $t3] [y $t4]
 }

@@ -1,4 +1,4 @@
-# Start point of the sizing loop, written by hand before any loop run; the loop has not run on DFFR_X1.
+# Start point of the sizing loop; no loop run has written this file yet.
 width clk          0.42
 width data_n       0.42
 taper data_taper   1.0

@@ -1,0 +1,77 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases cells]
+set scratch [file join $root build test]
+file mkdir $scratch
+
+proc build {cell args} {
+    set out [file join $::scratch $cell]
+    file delete -force $out
+    set status [catch {exec tclsh [file join $::root tcl build.tcl] $cell -cells $::cases -out $out {*}$args 2>@1} output]
+    return [list $status $output]
+}
+
+# MAGIC DRC GATE
+test build-1.1 {a Metal1 spacing error fails the build} -body {
+    lassign [build DRC_BAD] status output
+    list $status [regexp {[1-9][0-9]* Magic DRC errors} $output]
+} -result {1 1}
+
+test build-1.2 {the same layout without the spacing error builds clean} -body {
+    regexp {0 Magic DRC errors} [exec tclsh [file join $::root tcl build.tcl] INV_X1 -out [file join $::scratch INV_X1]]
+} -result 1
+
+test build-1.3 {an error in the layout script fails the build} -body {
+    lassign [build SCRIPT_BAD] status output
+    list $status [string match {*layout script failed*no_such_procedure*} $output]
+} -result {1 1}
+
+test build-1.4 {a port with no label fails the build} -body {
+    lassign [build LABEL_BAD] status output
+    list $status [string match {*port A has no label*} $output]
+} -result {1 1}
+
+test build-1.5 {Magic missing from PATH fails the build} -body {
+    set status [catch {exec env PATH=/usr/bin:/bin tclsh [file join $::root tcl build.tcl] INV_X1 -out [file join $::scratch nomagic] 2>@1} output]
+    list $status [string match {*magic*} $output]
+} -result {1 1}
+
+test build-1.6 {a width past the NMOS band fails before Magic runs} -body {
+    lassign [build RANGE_BAD -set wn=1.30] status output
+    list $status [string match {*over the nmos band*} $output]
+} -result {1 1}
+
+# IMPLANT STEP
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set implant [file join $root tcl implant.py]
+
+test implant-1.1 {a garbled GDS fails the implant step} -body {
+    set file [file join $scratch garbled.gds]
+    set fh [open $file w]
+    puts $fh "not a stream file"
+    close $fh
+    catch {exec $python $implant $file INV_X1 --psd-edge 2 --height 4 --band 1 2>@1}
+} -result 1
+
+test implant-1.2 {a GDS without the named cell fails the implant step} -body {
+    exec tclsh [file join $root tcl build.tcl] INV_X1 -out [file join $scratch implant]
+    catch {exec $python $implant [file join $scratch implant INV_X1.gds] nokit_cell --psd-edge 2 --height 4 --band 1 2>@1}
+} -result 1
+
+test implant-1.3 {a missing band edge fails the implant step} -body {
+    catch {exec $python $implant [file join $scratch implant INV_X1.gds] INV_X1 --height 4 --band 1 2>@1}
+} -result 1
+
+# RANGE ENDS
+test range-1.1 {a free width whose top end cannot be drawn fails the range-end run} -body {
+    set status [catch {exec tclsh [file join $root tcl range_ends.tcl] RANGE_BAD -cells $cases -out build/test/range 2>@1} output]
+    list $status [regexp {FAIL RANGE_BAD wn=1.30 \(max\)} $output]
+} -result {1 1}
+
+test range-1.2 {a cell with no free width is refused} -body {
+    catch {exec tclsh [file join $root tcl range_ends.tcl] DRC_BAD -cells $cases -out build/test/range 2>@1}
+} -result 1
+
+cleanupTests

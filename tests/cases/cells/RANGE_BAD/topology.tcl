@@ -1,0 +1,5 @@
+cell RANGE_BAD -ports {A Y VDD VSS} -inputs A -outputs Y
+device MN nmos Y A VSS -w wn
+device MP pmos Y A VDD -w wp
+function Y -logic ~A
+free wn -min 0.42 -max 1.30
