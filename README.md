@@ -36,9 +36,9 @@ After a cell changes, `make views` copies the built CDL, LEF and Verilog over th
 |---|---|---|---|---|---|---|
 | INV_X1 | Y = !A | 3 | 1.44 | 6.65 | sg13g2_inv_1 | kit inverter widths, not characterised |
 | TAP | NWell and substrate ties | 2 | 0.96 | 4.44 | none | no transistors |
-| DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | SITES_DFF | WIDTH_DFF | AREA_DFF | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run |
+| DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 32 | 15.36 | 70.96 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run |
 
-The DFFR_X1 width and area come from the LVS figure `CELL.area_um2` of `signoff run signoff/ebbs.toml` in run RUN_PLACEHOLDER.
+The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in the CI run of commit 4e33e45 on 2026-12-22 (`bash .ci/run` on a fresh clone): the LVS figure `DFFR_X1.area_um2` = 70.963 and the lef item `DFFR_X1/size`, 15.36 by 4.62 um. The cell is 45% larger than sg13g2_dfrbpq_1. Its 28 devices are single fingers on a 0.96 um gate pitch (two sites per gate, so that a contact fits between gates on the site grid) and the row is 0.84 um taller than the kit's.
 
 ## Layout
 
