@@ -49,6 +49,7 @@ proc ::ebbs::build {cell sizingfile out sets {cells ""}} {
     # Magic script
     set script [file join $out $cell.magic.tcl]
     set fh [open $script w]
+    puts $fh "namespace eval ::ebbs {variable root [list $::ebbs::root]}"
     puts $fh "source [list [file join $::ebbs::root template row.tcl]]"
     puts $fh "source [list [file join $::ebbs::root tcl layout.tcl]]"
     puts $fh "namespace eval ::ebbs::layout {"

@@ -37,7 +37,7 @@ proc ::ebbs::layout::begin {name sites topology sizes} {
     rect metal1 0 [expr {$h - $r}] $width [expr {$h + $r}]
 }
 
-# NWell band; cells with PMOS call it
+# NWell band from the template edge to above the cell top
 proc ::ebbs::layout::nwell {} {
     variable width
     rect nwell 0 $::ebbs::row::well_edge $width $::ebbs::row::nwell_top
@@ -99,7 +99,7 @@ proc ::ebbs::layout::place {name k {contact 1}} {
     select area $diff
     set bbox [select bbox]
     select clear
-    lassign [to_microns $bbox] dx1 dy1 dx2 dy2
+    lassign [snapped $bbox] dx1 dy1 dx2 dy2
 
     load $cell -silent
     if {$kind eq "nmos"} {
@@ -131,7 +131,7 @@ proc ::ebbs::layout::place {name k {contact 1}} {
 }
 
 # Magic reports boxes in the units set by "units microns"
-proc ::ebbs::layout::to_microns {values} {
+proc ::ebbs::layout::snapped {values} {
     set out {}
     foreach v $values {
         lappend out [::ebbs::row::snap $v]
@@ -206,14 +206,6 @@ proc ::ebbs::layout::via_half {} {
     return 0.15
 }
 
-# Gate contact position of a device (x, y)
-proc ::ebbs::layout::gate {name} {
-    if {[get $name kind] eq "nmos"} {
-        return [list [get $name x] [::ebbs::row::track $::ebbs::row::nmos_gate_track]]
-    }
-    return [list [get $name x] [::ebbs::row::track $::ebbs::row::pmos_gate_track]]
-}
-
 # Poly from an NMOS gate contact up to the PMOS gate above it
 proc ::ebbs::layout::poly_join {n p} {
     set x [get $n x]
@@ -226,10 +218,6 @@ proc ::ebbs::layout::poly_join {n p} {
 
 proc ::ebbs::layout::m1 {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
-}
-
-proc ::ebbs::layout::m2 {x1 y1 x2 y2} {
-    rect metal2 $x1 $y1 $x2 $y2
 }
 
 # Horizontal Metal1 wire on track K from x1 to x2 (centre lines)
@@ -261,7 +249,6 @@ proc ::ebbs::layout::strap {x args} {
 
 # Signal pin: a Metal1 bar made a port
 proc ::ebbs::layout::pin {name x1 y1 x2 y2} {
-    variable topo
     rect metal1 $x1 $y1 $x2 $y2
     box values [::ebbs::row::snap $x1] [::ebbs::row::snap $y1] [::ebbs::row::snap $x2] [::ebbs::row::snap $y2]
     label $name c metal1
@@ -334,7 +321,7 @@ proc ::ebbs::layout::finish {dir} {
     if {$count ne "" && $count > 0} {
         foreach {why boxes} [uplevel #0 {drc listall why}] {
             foreach b $boxes {
-                puts "EBBS_DRCERR $why: [to_microns $b]"
+                puts "EBBS_DRCERR $why: [snapped $b]"
             }
         }
     }

@@ -15,13 +15,7 @@ proc ::ebbs::sizing::load {cell {file ""}} {
     if {$file eq ""} {
         set file [path $cell]
     }
-    if {![file readable $file]} {
-        error "sizing of $cell: cannot read $file"
-    }
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
-    return [parse $text "sizing of $cell ($file)"]
+    return [parse [::ebbs::slurp "sizing of $cell" $file] "sizing of $cell ($file)"]
 }
 
 proc ::ebbs::sizing::parse {text where} {

@@ -13,12 +13,7 @@ proc ::ebbs::topology::load {cell {file ""}} {
     if {$file eq ""} {
         set file [path $cell]
     }
-    if {![file readable $file]} {
-        error "topology of $cell: cannot read $file"
-    }
-    set fh [open $file]
-    set text [read $fh]
-    close $fh
+    set text [::ebbs::slurp "topology of $cell" $file]
 
     set topo [dict create name "" ports {} directions {} devices {} order {} \
         stacks {} latches {} free {} function {} storage {} kind logic]

@@ -14,12 +14,6 @@ proc rule {name} {
     return $::ebbs::row::rule($name)
 }
 
-# Rail-side clearance of either band, by hand
-proc railClearance {} {
-    expr {max([rule Gat.c] + [rule Gat.b] / 2.0,
-              [rowValue rail_width] / 2.0 + [rule M1.b] - [rule Cnt.c])}
-}
-
 # Runs SCRIPT in a fresh interpreter that has loaded the package and
 # returns what the template check says afterwards.
 proc checkAfter {script} {
@@ -45,16 +39,30 @@ proc past {value step} {
 }
 
 # BANDS
+# Hand sums from the SG13G2 layout rules: gate contact offset Cnt.e 0.14 plus
+# half of Cnt.a 0.16, rail-side clearance max(Gat.c 0.18 + Gat.b 0.18 / 2,
+# 0.44 / 2 + M1.b 0.18 - Cnt.c 0.07) = 0.33, tracks 4 and 6 of 0.42 um.
 test row-band-nmos {NMOS band is the hand sum of the rules} -body {
-    set band [expr {[::ebbs::row::track 4] - ([rule Cnt.e] + [rule Cnt.a] / 2.0) - [railClearance]}]
-    expr {abs($band - [::ebbs::row::band nmos]) < 1e-9}
-} -result 1
+    set band [expr {4 * 0.42 - (0.14 + 0.16 / 2) - 0.33}]
+    list [format %.3f $band] [format %.3f [::ebbs::row::band nmos]]
+} -result {1.130 1.130}
 
 test row-band-pmos {PMOS band is the hand sum of the rules} -body {
-    set bottom [expr {[::ebbs::row::track 6] + [rule Cnt.e] + [rule Cnt.a] / 2.0}]
-    set band [expr {[rowValue height] - [railClearance] - $bottom}]
-    expr {abs($band - [::ebbs::row::band pmos]) < 1e-9}
-} -result 1
+    set band [expr {11 * 0.42 - 0.33 - (6 * 0.42 + 0.14 + 0.16 / 2)}]
+    list [format %.3f $band] [format %.3f [::ebbs::row::band pmos]]
+} -result {1.550 1.550}
+
+test row-rules {the template's rule table holds the layout rules' values} -body {
+    set wrong {}
+    foreach {name value} {Gat.b 0.18 Gat.c 0.18 NW.c 0.31 NW.d 0.31 NW.e 0.24 pSD.i 0.30 pSD.j 0.30
+                          pSD.d1 0.03 Cnt.a 0.16 Cnt.c 0.07 Cnt.e 0.14 Act.a 0.15 Act.b 0.21
+                          M1.a 0.16 M1.b 0.18 V1.a 0.19 V1.c1 0.05} {
+        if {abs([rule $name] - $value) > 1e-9} {
+            lappend wrong $name
+        }
+    }
+    set wrong
+} -result {}
 
 test row-gap {gap between the bands holds both well rules and the wiring} -body {
     set gap [expr {[rowValue pmos_band_bottom] - [rowValue nmos_band_top]}]

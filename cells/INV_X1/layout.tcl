@@ -1,4 +1,4 @@
-begin INV_X1 3 $topo $widths
+begin [dict get $topo name] 3 $topo $widths
 nwell
 place MN 1
 place MP 1 0
