@@ -314,7 +314,6 @@ proc ::ebbs::layout::finish {dir} {
     property LEFsite $::ebbs::row::site_name
     property LEFsymmetry Y
     select top cell
-    puts "EBBS_STEP drc"
     uplevel #0 {drc check}
     uplevel #0 {drc catchup}
     set count [uplevel #0 {drc list count total}]
@@ -327,11 +326,8 @@ proc ::ebbs::layout::finish {dir} {
     }
     set here [pwd]
     cd $dir
-    puts "EBBS_STEP save"
     uplevel #0 [list save $cell]
-    puts "EBBS_STEP gds"
     uplevel #0 [list gds write $cell.gds]
-    puts "EBBS_STEP lef"
     # Only the labelled bars are pins; the rest of each net, straps included, is OBS
     uplevel #0 [list lef write $cell.lef -pinonly]
     cd $here

@@ -37,8 +37,8 @@ foreach cell $cells {
         foreach end {min max} {
             set dir $outdir/$cell/${param}_$end
             set value [dict get $range $end]
-            set command [list sh -c [format {tclsh tcl/build.tcl %s -cells %s -out %s -set %s=%s && signoff extract signoff/loop.toml %s -D point=%s --to %s/extract --out %s/log} \
-                $cell $celldir $dir $param $value $cell $dir $dir $dir]]
+            set command [list sh -c [format {tclsh tcl/build.tcl %s -cells %s -out %s -set %s=%s && signoff extract signoff/loop.toml %s -D cell=%s -D point=%s --to %s/extract --out %s/log} \
+                $cell $celldir $dir $param $value $cell $cell $dir $dir $dir]]
             lappend points [list $cell $param $end $value $dir $command]
         }
     }

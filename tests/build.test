@@ -67,8 +67,9 @@ test implant-1.3 {a missing band edge fails the implant step} -body {
 # RANGE ENDS
 test range-1.1 {a free width whose top end cannot be drawn fails the range-end run} -body {
     set status [catch {exec tclsh [file join $root tcl range_ends.tcl] RANGE_BAD -cells $cases -out build/test/range 2>@1} output]
-    list $status [regexp {FAIL RANGE_BAD wn=1.30 \(max\)} $output]
-} -result {1 1}
+    list $status [regexp {pass RANGE_BAD wn=0.42 \(min\)} $output] \
+        [regexp {FAIL RANGE_BAD wn=1.30 \(max\)} $output] [regexp {1 of 2 builds pass} $output]
+} -result {1 1 1 1}
 
 test range-1.2 {a cell with no free width is refused} -body {
     catch {exec tclsh [file join $root tcl range_ends.tcl] DRC_BAD -cells $cases -out build/test/range 2>@1}
