@@ -28,7 +28,11 @@ Findings
      - high
      - Energy per cycle counts VDD times the charge each input source
        delivers while it rises. E_model sums the same nodes.
-     - Not built yet (``plan:energy-bench``).
+     - tests/energy.test cases 1.1 to 1.4 drive a 10 fF capacitor from the
+       bench's sources and require 14.4 fJ per cycle for CLK and 7.2 fJ for
+       toggling D, with the net charge near zero. The same bench runs on
+       DFFR_X1 and sg13g2_dfrbpq_1 in doc/kit_comparison.rst (``make
+       compare`` in CI).
    * - 2
      - Reset fights the unclocked master keeper
      - With RESET_B low, CLK low and D against the reset value, the open
@@ -41,7 +45,11 @@ Findings
        supply-current bench holds RESET_B or SET_B low at every CLK and D
        level and bounds the current at four times the worst leakage state
        (reference states as in case A below).
-     - Not built yet (``plan:reset-contention``).
+     - The spec row ``dffr_reset_contention`` of ``signoff run
+       signoff/ebbs.toml`` (benches/reset_contention.sp) at tt and ss.
+       tests/contention.test runs the same deck on a copy of DFFR_X1 whose D
+       is not gated and requires a ratio over 4. The scan, enable and set pins
+       of later cells are still to come (``plan:reset-contention``).
    * - 3
      - Write margin measured on a closed loop
      - A closed latch has two DC solutions and ``.op`` picks one by its
@@ -155,7 +163,7 @@ Each row gives the rule we adopt.
        fail.
      - The reference leakage is taken only from states with RESET_B (and
        SET_B) high, at the same corner.
-     - not built yet
+     - built for DFFR_X1 (the ``dffr_reset_contention`` spec row)
      - ``plan:reset-contention``
    * - B
      - Reset contention and write margin are tested only through D, never
@@ -202,3 +210,13 @@ These came up while the first cells were drawn and signed off.
   move the drain contact toward the rail and the gate contact off its track.
   The layout procedures do not place such devices yet, so every free width
   starts at 0.30 um (``plan:dogbone-widths``).
+- The characterisation found that the inner nodes of the series stacks of
+  DFFR_X1 take about a microsecond to settle after the inputs stop. A
+  leakage read 20 ns after the last edge came out up to 13 times the settled
+  value (3.9 nW against 0.30 nW in the state with Q high, D low and CLK
+  low), and ``signoff``'s arcs check refused it. Leakage states are now held
+  for 2 us.
+- At a 100 ps maximum step, the internal energy of an input pin with a 10 ps
+  edge came out twice its value at a 2 ps step (7.1 fJ against 3.2 fJ for
+  RESET_B falling). The energy decks of the characterisation step at most
+  20 ps, and the constraint searches, which read only clock-to-Q, at 100 ps.

@@ -1,0 +1,30 @@
+.SUBCKT DFFR_X1 CLK D RESET_B Q VDD VSS
+*.PININFO CLK:I D:I RESET_B:I Q:O VDD:B VSS:B
+MCN1 clkn CLK VSS VSS sg13_lv_nmos w=0.420u l=0.130u
+MCP1 clkn CLK VDD VDD sg13_lv_pmos w=0.630u l=0.130u
+MCN2 clkp clkn VSS VSS sg13_lv_nmos w=0.420u l=0.130u
+MCP2 clkp clkn VDD VDD sg13_lv_pmos w=0.630u l=0.130u
+* D is inverted straight onto the write gate, with no RESET_B term
+MDN1 dg D VSS VSS sg13_lv_nmos w=0.420u l=0.130u
+MDP1 dg D VDD VDD sg13_lv_pmos w=0.630u l=0.130u
+MWN m1 clkn dg VSS sg13_lv_nmos w=0.420u l=0.130u
+MWP m1 clkp dg VDD sg13_lv_pmos w=0.630u l=0.130u
+MFN m2 m1 VSS VSS sg13_lv_nmos w=0.420u l=0.130u
+MFP m2 m1 VDD VDD sg13_lv_pmos w=0.630u l=0.130u
+MKN1 nk RESET_B VSS VSS sg13_lv_nmos w=0.300u l=0.130u
+MKN2 m1 m2 nk VSS sg13_lv_nmos w=0.300u l=0.130u
+MKP1 m1 m2 VDD VDD sg13_lv_pmos w=0.300u l=0.130u
+MKP2 m1 RESET_B VDD VDD sg13_lv_pmos w=0.300u l=0.130u
+MSN s1 clkp m2 VSS sg13_lv_nmos w=0.420u l=0.130u
+MSP s1 clkn m2 VDD sg13_lv_pmos w=0.420u l=0.130u
+MLN1 ns RESET_B VSS VSS sg13_lv_nmos w=0.420u l=0.130u
+MLN2 s2 s1 ns VSS sg13_lv_nmos w=0.420u l=0.130u
+MLP1 s2 RESET_B VDD VDD sg13_lv_pmos w=0.420u l=0.130u
+MLP2 s2 s1 VDD VDD sg13_lv_pmos w=0.420u l=0.130u
+MBN1 nfn s2 VSS VSS sg13_lv_nmos w=0.300u l=0.130u
+MBN2 s1 clkn nfn VSS sg13_lv_nmos w=0.300u l=0.130u
+MBP1 nfp s2 VDD VDD sg13_lv_pmos w=0.300u l=0.130u
+MBP2 s1 clkp nfp VDD sg13_lv_pmos w=0.300u l=0.130u
+MQN Q s2 VSS VSS sg13_lv_nmos w=0.740u l=0.130u
+MQP Q s2 VDD VDD sg13_lv_pmos w=1.120u l=0.130u
+.ENDS DFFR_X1

@@ -1,6 +1,6 @@
 # Ebbs
 
-Ebbs is a standard-cell library of low-energy flip-flops for IHP SG13G2 at 1.2 V. Its cells sit on a row of their own, 4.62 um high (11 tracks of 0.42 um), on the site EbbsSite, which is 0.48 um wide. Flip-flop widths are chosen by a sizing loop that runs on extracted netlists and scores energy per clock cycle. The loop has not run yet, so DFFR_X1 carries hand-written start widths.
+Ebbs is a standard-cell library of low-energy flip-flops for IHP SG13G2 at 1.2 V. Its cells sit on a row of their own, 4.62 um high (11 tracks of 0.42 um), on the site EbbsSite, which is 0.48 um wide. Flip-flop widths are chosen by a sizing loop that runs on extracted netlists and scores energy per clock cycle. The loop has not run yet, so DFFR_X1 carries the start widths written in its sizing file.
 
 ## Requirements
 
@@ -11,6 +11,8 @@ The build and the tests use these tools from the machine:
 - ngspice
 - netgen
 - tclsh 8.6 with tcltest
+- Icarus Verilog, OpenSTA (`sta`) and Yosys, which the Liberty and Verilog tests run
+- Python 3 with pytest and liberty-parser for tests/test_liberty.py (`python3 -m pip install pytest liberty-parser`)
 - GNU make
 - `signoff`, the project's sign-off tool, which must be on `PATH`
 - the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`
@@ -26,17 +28,30 @@ make
 make test
 ```
 
-`make` builds the library and writes every cell's GDS, LEF, CDL and Verilog into build/. `make test` runs every test (tcltest, the range-end builds and `signoff run signoff/ebbs.toml` whole) and then prints signoff/pending.
+`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, and the Liberty files, Verilog models with specify blocks and datasheets that follow from it, all into build/. The characterisation takes about 3 minutes on 8 cores. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
 
-After a cell changes, `make views` copies the built CDL, LEF and Verilog over the committed ones. `bash .ci/run` runs what CI runs.
+After a cell changes, `make views` copies the built CDL, LEF, Verilog, Liberty files and datasheets over the committed ones. `make comparison` rewrites doc/kit_comparison.rst and reports/kit_comparison.csv, and should be run from a committed tree so that the page names its commit. `bash .ci/run` runs what CI runs.
+
+## Characterisation
+
+The characteriser (tcl/charac.tcl, driven by tcl/characterise.tcl) runs our own ngspice decks on the netlists from `signoff extract`, with one thread per ngspice process, one run folder per deck under build/char and the workers counted from the cores (or `EBBS_JOBS`). Each deck holds several copies of a cell, each with its own supply, so that all loads of a slew or all offsets of a search share one transient.
+
+| view | contents |
+|---|---|
+| lib/ebbs_typ_1p20V_25C.lib, lib/ebbs_slow_1p08V_125C.lib | 5 by 5 delay, transition and internal energy tables, setup and hold on 3 by 3 slews, recovery and removal, minimum pulse widths, leakage per state, pin capacitances |
+| verilog/CELL.v | function from the topology file, specify values from the typical Liberty file |
+| doc/datasheets/CELL.rst | one page per cell from both Liberty files and the sizing |
+| doc/kit_comparison.rst | DFFR_X1 beside sg13g2_dfrbpq_1 after extraction, with the run that made it |
+
+Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. Setup, hold, recovery and pulse widths are the least offset at which the flip-flop still stores its value with at most 10% push-out of its clock-to-Q; removal is the least offset with no glitch on Q over a tenth of the supply. Internal energy is the supply energy of an edge less its standing current, and for a rising output less C VDD^2. Leakage states are held for 2 us, because the inner nodes of the series stacks take about a microsecond to settle.
 
 ## Cells
 
 | cell | function | sites | width (um) | area (um2) | nearest kit cell | state |
 |---|---|---|---|---|---|---|
-| INV_X1 | Y = !A | 3 | 1.44 | 6.65 | sg13g2_inv_1 | kit inverter widths, not characterised |
+| INV_X1 | Y = !A | 3 | 1.44 | 6.65 | sg13g2_inv_1 | kit inverter widths, characterised at tt and ss |
 | TAP | NWell and substrate ties | 2 | 0.96 | 4.44 | none | no transistors |
-| DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 32 | 15.36 | 70.96 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run |
+| DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 32 | 15.36 | 70.96 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run, characterised at tt and ss |
 
 The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in the CI run of commit 4e33e45 on 2026-12-22 (`bash .ci/run` on a fresh clone): the LVS figure `DFFR_X1.area_um2` = 70.963 and the lef item `DFFR_X1/size`, 15.36 by 4.62 um. The cell is 45% larger than sg13g2_dfrbpq_1. Its 28 devices are single fingers on a 0.96 um gate pitch (two sites per gate, so that a contact fits between gates on the site grid) and the row is 0.84 um taller than the kit's.
 
@@ -55,9 +70,9 @@ The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in the CI r
 | template/ | row.tcl, the row numbers every other source reads |
 | tcl/ | the ebbs Tcl package, the build driver and the implant step |
 | cells/CELL/ | topology.tcl, sizing.tcl, layout.tcl |
-| cdl/ lef/ verilog/ | committed views |
+| cdl/ lef/ lib/ verilog/ | committed views |
 | signoff/ | sign-off configuration and the pending list |
 | benches/ | SPICE benches that `signoff` runs as [[bench]] entries |
-| tests/ | tcltest files, cases/, fixtures/, faults/ |
-| doc/ | engineering notes, including the design review table |
+| tests/ | tcltest files, the pytest reader of the Liberty files, cases/ |
+| doc/ | engineering notes, the design review table, datasheets/ and the kit comparison |
 | reports/ | loop logs and reports named by the run that made them |
