@@ -60,23 +60,23 @@ test energy-1.4 {the reported clock-only energy is the rise charge, not the net}
 
 # READERS
 test energy-2.1 {a log cut off before its measures fails} -body {
-    ::ebbs::energy::energy_figures [caseLog energy_missing.log] $tt
+    ::ebbs::energy::energy_figures [caseLog energy_missing.txt] $tt
 } -returnCodes error -result {energy log: no value for vq_hold0_1}
 
 test energy-2.2 {a garbled number in the energy log fails} -body {
-    ::ebbs::energy::energy_figures [caseLog energy_garbled.log] $tt
+    ::ebbs::energy::energy_figures [caseLog energy_garbled.txt] $tt
 } -returnCodes error -result {energy log: vq_hold0_1 is '6.5x3438e-07', not a number}
 
 test energy-2.3 {a missing copy in a setup log fails} -body {
-    ::ebbs::energy::timing_result [caseLog setup_missing.log] $tt setup rise $caseOffsets
+    ::ebbs::energy::timing_result [caseLog setup_missing.txt] $tt setup rise $caseOffsets
 } -returnCodes error -result {timing log: no value for vq_2}
 
 test energy-2.4 {a reference delay of nan fails} -body {
-    ::ebbs::energy::timing_result [caseLog setup_garbled.log] $tt setup rise $caseOffsets
+    ::ebbs::energy::timing_result [caseLog setup_garbled.txt] $tt setup rise $caseOffsets
 } -returnCodes error -result {timing log: tq_ref is 'nan', not a number}
 
 test energy-2.5 {a failed measure in a setup log fails} -body {
-    ::ebbs::energy::timing_result [caseLog setup_failed.log] $tt setup rise $caseOffsets
+    ::ebbs::energy::timing_result [caseLog setup_failed.txt] $tt setup rise $caseOffsets
 } -returnCodes error -result {timing log: the measure vq_ref failed}
 
 test energy-2.6 {a netlist whose flip-flop lacks RESET_B is refused} -body {
@@ -129,19 +129,19 @@ test energy-4.5 {one edge alone is not a worst} -body {
 
 # SETUP SEARCH
 test energy-5.1 {a limit inside the range gives the last failing and first passing offset} -body {
-    ::ebbs::energy::bracket [caseLog setup_inside.log] $tt setup rise $caseOffsets
+    ::ebbs::energy::bracket [caseLog setup_inside.txt] $tt setup rise $caseOffsets
 } -result {100 150}
 
 test energy-5.2 {11% push-out fails and 9% passes} -body {
-    dict get [::ebbs::energy::timing_result [caseLog setup_inside.log] $tt setup rise $caseOffsets] passes
+    dict get [::ebbs::energy::timing_result [caseLog setup_inside.txt] $tt setup rise $caseOffsets] passes
 } -result {0 1 1}
 
 test energy-5.3 {a limit just below the range fails the search} -body {
-    ::ebbs::energy::bracket [caseLog setup_past.log] $tt setup rise $caseOffsets
+    ::ebbs::energy::bracket [caseLog setup_past.txt] $tt setup rise $caseOffsets
 } -returnCodes error -match glob -result {*every offset from 100 ps to 200 ps captures D*}
 
 test energy-5.4 {no capture in the range fails the search} -body {
-    ::ebbs::energy::bracket [caseLog setup_none.log] $tt setup rise $caseOffsets
+    ::ebbs::energy::bracket [caseLog setup_none.txt] $tt setup rise $caseOffsets
 } -returnCodes error -match glob -result {*no offset from 100 ps to 200 ps captures D*}
 
 test energy-5.5 {a miss above a capture fails the search} -body {
