@@ -28,7 +28,7 @@ make
 make test
 ```
 
-`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, and the Liberty files, Verilog models with specify blocks and datasheets that follow from it, all into build/. The characterisation takes about 3 minutes on 8 cores. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
+`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, and the Liberty files, Verilog models with specify blocks and datasheets that follow from it, all into build/. The library stage, characterisation included, took under 3 minutes on 8 cores in the run that doc/budget.rst names. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
 
 After a cell changes, `make views` copies the built CDL, LEF, Verilog, Liberty files and datasheets over the committed ones. `make comparison` rewrites doc/kit_comparison.rst and reports/kit_comparison.csv, and should be run from a committed tree so that the page names its commit. `bash .ci/run` runs what CI runs.
 
