@@ -211,12 +211,13 @@ These came up while the first cells were drawn and signed off.
   The layout procedures do not place such devices yet, so every free width
   starts at 0.30 um (``plan:dogbone-widths``).
 - The characterisation found that the inner nodes of the series stacks of
-  DFFR_X1 take about a microsecond to settle after the inputs stop. A
-  leakage read 20 ns after the last edge came out up to 13 times the settled
-  value (3.9 nW against 0.30 nW in the state with Q high, D low and CLK
+  DFFR_X1 take about a microsecond to settle after the inputs stop. In
+  development runs of the characterisation at tt, before commit
+  9d37ffd, a leakage read 20 ns after the last edge came out up to 13 times
+  the settled value (3.9 nW against 0.30 nW in the state with Q high, D low and CLK
   low), and ``signoff``'s arcs check refused it. Leakage states are now held
   for 2 us.
-- At a 100 ps maximum step, the internal energy of an input pin with a 10 ps
-  edge came out twice its value at a 2 ps step (7.1 fJ against 3.2 fJ for
+- In the same runs, at a 100 ps maximum step, the internal energy of an
+  input pin with a 10 ps edge came out twice its value at a 2 ps step (7.1 fJ against 3.2 fJ for
   RESET_B falling). The energy decks of the characterisation step at most
   20 ps, and the constraint searches, which read only clock-to-Q, at 100 ps.

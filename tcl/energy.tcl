@@ -367,8 +367,11 @@ proc ::ebbs::energy::check_function {log corner {where "energy log"}} {
     }
 }
 
-# Figures of one energy run: energies in fJ per cycle, leakage in nW,
-# CLK pin capacitance in fF, clock-to-Q in ps
+# Figures of one energy run: energies in fJ per cycle, CLK pin capacitance
+# in fF, clock-to-Q in ps. The run's leakage is read too soon after the clock
+# stops for the stack nodes to settle, so it is only subtracted from the
+# energies (under 0.1% of them) and not reported; tcl/compare.tcl takes
+# leakage from held states.
 proc ::ebbs::energy::energy_figures {log corner {where "energy log"}} {
     variable ramp
     variable cycles
@@ -397,7 +400,6 @@ proc ::ebbs::energy::energy_figures {log corner {where "energy log"}} {
         e_clock_fj $clock \
         e_toggle_fj $toggle \
         e_activity_fj [expr {0.9 * $clock + 0.1 * $toggle}] \
-        leakage_nw [expr {$leakage * 1e9}] \
         clk_cap_ff $clock_pin \
         cq_rise_ps $rise \
         cq_fall_ps $fall
