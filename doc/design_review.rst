@@ -1,11 +1,12 @@
 Design review
 =============
 
-This is the project's record of the nine findings in *Design review of the
-architecture*. Each row gives the failing case, its severity, the fix as it now
-stands in *Ebbs architecture* and the test or run that covers the finding
-today. Where that test is not built yet, the row says so and names its pending
-entry.
+This is the project's record of the nine findings of the design review held
+on the architecture before any design work. Each row gives the failing case,
+its severity, the fix as it now stands and the test or run that covers the
+finding today. Where the fix is part of the cell design, the row cites *Ebbs
+design note*. Where that test is not built yet, the row says so and names its
+pending entry.
 
 Findings
 --------
@@ -41,7 +42,8 @@ Findings
      - high
      - The master data path is gated by RESET_B (and SET_B), so the value
        written during reset equals the keeper's reset value. DFFR_X1 does this
-       with a NAND of D and RESET_B ahead of the master write gate. A
+       with a NAND of D and RESET_B ahead of the master write gate (*Ebbs
+       design note*, section Flip-flop topology). A
        supply-current bench holds RESET_B or SET_B low at every CLK and D
        level and bounds the current at four times the worst leakage state
        (reference states as in case A below).
@@ -75,11 +77,12 @@ Findings
        0.62 um of NW.c plus NW.d and the 0.62 um wiring allowance). Diffusion
        sits against its rail, and the drain strips must keep M1.b from the
        0.44 um rail, so the rail-side clearance is 0.33 um rather than the
-       0.27 um of the poly end cap. The bands come out at 1.13 um (NMOS) and
-       1.55 um (PMOS). The gate contact is on the gap side only, via coverage
-       is 0 and every device is single-finger. A build with any Magic DRC
-       error fails, and each flip-flop is built at both ends of every free
-       width.
+       0.27 um of the poly end cap. The bands come out at 1.13 um for NMOS and
+       1.55 um for PMOS (*Ebbs design note*, section Row). The gate contact is
+       on the gap side only, via coverage is 0 and every device is
+       single-finger (*Ebbs design note*, section Placement). A build with any
+       Magic DRC error fails, and each flip-flop is built at both ends of
+       every free width (*Ebbs design note*, section Sign-off).
      - tests/row.test checks the band heights against a hand sum of the rules
        and a case just past each band limit. Magic DRC errors are counted on
        every build. ``make range`` in CI builds DFFR_X1 at the low and high
@@ -145,7 +148,7 @@ Findings
 Further cases
 -------------
 
-Four more cases were raised by reading the plan. None of them was simulated.
+Four more cases come from the plan itself. None of them was simulated.
 Each row gives the rule we adopt.
 
 .. list-table::
@@ -190,6 +193,86 @@ Each row gives the rule we adopt.
      - not built yet
      - ``plan:loop``
 
+Review of the compact placement change
+--------------------------------------
+
+As first proposed, the compact placement change put gates at the kit's rule
+pitch instead of on site columns, moved devices to the gap side of their bands,
+locked the limits file and took in the rules of cases A to D. Its review
+reported the five findings below. The placement as it now stands is described
+in *Ebbs design note*, section Placement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 25 6 26 26
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Devices at the gap side leave one Metal1 track across the cell
+     - A 0.30 um NMOS at the gap side has its contact at 1.23 to 1.39 um,
+       over track 3, and 0.63 um PMOS devices cover tracks 7 and 8. Only track
+       5 then runs the full width, while DFFR_X1 needs three long tracks at
+       once.
+     - high
+     - Diffusion stays against its rail, and cells are compacted along x only
+       (*Ebbs design note*, sections Row and Placement).
+     - The redrawn DFFR_X1, with its diffusion against the rails, passing drc
+       and lvs in ``signoff run signoff/ebbs.toml``.
+   * - E2
+     - Metal2 straps land off the router's tracks
+     - From a 0.105 um cell edge, contacted nodes fall at 0.255, 0.765 and
+       1.275 um, which is 0.075 um off the Metal2 tracks. A strap 0.06 um off
+       its track blocks two router tracks, in the rows where the pins sit.
+     - medium
+     - Every strap and its Via1 are placed on a Metal2 track. The contact
+       under a strap may sit up to 0.095 um off the track, and the diffusion
+       spacing takes up the rest (*Ebbs design note*, section Placement).
+     - The layout procedures place every strap and Via1 on a Metal2 track and
+       refuse an x off a track (tcl/layout.tcl, ``on_track``).
+       tests/placement.test covers the strap tolerance. The routed block's
+       pin-access report is not built yet (``plan:pin-access``).
+   * - E3
+     - The heavy-load clock-to-Q bound is a tie the grid cannot move
+     - DFFR_X1 starts with the kit cell's output widths, which the acceptance
+       grid does not change. Whether its heavy-load clock-to-Q lies above the
+       kit cell's is then decided by parasitics at all 25 grid points, and if
+       it does, the grid has no feasible point.
+     - high
+     - The kit cell's output widths are the lower bounds of the Q driver, and
+       DFFR_X1 holds its Q driver at them (0.74 um NMOS, 1.12 um PMOS).
+       Heavy-load clock-to-Q and output transition are logged beside the kit
+       cell's with no constraint row, in place of the bound adopted for case
+       C.
+     - Not built yet (``plan:clock-to-q-heavy-load``).
+   * - E4
+     - Settled bounds cannot be moved into the locked file later
+     - Moving a row into the locked limits file makes the project's copy
+       differ from the lock, and every run fails. A row left in the main file
+       is never locked.
+     - medium
+     - The lock changes only at a review, as a whole set of spec rows written
+       at once (pending where the bench is missing), and the new lock is
+       copied into the project before any other change. Until then a new spec
+       row stands in signoff/ebbs.toml.
+     - The lock check of ``signoff run`` compares signoff/ebbs.limits.toml
+       with the lock. New spec rows stay in signoff/ebbs.toml.
+   * - E5
+     - Skipping timing still stops the loop
+     - Points of the grid with a narrow write gate fail the write and skip
+       clock-to-Q and setup. The result reader then fails each such point on
+       its missing values, and the acceptance test fails.
+     - medium
+     - Each corner runs in two phases. The functional check and the DC
+       margins run first, and the timing benches only after a successful
+       write. The reader marks skipped measures and tells them apart from
+       missing ones.
+     - Not built yet (``plan:loop``).
+
 Found while building
 --------------------
 
@@ -206,10 +289,18 @@ These came up while the first cells were drawn and signed off.
   step had then made whatever label sat under the box a port, which gave a
   wrong port order without any error. The port step now fails when a label is
   missing and reads every port index back (tests/build.test, build-1.4).
-- Widths under 0.30 um need dogbone diffusion at the contacts, which would
-  move the drain contact toward the rail and the gate contact off its track.
-  The layout procedures do not place such devices yet, so every free width
-  starts at 0.30 um (``plan:dogbone-widths``).
+- Widths under 0.30 um need dogbone diffusion at the contacts. The chains
+  now paint a 0.30 um pad from the rail side, Gat.d away from the gate, and
+  every free width of DFFR_X1 starts at the kit's 0.15 um. The range-end
+  builds (``make range``) build and match each end in CI.
+- The kit's generator rounds a device width to 0.01 um, so a sized width such
+  as 0.225 um (a 0.15 um clock inverter times 1.5) came out 0.005 um wide of
+  its CDL and of the painted joints. The channel is now trimmed to the sized
+  width before the device is placed.
+- With devices moved to the cell edges, the generator's NWell stood past the
+  cell side. The chains now erase it, and the cell's own NWell and pSD band
+  run past both sides by NW.c and pSD.c less half of Act.b, where the
+  neighbour's merge with them.
 - The characterisation found that the inner nodes of the series stacks of
   DFFR_X1 take about a microsecond to settle after the inputs stop. In
   development runs of the characterisation at tt, before commit

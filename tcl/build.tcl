@@ -51,6 +51,7 @@ proc ::ebbs::build {cell sizingfile out sets {cells ""}} {
     set fh [open $script w]
     puts $fh "namespace eval ::ebbs {variable root [list $::ebbs::root]}"
     puts $fh "source [list [file join $::ebbs::root template row.tcl]]"
+    puts $fh "source [list [file join $::ebbs::root tcl placement.tcl]]"
     puts $fh "source [list [file join $::ebbs::root tcl layout.tcl]]"
     puts $fh "namespace eval ::ebbs::layout {"
     puts $fh "    set topo [list $topo]"
@@ -90,7 +91,8 @@ proc ::ebbs::build {cell sizingfile out sets {cells ""}} {
     set edge [expr {[dict get $topo kind] eq "tap" ? $::ebbs::row::tap_psd_edge : $::ebbs::row::psd_edge}]
     set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
     run $python [file join $::ebbs::root tcl implant.py] [file join $out $cell.gds] $cell \
-        --psd-edge $edge --height $::ebbs::row::height --band 1
+        --psd-edge $edge --height $::ebbs::row::height --band 1 \
+        --overhang $::ebbs::row::psd_overhang
 
     # Name the generator in the LEF's first line
     set lef [file join $out $cell.lef]

@@ -17,7 +17,7 @@ proc ::ebbs::slurp {what file} {
 }
 
 source [file join $::ebbs::root template row.tcl]
-foreach part {topology sizing cdl verilog liberty spice energy charac} {
+foreach part {placement topology sizing cdl verilog liberty spice energy charac} {
     source [file join $::ebbs::root tcl $part.tcl]
 }
 unset part

@@ -79,6 +79,31 @@ proc ::ebbs::energy::strip_wiring {cell file} {
     return [dict replace $cell netlist [file normalize $file]]
 }
 
+# Sum of Magic's wiring capacitors (Cw lines) on NET, in fF; a Cw line
+# that does not read as name, two nodes and a value fails
+proc ::ebbs::energy::wiring_cap {cell net} {
+    set text [::ebbs::slurp "netlist of [dict get $cell name]" [dict get $cell netlist]]
+    set total 0.0
+    set found 0
+    foreach line [split $text \n] {
+        if {![string match -nocase cw* $line]} {
+            continue
+        }
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
+            error "[dict get $cell netlist]: unreadable wiring capacitor '$line'"
+        }
+        lassign $line - a b value
+        if {$a eq $net || $b eq $net} {
+            set total [expr {$total + $value}]
+            incr found
+        }
+    }
+    if {!$found} {
+        error "[dict get $cell netlist] has no wiring capacitor on $net"
+    }
+    return [expr {$total * 1e15}]
+}
+
 # Instance line; NETS maps pin to net
 proc ::ebbs::energy::instance {cell instance nets} {
     set line [list X$instance]

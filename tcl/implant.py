@@ -14,6 +14,7 @@ def main(argv=None):
     parser.add_argument("--psd-edge", type=float, required=True)
     parser.add_argument("--height", type=float, required=True)
     parser.add_argument("--band", type=int, choices=(0, 1), required=True)
+    parser.add_argument("--overhang", type=float, required=True)
     args = parser.parse_args(argv)
 
     layout = db.Layout()
@@ -28,7 +29,9 @@ def main(argv=None):
             sys.exit(f"implant: {args.cell} has no Metal1")
         box = rails.bbox()
         dbu = layout.dbu
-        band = db.Box(box.left, round(args.psd_edge / dbu), box.right, round(args.height / dbu))
+        # past the cell sides by the overhang, where the neighbour's band merges with it
+        over = round(args.overhang / dbu)
+        band = db.Box(box.left - over, round(args.psd_edge / dbu), box.right + over, round(args.height / dbu))
         psd = layout.layer(*PSD)
         region = db.Region(cell.shapes(psd)) + db.Region(band)
         cell.shapes(psd).clear()

@@ -20,32 +20,35 @@ proc ::ebbs::layout::column {k} {
     return [::ebbs::row::snap [expr {$::ebbs::row::m2_offset + $k * $::ebbs::row::site_width}]]
 }
 
-proc ::ebbs::layout::begin {name sites topology sizes} {
+proc ::ebbs::layout::begin {name topology sizes} {
     variable cell $name
-    variable width [::ebbs::row::snap [expr {$sites * $::ebbs::row::site_width}]]
+    variable width 0
     variable topo $topology
     variable widths $sizes
     variable dev
+    variable contact {}
     array unset dev
     units microns
     load $name -silent
     select top cell
     erase *
+}
+
+# Rails and NWell across a cell of SITES sites
+proc ::ebbs::layout::frame {sites} {
+    variable width [::ebbs::row::snap [expr {$sites * $::ebbs::row::site_width}]]
     set h $::ebbs::row::height
     set r $::ebbs::row::rail_inside
     rect metal1 0 [expr {-$r}] $width $r
     rect metal1 0 [expr {$h - $r}] $width [expr {$h + $r}]
+    set o $::ebbs::row::nwell_overhang
+    rect nwell [expr {-$o}] $::ebbs::row::well_edge [expr {$width + $o}] $::ebbs::row::nwell_top
 }
 
-# NWell band from the template edge to above the cell top
-proc ::ebbs::layout::nwell {} {
-    variable width
-    rect nwell 0 $::ebbs::row::well_edge $width $::ebbs::row::nwell_top
-}
-
-# Generator parameters: one finger, no guard ring, gate contact on the gap
-# side only, via coverage 0 so no Metal2 comes with the device, ports off.
-proc ::ebbs::layout::device_parameters {kind w} {
+# Generator parameters: one finger, no guard ring, via coverage 0 so no
+# Metal2 comes with the device, ports off. HEAD is the Metal1 track of the
+# gate contact on the gap side, or "" for none.
+proc ::ebbs::layout::device_parameters {kind w head} {
     set gen sg13g2::sg13_lv_${kind}
     set p [${gen}_defaults]
     dict set p w $w
@@ -53,26 +56,30 @@ proc ::ebbs::layout::device_parameters {kind w} {
     dict set p m 1
     dict set p nf 1
     dict set p guard 0
-    dict set p topc [expr {$kind eq "nmos"}]
-    dict set p botc [expr {$kind eq "pmos"}]
+    dict set p topc [expr {$head ne "" && $kind eq "nmos"}]
+    dict set p botc [expr {$head ne "" && $kind eq "pmos"}]
     dict set p viasrc 0
     dict set p viadrn 0
     dict set p viagate 0
     dict set p doports 0
-    # Diffusion sits at the rail side of its band; the gate contact is moved
-    # out to the band's gate-contact track whatever the width.
-    if {$kind eq "nmos"} {
-        set reach [expr {[::ebbs::row::track $::ebbs::row::nmos_gate_track] - $::ebbs::row::nmos_band_bottom - $w}]
-    } else {
-        set reach [expr {$::ebbs::row::pmos_band_top - $w - [::ebbs::row::track $::ebbs::row::pmos_gate_track]}]
+    # The generator measures the contact from the diffusion, dogbone pads
+    # included, which stand out half their surplus on each side.
+    set pad [expr {max(0.0, ($::ebbs::row::contact_width_min - $w) / 2.0)}]
+    if {$head ne ""} {
+        set y [::ebbs::row::track $head]
+        if {$kind eq "nmos"} {
+            set reach [expr {$y - $::ebbs::row::nmos_band_bottom - $w - $pad}]
+        } else {
+            set reach [expr {$::ebbs::row::pmos_band_top - $w - $pad - $y}]
+        }
+        dict set p gate_to_polycont [::ebbs::row::snap $reach]
     }
-    dict set p gate_to_polycont [::ebbs::row::snap $reach]
     return $p
 }
 
-# Place device NAME with its gate on site K; CONTACT 0 leaves out the gate
-# contact (the gate is then reached through poly_join)
-proc ::ebbs::layout::place {name k {contact 1}} {
+# Gate of device NAME at X: the generator's device with its source and drain
+# taken off, so that the chains can paint their own joints
+proc ::ebbs::layout::gate {name x head} {
     variable cell
     variable dev
     variable topo
@@ -80,40 +87,67 @@ proc ::ebbs::layout::place {name k {contact 1}} {
     variable scratch
     set kind [dict get $topo devices $name kind]
     set w [dict get $widths $name]
-    set x [column $k]
 
-    # Draw at the origin of a scratch cell, then find the diffusion
+    # Draw at the origin of a scratch cell
     set scratchname ebbs_scratch_[incr scratch]
     load $scratchname -silent
     box values 0 0 0 0
-    set p [device_parameters $kind $w]
-    if {!$contact} {
-        dict set p topc 0
-        dict set p botc 0
-    }
-    sg13g2::sg13_lv_${kind}_draw $p
+    sg13g2::sg13_lv_${kind}_draw [device_parameters $kind $w $head]
     select top cell
-    set diff [expr {$kind eq "nmos" ? "ndiff,ndc,nfet" : "pdiff,pdc,pfet"}]
-    select clear
+    set fet [expr {$kind eq "nmos" ? "nfet" : "pfet"}]
+    set diff [expr {$kind eq "nmos" ? "ndiff,ndiffc" : "pdiff,pdiffc"}]
+    lassign [area_bbox $fet] gx1 gy1 gx2 gy2
+    lassign [area_bbox $diff] dx1 dy1 dx2 dy2
+
+    # The generator rounds the width to 0.01 um; trim the channel to the
+    # sized width at its rail-side edge and keep the Gat.c end cap
+    set cap $::ebbs::row::rule(Gat.c)
+    if {$kind eq "nmos"} {
+        set edge [::ebbs::row::snap [expr {$gy1 + $w}]]
+        set far [expr {$edge + $cap}]
+    } else {
+        set edge [::ebbs::row::snap [expr {$gy2 - $w}]]
+        set far [expr {$edge - $cap}]
+    }
+    set old [expr {$kind eq "nmos" ? $gy2 : $gy1}]
+    if {abs($edge - $old) > 1e-6} {
+        box values $gx1 [expr {min($edge, $old)}] $gx2 [expr {max($edge, $old)}]
+        if {($kind eq "nmos") == ($edge < $old)} {
+            erase $fet
+            paint poly
+        } else {
+            paint $fet
+        }
+        box values $gx1 [expr {min($edge, $far)}] $gx2 [expr {max($edge, $far)}]
+        paint poly
+        if {$kind eq "nmos"} {
+            set gy2 $edge
+        } else {
+            set gy1 $edge
+        }
+    }
+    # the cell's own NWell band replaces the generator's, which overhangs the cell edge
     box values -10 -10 10 10
-    select area $diff
-    set bbox [select bbox]
-    select clear
-    lassign [snapped $bbox] dx1 dy1 dx2 dy2
+    erase nwell
+    foreach {x1 x2} [list -10 $gx1 $gx2 10] {
+        box values $x1 [expr {$dy1 - 0.01}] $x2 [expr {$dy2 + 0.01}]
+        erase $diff
+        erase metal1
+    }
 
     load $cell -silent
     if {$kind eq "nmos"} {
         set ybot $::ebbs::row::nmos_band_bottom
         set ytop [::ebbs::row::snap [expr {$ybot + $w}]]
-        set cy $dy1
+        set cy $gy1
         set py $ybot
     } else {
         set ytop $::ebbs::row::pmos_band_top
         set ybot [::ebbs::row::snap [expr {$ytop - $w}]]
-        set cy $dy2
+        set cy $gy2
         set py $ytop
     }
-    set cx [expr {($dx1 + $dx2) / 2.0}]
+    set cx [expr {($gx1 + $gx2) / 2.0}]
     box values $x $py $x $py
     getcell $scratchname child $cx $cy parent $x $py
     set use [lindex [instance list self] end]
@@ -121,13 +155,168 @@ proc ::ebbs::layout::place {name k {contact 1}} {
     flatten -doinplace $use
     select clear
     # scratch cell stays in memory; deleting it crashes a later drc check
-
-    set half [expr {($dx2 - $dx1) / 2.0}]
-    set cont [::ebbs::row::snap [expr {$half - $::ebbs::row::rule(Cnt.a) / 2.0 - 0.07}]]
-    set dev($name) [dict create kind $kind x $x k $k w $w ybot $ybot ytop $ytop \
-        xl [::ebbs::row::snap [expr {$x - $cont}]] xr [::ebbs::row::snap [expr {$x + $cont}]] \
-        dl [::ebbs::row::snap [expr {$x - $half}]] dr [::ebbs::row::snap [expr {$x + $half}]]]
+    set dev($name) [dict create kind $kind x $x w $w ybot $ybot ytop $ytop head $head]
     return $dev($name)
+}
+
+proc ::ebbs::layout::area_bbox {types} {
+    select clear
+    box values -10 -10 10 10
+    select area $types
+    set b [snapped [select bbox]]
+    select clear
+    return $b
+}
+
+# Diffusion of KIND, H high from its rail-side band edge
+proc ::ebbs::layout::diffusion {kind x1 x2 h} {
+    if {$x2 - $x1 < 1e-6} {
+        return
+    }
+    if {$kind eq "nmos"} {
+        set y $::ebbs::row::nmos_band_bottom
+        rect ndiff $x1 $y $x2 [expr {$y + $h}]
+    } else {
+        set y $::ebbs::row::pmos_band_top
+        rect pdiff $x1 [expr {$y - $h}] $x2 $y
+    }
+}
+
+# Diffusion from the gate edge of DEVICE on SIDE (l or r) out to X; a
+# device narrower than a contact gets its dogbone pad after Gat.d
+proc ::ebbs::layout::side {device side x {pad 1}} {
+    variable dev
+    set d $dev($device)
+    set kind [dict get $d kind]
+    set w [dict get $d w]
+    set sign [expr {$side eq "r" ? 1 : -1}]
+    set edge [expr {[dict get $d x] + $sign * $::ebbs::row::gate_half}]
+    set full $::ebbs::row::contact_width_min
+    if {!$pad || $w >= $full - 1e-9} {
+        # Act.c overhang at full width, even where the joint narrows
+        if {$pad && abs($x - $edge) < $::ebbs::row::rule(Act.c)} {
+            set x [expr {$edge + $sign * $::ebbs::row::rule(Act.c)}]
+        }
+        lassign [lsort -real [list $edge $x]] a b
+        diffusion $kind $a $b $w
+        return $w
+    }
+    set step [expr {$edge + $sign * $::ebbs::row::rule(Gat.d)}]
+    lassign [lsort -real [list $edge $step]] a b
+    diffusion $kind $a $b $w
+    lassign [lsort -real [list $step $x]] a b
+    diffusion $kind $a $b $full
+    return $full
+}
+
+# Source and drain of every chain from the placement
+proc ::ebbs::layout::joints {plan} {
+    variable contact
+    set contact {}
+    set c2 [expr {$::ebbs::row::rule(Cnt.a) / 2.0}]
+    set enclosure $::ebbs::row::rule(Cnt.c)
+    foreach j [dict get $plan joints] {
+        lassign $j kind net left right
+        set a [expr {[get $left x] + $::ebbs::row::gate_half}]
+        set b [expr {[get $right x] - $::ebbs::row::gate_half}]
+        if {[get $left w] > [get $right w]} {
+            diffusion $kind $a [expr {$a + $::ebbs::row::rule(Act.c)}] [get $left w]
+        } elseif {[get $left w] < [get $right w]} {
+            diffusion $kind [expr {$b - $::ebbs::row::rule(Act.c)}] $b [get $right w]
+        }
+        diffusion $kind $a $b [expr {min([get $left w], [get $right w])}]
+    }
+    foreach c [dict get $plan contacts] {
+        lassign $c kind net x left right mark
+        set heights {}
+        if {$left ne ""} {
+            lappend heights [side $left r [expr {$right eq "" ? $x + $c2 + $enclosure : $x}]]
+        }
+        if {$right ne ""} {
+            lappend heights [side $right l [expr {$left eq "" ? $x - $c2 - $enclosure : $x}]]
+        }
+        set h [tcl::mathfunc::min {*}$heights]
+        if {$kind eq "nmos"} {
+            set y1 [expr {$::ebbs::row::nmos_band_bottom + $enclosure}]
+            set y2 [expr {$::ebbs::row::nmos_band_bottom + $h - $enclosure}]
+            set type ndiffc
+        } else {
+            set y1 [expr {$::ebbs::row::pmos_band_top - $h + $enclosure}]
+            set y2 [expr {$::ebbs::row::pmos_band_top - $enclosure}]
+            set type pdiffc
+        }
+        rect $type [expr {$x - $c2}] $y1 [expr {$x + $c2}] $y2
+        set pad $::ebbs::row::head_pad
+        rect metal1 [expr {$x - $pad}] $y1 [expr {$x + $pad}] $y2
+        lappend contact [dict create kind $kind net $net x $x y1 [::ebbs::row::snap $y1] y2 [::ebbs::row::snap $y2]]
+        if {$net eq "VSS" && $kind eq "nmos"} {
+            rect metal1 [expr {$x - $pad}] 0 [expr {$x + $pad}] $y2
+        }
+        if {$net eq "VDD" && $kind eq "pmos"} {
+            rect metal1 [expr {$x - $pad}] $y1 [expr {$x + $pad}] $::ebbs::row::height
+        }
+    }
+}
+
+# Places and draws both chains. HEADS gives each gate contact's track; a
+# column whose gates share a net is joined in poly.
+proc ::ebbs::layout::chains {chains columns heads} {
+    variable topo
+    variable widths
+    variable plan
+    set plan [::ebbs::place::plan $topo $widths $chains $columns $heads]
+    frame [dict get $plan sites]
+    foreach column $columns {
+        foreach device $column {
+            set head [expr {[dict exists $heads $device] ? [dict get $heads $device] : ""}]
+            gate $device [dict get $plan devices $device x] $head
+        }
+        if {[llength $column] == 2} {
+            lassign $column n p
+            if {[get $n kind] eq "pmos"} {
+                lassign [list $p $n] n p
+            }
+            set gn [dict get $topo devices $n g]
+            set gp [dict get $topo devices $p g]
+            if {$gn eq $gp} {
+                poly_join $n $p
+            } elseif {[get $n head] eq "" || [get $p head] eq ""} {
+                error "column $n $p: split gates need a contact each"
+            }
+        }
+    }
+    joints $plan
+    return $plan
+}
+
+# x of the contact of NET in KIND; INDEX picks one when there are several
+proc ::ebbs::layout::cx {kind net {index 0}} {
+    variable contact
+    set found {}
+    foreach c $contact {
+        if {[dict get $c kind] eq $kind && [dict get $c net] eq $net} {
+            lappend found [dict get $c x]
+        }
+    }
+    set found [lsort -real $found]
+    if {$index >= [llength $found]} {
+        error "no contact $index of $net in the $kind chains"
+    }
+    return [lindex $found $index]
+}
+
+# Metal1 from the contact strip of KIND at X to height Y
+proc ::ebbs::layout::stub {kind x y {half 0.08}} {
+    variable contact
+    foreach c $contact {
+        if {[dict get $c kind] eq $kind && abs([dict get $c x] - $x) < 1e-6} {
+            set y1 [dict get $c y1]
+            set y2 [dict get $c y2]
+            rect metal1 [expr {$x - $half}] [expr {min($y, $y1)}] [expr {$x + $half}] [expr {max($y, $y2)}]
+            return
+        }
+    }
+    error "stub: no $kind contact at $x"
 }
 
 # Magic reports boxes in the units set by "units microns"
@@ -142,68 +331,6 @@ proc ::ebbs::layout::snapped {values} {
 proc ::ebbs::layout::get {name key} {
     variable dev
     return [dict get $dev($name) $key]
-}
-
-# x of a device's source/drain contact strip, side l or r
-proc ::ebbs::layout::sd {name side} {
-    return [get $name x$side]
-}
-
-# Shared node of two devices of one kind whose gates are two sites apart:
-# fill the diffusion between them and join their contact strips.
-proc ::ebbs::layout::share {left right} {
-    variable dev
-    set kind [get $left kind]
-    if {[get $right kind] ne $kind || [get $right k] < [get $left k] + 2} {
-        error "share $left $right: not neighbours of one kind at least two sites apart"
-    }
-    set y1 [expr {max([get $left ybot], [get $right ybot])}]
-    set y2 [expr {min([get $left ytop], [get $right ytop])}]
-    rect [expr {$kind eq "nmos" ? "ndiff" : "pdiff"}] [get $left dr] $y1 [get $right dl] $y2
-    set c [expr {$::ebbs::row::rule(Cnt.a) / 2.0 + 0.05}]
-    rect metal1 [expr {[sd $left r] - $c}] [expr {$y1 + 0.07}] [expr {[sd $right l] + $c}] [expr {$y2 - 0.07}]
-}
-
-# Metal1 from the shared node of LEFT and RIGHT to a track at Y, as wide as
-# both strips so that no notch is left beside the wider device
-proc ::ebbs::layout::drop {left right y} {
-    set c [expr {$::ebbs::row::rule(Cnt.a) / 2.0 + 0.05}]
-    set y1 [expr {min([get $left ybot], [get $right ybot]) + 0.07}]
-    set y2 [expr {max([get $left ytop], [get $right ytop]) - 0.07}]
-    rect metal1 [expr {[sd $left r] - $c}] [expr {min($y, $y1)}] [expr {[sd $right l] + $c}] [expr {max($y, $y2)}]
-}
-
-# Metal1 strip at a contact column, from the device's contacts to Y
-proc ::ebbs::layout::strip {name side y} {
-    set x [sd $name $side]
-    set c [expr {$::ebbs::row::rule(Cnt.a) / 2.0 + 0.05}]
-    set y1 [expr {[get $name ybot] + 0.07}]
-    set y2 [expr {[get $name ytop] - 0.07}]
-    rect metal1 [expr {$x - $c}] [expr {min($y, $y1)}] [expr {$x + $c}] [expr {max($y, $y2)}]
-}
-
-# Strip to the device's own rail
-proc ::ebbs::layout::rail {name side} {
-    if {[get $name kind] eq "nmos"} {
-        strip $name $side 0
-    } else {
-        strip $name $side $::ebbs::row::height
-    }
-}
-
-# Via landing height in each band, clear of the tracks above and below
-proc ::ebbs::layout::band_via_y {kind} {
-    set r $::ebbs::row::rule(M1.b)
-    set clear [expr {$::ebbs::row::rail_inside + $r + [via_half]}]
-    if {$kind eq "nmos"} {
-        return [::ebbs::row::snap $clear]
-    }
-    return [::ebbs::row::snap [expr {$::ebbs::row::height - $clear}]]
-}
-
-# Half the Metal1 landing of a Via1
-proc ::ebbs::layout::via_half {} {
-    return 0.15
 }
 
 # Poly from an NMOS gate contact up to the PMOS gate above it
@@ -221,7 +348,10 @@ proc ::ebbs::layout::m1 {x1 y1 x2 y2} {
 }
 
 # Horizontal Metal1 wire on track K from x1 to x2 (centre lines)
-proc ::ebbs::layout::htrack {k x1 x2 {half 0.08}} {
+proc ::ebbs::layout::htrack {k x1 x2 {half ""}} {
+    if {$half eq ""} {
+        set half $::ebbs::row::head_pad
+    }
     set y [::ebbs::row::track $k]
     rect metal1 [expr {min($x1, $x2) - $half}] [expr {$y - 0.08}] [expr {max($x1, $x2) + $half}] [expr {$y + 0.08}]
 }
@@ -231,20 +361,74 @@ proc ::ebbs::layout::vwire {x y1 y2 {half 0.08}} {
     rect metal1 [expr {$x - $half}] [expr {min($y1, $y2) - 0.08}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.08}]
 }
 
-# Via1 with Metal1 and Metal2 landings
-proc ::ebbs::layout::via {x y} {
-    set h 0.1
-    rect metal1 [expr {$x - $h - 0.05}] [expr {$y - $h - 0.05}] [expr {$x + $h + 0.05}] [expr {$y + $h + 0.05}]
-    rect metal2 [expr {$x - $h - 0.01}] [expr {$y - $h - 0.05}] [expr {$x + $h + 0.01}] [expr {$y + $h + 0.05}]
-    rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+# Via1 on a Metal2 track, with its Metal1 endcaps along DIR (v or h)
+proc ::ebbs::layout::via {x y {dir v}} {
+    on_track $x
+    set a $::ebbs::row::via_pad_x
+    set b $::ebbs::row::via_pad_y
+    if {$dir eq "h"} {
+        lassign [list $b $a] a b
+    }
+    set cut [expr {$::ebbs::row::rule(M2.a) / 2.0}]
+    rect metal1 [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    rect metal2 [expr {$x - $cut}] [expr {$y - $::ebbs::row::via_pad_y}] [expr {$x + $cut}] [expr {$y + $::ebbs::row::via_pad_y}]
+    rect via1 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
 }
 
-# Vertical Metal2 strap between two vias
-proc ::ebbs::layout::strap {x args} {
-    foreach y $args {
-        via $x $y
+proc ::ebbs::layout::on_track {x} {
+    if {abs([::ebbs::row::m2_track $x] - $x) > 1e-6} {
+        error "x $x is not on a Metal2 track"
     }
-    rect metal2 [expr {$x - 0.11}] [expr {[tcl::mathfunc::min {*}$args] - 0.15}] [expr {$x + 0.11}] [expr {[tcl::mathfunc::max {*}$args] + 0.15}]
+}
+
+# Vertical Metal2 strap on a track through vias at heights Y; each Y may be
+# {y dir} to turn that via's Metal1 endcaps
+proc ::ebbs::layout::strap {x args} {
+    set ys {}
+    foreach spec $args {
+        lassign $spec y dir
+        via $x $y [expr {$dir eq "" ? "v" : $dir}]
+        lappend ys $y
+        foreach kind {nmos pmos} {
+            if {abs($y - [band_via $kind]) < 1e-6} {
+                landing $kind $x
+            }
+        }
+    }
+    set half [expr {$::ebbs::row::rule(M2.a) / 2.0}]
+    set b $::ebbs::row::via_pad_y
+    rect metal2 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $b}] [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + $b}]
+}
+
+# Metal1 under an in-band via, as wide as a contact strip and large enough
+# for M1.d when the strip is short
+proc ::ebbs::layout::landing {kind x} {
+    variable contact
+    set half $::ebbs::row::head_pad
+    foreach c $contact {
+        if {[dict get $c kind] eq $kind && abs([dict get $c x] - $x) <= $::ebbs::row::strap_tolerance + 1e-6} {
+            set x [dict get $c x]
+        }
+    }
+    set h [expr {ceil($::ebbs::row::rule(M1.d) / (2 * $half) / $::ebbs::row::grid) * $::ebbs::row::grid}]
+    set inset $::ebbs::row::rule(Cnt.c)
+    if {$kind eq "nmos"} {
+        set y1 [expr {$::ebbs::row::nmos_band_bottom + $inset}]
+        set y2 [expr {$y1 + $h}]
+    } else {
+        set y2 [expr {$::ebbs::row::pmos_band_top - $inset}]
+        set y1 [expr {$y2 - $h}]
+    }
+    rect metal1 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Via heights inside the bands, on the contact strips
+proc ::ebbs::layout::band_via {kind} {
+    set inset [expr {$::ebbs::row::rule(Cnt.c) + $::ebbs::row::via_pad_y}]
+    if {$kind eq "nmos"} {
+        return [::ebbs::row::snap [expr {$::ebbs::row::nmos_band_bottom + $inset}]]
+    }
+    return [::ebbs::row::snap [expr {$::ebbs::row::pmos_band_top - $inset}]]
 }
 
 # Signal pin: a Metal1 bar made a port
@@ -334,16 +518,14 @@ proc ::ebbs::layout::finish {dir} {
     return $count
 }
 
-# Pin bar on Metal1 track T covering the Metal2 tracks of sites K1 to K2,
-# with Via1 end caps
-proc ::ebbs::layout::pin_bar {name t k1 k2} {
-    set e [expr {$::ebbs::row::rule(V1.a) / 2.0 + $::ebbs::row::rule(V1.c1)}]
+# Pin bar on Metal1 track T through the gate contact at X, long enough to
+# land Via1 on the two Metal2 tracks nearest to it
+proc ::ebbs::layout::pin_bar {name t x} {
+    set left [::ebbs::row::m2_track [expr {$x - $::ebbs::row::site_width / 2.0}]]
+    set right [expr {$left + $::ebbs::row::site_width}]
+    set e $::ebbs::row::via_pad_y
     set y [::ebbs::row::track $t]
-    pin $name [expr {[column $k1] - $e}] [expr {$y - 0.08}] [expr {[column $k2] + $e}] [expr {$y + 0.08}]
-}
-
-# Bar end coordinates for a Metal2 track, for wires that must meet a pin bar
-proc ::ebbs::layout::bar_end {k side} {
-    set e [expr {$::ebbs::row::rule(V1.a) / 2.0 + $::ebbs::row::rule(V1.c1)}]
-    return [::ebbs::row::snap [expr {$side eq "l" ? [column $k] - $e : [column $k] + $e}]]
+    set x1 [expr {min($x - $::ebbs::row::head_pad, $left - $e)}]
+    set x2 [expr {max($x + $::ebbs::row::head_pad, $right + $e)}]
+    pin $name $x1 [expr {$y - $::ebbs::row::rule(M1.a) / 2.0}] $x2 [expr {$y + $::ebbs::row::rule(M1.a) / 2.0}]
 }

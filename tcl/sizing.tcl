@@ -103,8 +103,8 @@ proc ::ebbs::sizing::widths {topo sizing} {
     }
     dict for {dev w} $widths {
         set kind [dict get $topo devices $dev kind]
-        if {$w < $::ebbs::row::contact_width_min - 1e-9} {
-            error "device $dev: $w um is under the contact width $::ebbs::row::contact_width_min um"
+        if {$w < $::ebbs::row::width_min - 1e-9} {
+            error "device $dev: $w um is under the kit's minimum width $::ebbs::row::width_min um"
         }
         if {$w > [::ebbs::row::band $kind] + 1e-9} {
             error "device $dev: $w um is over the $kind band of [::ebbs::row::band $kind] um"

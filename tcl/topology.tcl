@@ -137,9 +137,12 @@ proc ::ebbs::topology::validate {topo} {
         }
     }
     set nets {}
+    set terminals {}
     dict for {dev d} [dict get $topo devices] {
         foreach pin {d g s b} {
-            dict incr nets [dict get $d $pin]
+            set net [dict get $d $pin]
+            dict incr nets $net
+            dict lappend terminals $net $dev $pin
         }
     }
     foreach port $ports {
@@ -176,6 +179,22 @@ proc ::ebbs::topology::validate {topo} {
             }
         }
     }
+
+    # A net on one terminal only is most often a misspelt name, which leaves
+    # the right net on one terminal too, so every such net is named. They are
+    # looked for after the stacks, whose messages say more about a broken chain.
+    set loose {}
+    dict for {net count} $nets {
+        if {$count == 1 && $net ni $ports} {
+            lassign [dict get $terminals $net] dev pin
+            set terminal [dict get {d drain g gate s source b bulk} $pin]
+            lappend loose "topology of $name: net $net reaches only the $terminal ($pin) of $dev and is not a port"
+        }
+    }
+    if {[llength $loose]} {
+        error [join $loose \n]
+    }
+
     dict for {param f} [dict get $topo free] {
         set kinds {}
         dict for {dev d} [dict get $topo devices] {

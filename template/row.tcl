@@ -4,23 +4,37 @@ namespace eval ::ebbs::row {
     # KIT RULES THE ROW IS BUILT FROM (SG13G2 layout rules, um)
     variable rule
     array set rule {
+        Gat.a   0.13
         Gat.b   0.18
         Gat.c   0.18
+        Gat.d   0.07
         NW.c    0.31
         NW.d    0.31
         pSD.i   0.30
         pSD.j   0.30
+        pSD.c   0.18
         pSD.d1  0.03
         NW.e    0.24
         Cnt.a   0.16
-        Cnt.e   0.14
+        Cnt.b   0.18
         Cnt.c   0.07
+        Cnt.d   0.07
+        Cnt.e   0.14
+        Cnt.f   0.11
         Act.a   0.15
         Act.b   0.21
+        Act.c   0.23
         M1.a    0.16
         M1.b    0.18
+        M1.c1   0.05
+        M1.d    0.09
         V1.a    0.19
+        V1.c    0.01
         V1.c1   0.05
+        M2.a    0.20
+        M2.b    0.21
+        M2.c    0.005
+        M2.c1   0.05
     }
 
     # FIXED CHOICES
@@ -33,7 +47,6 @@ namespace eval ::ebbs::row {
     variable site_name EbbsSite
     variable gate_length 0.13
     variable grid 0.005
-    variable contact_width_min 0.30     ;# narrowest diffusion that takes a contact without a dogbone
     variable pin_length 0.77            ;# Metal1 bar that lands Via1 on two Metal2 tracks
 }
 
@@ -108,6 +121,68 @@ namespace eval ::ebbs::row {
         }
     }
     unset k y
+}
+
+# DIFFUSION CHAINS
+# Gates sit at the rule pitch inside a chain; only the cell edges and the
+# Metal2 straps are on the site grid.
+namespace eval ::ebbs::row {
+    variable gate_half [snap [expr {$rule(Gat.a) / 2.0}]]
+    variable width_min $rule(Act.a)
+    # narrowest diffusion that takes a contact without a dogbone pad
+    variable contact_width_min [snap [expr {$rule(Cnt.a) + 2 * $rule(Cnt.c)}]]
+    variable contacted_pitch [snap [expr {$rule(Gat.a) + 2 * $rule(Cnt.f) + $rule(Cnt.a)}]]
+    variable uncontacted_pitch [snap [expr {$rule(Gat.a) + $rule(Gat.b)}]]
+    # series devices of unequal width: the wider one keeps its Act.c overhang
+    variable stepped_pitch [snap [expr {$rule(Gat.a) + $rule(Act.c) + $rule(Gat.d)}]]
+    variable dogbone_pitch [snap [expr {$rule(Gat.a) + 2 * ($rule(Gat.d) + $rule(Cnt.c)) + $rule(Cnt.a)}]]
+    variable diffusion_break $rule(Act.b)
+    variable edge_space [snap [expr {$rule(Act.b) / 2.0}]]
+    # PMOS diffusion at the edge keeps NW.c and pSD.c in the next cell over,
+    # where abutting cells' wells and implants merge
+    variable nwell_overhang [snap [expr {$rule(NW.c) - $edge_space}]]
+    variable psd_overhang [snap [expr {$rule(pSD.c) - $edge_space}]]
+
+    # Gate contact head, and the closest a neighbouring gate may come to it
+    variable head [snap [expr {$rule(Cnt.a) + 2 * $rule(Cnt.d)}]]
+    variable head_clearance [snap [expr {$head / 2.0 + $rule(Gat.b) + $gate_half}]]
+    variable head_pitch [snap [expr {$head + $rule(Gat.b)}]]
+    # heads on neighbouring tracks: Gat.b measured corner to corner
+    set rise [expr {$track_pitch - $head}]
+    variable head_corner_pitch [snap [expr {$head + ceil(sqrt($rule(Gat.b) ** 2 - $rise ** 2) / $grid) * $grid}]]
+    unset rise
+    variable head_pad [snap [expr {$rule(Cnt.a) / 2.0 + $rule(M1.c1)}]]
+
+    # A Metal1 wire at a contact column that passes a contacted gate
+    variable wire_pass [snap [expr {$head_pad + $rule(M1.b) + $rule(M1.a) / 2.0}]]
+
+    # Via1 landing: cut, Metal1 side and endcap enclosure
+    variable via_pad_x [snap [expr {$rule(V1.a) / 2.0 + $rule(V1.c)}]]
+    variable via_pad_y [snap [expr {$rule(V1.a) / 2.0 + $rule(V1.c1)}]]
+    # A Via1 on its Metal2 track may sit this far off the contact strip
+    # below it (strip as wide as a head pad); the joined Metal1 still keeps
+    # M1.b to the strip of the next column.
+    variable strap_tolerance [snap [expr {$contacted_pitch - $head_pad - $rule(M1.b) - $via_pad_x}]]
+}
+
+# Centre of a contact from the gate centre, for a device of width W
+proc ::ebbs::row::contact_offset {w} {
+    variable rule
+    variable gate_half
+    variable contact_width_min
+    if {$w >= $contact_width_min - 1e-9} {
+        set space $rule(Cnt.f)
+    } else {
+        set space [expr {$rule(Gat.d) + $rule(Cnt.c)}]
+    }
+    return [snap [expr {$gate_half + $space + $rule(Cnt.a) / 2.0}]]
+}
+
+# Metal2 track x nearest to X
+proc ::ebbs::row::m2_track {x} {
+    variable site_width
+    variable m2_offset
+    return [snap [expr {$m2_offset + round(($x - $m2_offset) / $site_width) * $site_width}]]
 }
 
 # Checks on the derived numbers; a template that breaks a rule does not load.

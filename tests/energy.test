@@ -96,6 +96,23 @@ test energy-3.2 {a netlist with no wiring capacitors fails the strip} -body {
     ::ebbs::energy::strip_wiring $cell [file join $scratch cap.nowire.spice]
 } -returnCodes error -match glob -result {*has no wiring capacitors*}
 
+# Hand sums of the Cw lines of wired_sum.spice: on D 0.22 + 0.01 + 0.35 =
+# 0.58 fF (D first, D second and D as the second node after VSS); on Q 0.22 fF
+test energy-3.3 {wiring capacitance of a net sums its Cw lines in either node order} -body {
+    set cell [::ebbs::energy::cell WIRED [file join $cases wired_sum.spice]]
+    list [format %.3f [::ebbs::energy::wiring_cap $cell D]] [format %.3f [::ebbs::energy::wiring_cap $cell Q]]
+} -result {0.580 0.220}
+
+test energy-3.4 {a net with no wiring capacitor fails} -body {
+    set cell [::ebbs::energy::cell WIRED [file join $cases wired_sum.spice]]
+    ::ebbs::energy::wiring_cap $cell RESET_B
+} -returnCodes error -match glob -result {*has no wiring capacitor on RESET_B}
+
+test energy-3.5 {a garbled wiring capacitor line fails} -body {
+    set cell [::ebbs::energy::cell WIRED [file join $cases wired_garbled.spice]]
+    ::ebbs::energy::wiring_cap $cell D
+} -returnCodes error -match glob -result {*unreadable wiring capacitor 'Cw1 D Q'}
+
 # WORST EDGES
 test energy-4.1 {worst clock-to-Q, falling edge larger, either order} -body {
     list \

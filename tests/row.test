@@ -121,12 +121,12 @@ test row-limit-pmos-over {PMOS width one grid step over the band fails} -body {
     pairWidths 0.5 [past [::ebbs::row::band pmos] 0.005]
 } -returnCodes error -match glob -result {device MP:*over the pmos band*}
 
-test row-limit-contact-at {width exactly at the contact minimum passes} -body {
-    dict get [pairWidths $::ebbs::row::contact_width_min 0.5] MN
-} -result [past $::ebbs::row::contact_width_min 0]
+test row-limit-width-at {width exactly at the kit's minimum passes} -body {
+    dict get [pairWidths 0.15 0.5] MN
+} -result 0.150
 
-test row-limit-contact-under {width one grid step under the contact minimum fails} -body {
-    pairWidths [past $::ebbs::row::contact_width_min -0.005] 0.5
-} -returnCodes error -match glob -result {device MN:*under the contact width*}
+test row-limit-width-under {width one grid step under the kit's minimum fails} -body {
+    pairWidths 0.145 0.5
+} -returnCodes error -match glob -result {device MN:*under the kit's minimum width*}
 
 cleanupTests

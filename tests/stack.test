@@ -47,4 +47,17 @@ test stack-unknown-kind {an unknown device kind is refused} -body {
     caseTopology NOKIT nokit
 } -returnCodes error -match glob -result {*device MN: unknown kind 'nokit_nmos'*}
 
+# ONE-TERMINAL NETS
+test net-misspelt {a misspelt net on one terminal is refused, naming net, device and terminal} -body {
+    caseTopology MISSPELT net_misspelt
+} -returnCodes error -match glob -result {*net nl reaches only the source (s) of MN2 and is not a port*}
+
+test net-two-terminals {the same net spelt right, on two terminals, is accepted} -body {
+    dict get [caseTopology SPELT net_spelt] devices MN2 s
+} -result n1
+
+test net-port {a port on one terminal is accepted} -body {
+    dict get [caseTopology TIEHI net_port] devices MP d
+} -result Y
+
 cleanupTests

@@ -12,13 +12,13 @@ module DFFR_X1 (CLK, D, RESET_B, Q);
     else state <= D;
   assign Q = state;
   specify
-    (posedge CLK => (Q +: D)) = (0.274, 0.3);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.129, 0.129);
-    $setuphold(posedge CLK, posedge D, 0.434, -0.391);
-    $setuphold(posedge CLK, negedge D, 0.306, -0.099);
-    $recrem(posedge RESET_B, posedge CLK, 0.434, -0.414);
+    (posedge CLK => (Q +: D)) = (0.241, 0.252);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.117, 0.117);
+    $setuphold(posedge CLK, posedge D, 0.353, -0.309);
+    $setuphold(posedge CLK, negedge D, 0.271, -0.134);
+    $recrem(posedge RESET_B, posedge CLK, 0.364, -0.332);
     $width(posedge CLK, 0.255);
-    $width(negedge CLK, 0.418);
+    $width(negedge CLK, 0.383);
     $width(negedge RESET_B, 0.255);
   endspecify
 endmodule

@@ -51,10 +51,10 @@ latch master -store m1 -forward {MFN MFP} -feedback {MKN1 MKN2 MKP1 MKP2} -clock
 latch slave -store s1 -forward {MLN1 MLN2 MLP1 MLP2} -feedback {MBN1 MBN2 MBP1 MBP2} -clocked 1
 storage m1 m2 s1 s2
 
-# FREE WIDTHS: the range tops keep Metal1 tracks 3, 7 and 8 clear
-free clk -min 0.30 -max 0.74
-free write -min 0.30 -max 0.74
-free keeper_n -min 0.30 -max 0.42
-free keeper_p -min 0.30 -max 0.42
+# FREE WIDTHS: from the kit's minimum, with dogbone pads under 0.30
+free clk -min 0.15 -max 0.74
+free write -min 0.15 -max 0.74
+free keeper_n -min 0.15 -max 0.42
+free keeper_p -min 0.15 -max 0.42
 
 function Q -flop {clock CLK data D clear RESET_B}

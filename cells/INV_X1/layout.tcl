@@ -1,21 +1,18 @@
-begin [dict get $topo name] 3 $topo $widths
-nwell
-place MN 1
-place MP 1 0
-poly_join MN MP
+begin [dict get $topo name] $topo $widths
+chains {
+    nmos {VSS MN +Y}
+    pmos {VDD MP +Y}
+} {{MN MP}} {MN 4}
 
-# SUPPLIES
-rail MN l
-rail MP l
+# OUTPUT: drains joined past the gate contact, pin bar over a Metal2 track
+set y [cx nmos Y]
+set t6 [::ebbs::row::track $::ebbs::row::pmos_gate_track]
+stub nmos $y $t6
+stub pmos $y $t6
+set m2 [::ebbs::row::m2_track [expr {$y + $::ebbs::row::site_width / 2.0}]]
+pin Y [expr {$y - 0.08}] [expr {$t6 - 0.08}] [expr {$m2 + $::ebbs::row::via_pad_y}] [expr {$t6 + 0.08}]
 
-# OUTPUT: both drains joined by a wide bar on the Metal2 track of site 2
-set right [bar_end 2 r]
-set left [expr {[column 2] - ($right - [column 2])}]
-set x [expr {[sd MN r] - 0.13}]
-m1 $x [expr {[get MN ybot] + 0.07}] $right [expr {[get MN ytop] - 0.07}]
-m1 $x [expr {[get MP ybot] + 0.07}] $right [expr {[get MP ytop] - 0.07}]
-m1 $left [expr {[get MN ybot] + 0.07}] $right [expr {[get MP ytop] - 0.07}]
-pin_bar Y $::ebbs::row::pmos_gate_track 1 2
-
-# INPUT
-pin_bar A $::ebbs::row::nmos_gate_track 0 1
+# INPUT: a bar this short needs a little more height for M1.d
+set t4 [::ebbs::row::track $::ebbs::row::nmos_gate_track]
+set a [get MN x]
+pin A [expr {[column 0] - $::ebbs::row::via_pad_y}] [expr {$t4 - 0.09}] [expr {$a + $::ebbs::row::head_pad}] [expr {$t4 + 0.09}]

@@ -1,5 +1,5 @@
-begin TAP 2 $topo $widths
-nwell
+begin TAP $topo $widths
+frame 2
 set h $::ebbs::row::height
 
 # Substrate tie on VSS: p+ diffusion in its own pSD of at least pSD.k,

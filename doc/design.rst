@@ -1,0 +1,217 @@
+Ebbs design note
+================
+
+Ebbs cells sit on a row of their own and are drawn by Tcl procedures in batch
+Magic. Each cell is given by its topology, its sizing and a placement of its
+devices in diffusion chains.
+
+Row
+---
+
+We keep the row numbers in one template, which the generators, the implant
+step, the LEF writer and the sizing bounds all read. The band heights and
+spacings are derived there from the kit's layout rules, and a template whose
+derived numbers break a rule does not load.
+
+=============================  ==============================================
+item                           value
+=============================  ==============================================
+height                         4.62 um, 11 Metal1 tracks at 0.42 um
+site                           EbbsSite, 0.48 um wide
+Metal2 tracks                  x = 0.24 um + k x 0.48 um
+rails                          VSS at the bottom, VDD at the top, Metal1
+                               0.44 um wide, centred on the cell edge
+NMOS band                      y = 0.33 to 1.46 um (1.13 um)
+PMOS band                      y = 2.74 to 4.29 um (1.55 um)
+NWell and pSD edge             y = 2.10 um
+NWell top                      4.93 um (NW.c above the cell top)
+overhang past the cell sides   NWell 0.205 um, pSD 0.075 um
+signal pin tracks              2 to 9
+=============================  ==============================================
+
+NMOS diffusion is placed against the VSS rail and PMOS diffusion against the
+VDD rail. The rail-side band edge is 0.33 um from the row edge rather than the
+0.27 um of the poly end cap, because the contact strip of a diffusion must
+keep M1.b from the rail. On the gap side the NMOS band ends 0.22 um (Cnt.e
+plus half of Cnt.a) below track 4 and the PMOS band as far above track 6, so
+that gate contacts on those tracks leave track 5 free between them. The 1.28 um
+gap holds NW.c and NW.d with the well and pSD edges in its middle, and a
+wiring allowance for gate contacts and one Metal1 track. A device narrower
+than its band leaves more of the gap free, and its gate contact may then sit
+on any track between the two diffusions.
+
+The pSD band is one rectangle over the full cell width from the well edge to
+the cell top. A KLayout step adds it to the GDS after Magic writes the cell,
+to avoid pSD notches between abutted cells, and the GDS is therefore the view
+that sign-off judges.
+
+A PMOS diffusion may sit half of Act.b from the cell side. The NWell and the
+pSD band are drawn past both sides by NW.c and pSD.c less half of Act.b,
+which encloses such a diffusion inside the abutted neighbour, where the wells
+and implants of the two cells merge.
+
+Signal pins are Metal1 bars, each long enough to land Via1 on two Metal2
+tracks. All other Metal1 and every Metal2 strap are covered by OBS in the
+LEF.
+
+Placement
+---------
+
+We place gates at the kit's rule pitch inside a diffusion chain. Only the
+cell edges and the Metal2 straps are on the site grid. Every diffusion keeps
+half of Act.b from a cell edge, which lets cells abut in any order and flip.
+
+=====================================================  =====  ==========================
+spacing                                                um     from
+=====================================================  =====  ==========================
+gates with a contact between them                      0.51   Gat.a + 2 Cnt.f + Cnt.a
+gates of equal width in a series stack                 0.31   Gat.a + Gat.b
+gates of unequal width in a series stack               0.43   Gat.a + Act.c + Gat.d
+dogbone pair (two devices under 0.30 um, one contact)  0.57   Gat.a + 2 (Gat.d + Cnt.c)
+                                                              + Cnt.a
+diffusion break                                        0.21   Act.b
+gate-contact heads of neighbouring columns, one track  0.48   head + Gat.b
+heads on neighbouring tracks                           0.435  Gat.b corner to corner
+head to the next gate                                  0.395  head / 2 + Gat.b + Gat.a / 2
+contact to gate where a Metal1 wire passes the heads   0.39   pad + M1.b + M1.a / 2
+strapped contact off its Metal2 track, at most         0.095  0.51 - pad - M1.b - Via1 pad
+=====================================================  =====  ==========================
+
+A gate-contact head is 0.30 um across (Cnt.a + 2 Cnt.d). The pad is the
+half-width of the Metal1 over a contact (0.13 um), and the Via1 pad the
+half-width of the Metal1 under a Via1 (0.105 um).
+
+Every Metal2 strap and its Via1 sit on a Metal2 track, and the Via1 procedure
+refuses an x off a track. The contact under a strap may stay up to 0.095 um
+off the track, where the Metal1 joining the two still keeps M1.b to the next
+contact strip. Further off, the contact moves and the diffusion takes up the
+difference. Joints of one net in both chains share a strap where they can.
+
+A chain is written as nets and devices in turn, left to right, and a net
+between two devices is their shared diffusion. A net without a mark is a
+contacted joint. The marks are:
+
+- ``~`` an uncontacted joint inside a series stack
+- ``*`` a contact under a Metal2 strap
+- ``+`` a contact far enough from its gates for a Metal1 wire to pass their
+  gate-contact heads
+- ``|`` a diffusion break
+
+For example, ``VSS MDN1 ~nd MDN2 *dg MWN`` is the data NAND stack followed by
+the master write gate on a strapped ``dg`` joint. Each cell also lists its
+columns (the devices whose gates share one x) and the track of each gate
+contact. An NMOS and a PMOS gate of one column on the same net are joined in
+poly, and split gates need a contact each. Neighbouring columns are spaced so
+that their gate-contact heads keep Gat.b.
+
+The loader refuses a chain with a joint that is not a terminal of the devices
+beside it. It also refuses an uncontacted joint on a net that a port or any
+other terminal reaches, because nothing could be wired to it.
+
+Devices come from the kit's Magic generator as single fingers with the gate
+contact on the gap side only, via coverage 0 and ports off. Each is drawn in a
+scratch cell and flattened into place with its source and drain removed,
+because the chains paint their own joints. The channel is then trimmed to the
+sized width at its rail-side edge, keeping the Gat.c end cap, because the
+generator rounds the width to 0.01 um. Where a joint narrows, the wider device
+keeps its full width for Act.c (0.23 um) from its gate. Devices under 0.30 um
+get dogbone pads at their contacts, Gat.d from the gate.
+
+Flip-flop topology
+------------------
+
+DFFR_X1 is a rising-edge D flip-flop whose RESET_B low clears Q. It is a
+master-slave pair of static latches with transmission-gate writes and one
+local clock inverter pair. The master loop has an unclocked weak keeper that
+the write must overpower, and the slave loop has a clocked feedback.
+
+========================  ======================  ==============================
+stage                     devices                 function
+========================  ======================  ==============================
+clock inverters           MCN1, MCP1, MCN2, MCP2  clkn = !CLK, clkp = !clkn
+data gate                 MDN1, MDN2, MDP1, MDP2  dg = !(D & RESET_B)
+master write gate         MWN, MWP                dg to m1 while CLK is low
+master forward inverter   MFN, MFP                m2 = !m1
+master keeper             MKN1, MKN2, MKP1, MKP2  m1 = !(m2 & RESET_B), weak
+slave write gate          MSN, MSP                m2 to s1 while CLK is high
+slave forward gate        MLN1, MLN2, MLP1, MLP2  s2 = !(s1 & RESET_B)
+slave feedback            MBN1, MBN2, MBP1, MBP2  s1 = !s2 while CLK is low
+output                    MQN, MQP                Q = !s2
+========================  ======================  ==============================
+
+With RESET_B low the write gate passes a 1 into m1, which is the value the
+keeper NAND holds during reset, and reset does not fight the keeper. The
+storage nodes m1, m2, s1 and s2 are labelled in the layout for the benches.
+
+The sizing loop may change widths but not the topology. The PMOS of the clock
+inverters and of the master write gate are 1.5 times their NMOS width, and
+the Q driver keeps the kit cell's output widths (0.74 um NMOS, 1.12 um PMOS).
+The free widths are:
+
+==============  =====================================  ============
+width           devices                                range (um)
+==============  =====================================  ============
+``clk``         MCN1, MCN2 (MCP1, MCP2 at 1.5 times)   0.15 to 0.74
+``write``       MWN (MWP at 1.5 times)                 0.15 to 0.74
+``keeper_n``    MKN1, MKN2 (series stack)              0.15 to 0.42
+``keeper_p``    MKP1, MKP2                             0.15 to 0.42
+==============  =====================================  ============
+
+The columns run left to right through the clkp inverter, the clkn inverter,
+the data NAND, the master write gate, the keeper, the master forward inverter,
+the slave write gate, the slave feedback, the slave NAND and the output
+inverter. The slave write gate takes two columns, because its NMOS and PMOS
+gates are on opposite clock phases. The NMOS chain breaks only after the
+clock inverters and before the output inverter, with the stacks on
+uncontacted joints (nd, nk, nfn, ns). The PMOS chain breaks after the clock
+inverters and after the keeper, and runs unbroken from the master forward
+inverter to the output. The nets clkp, clkn, dg, m1, m2, s1 and s2 each cross
+from the NMOS to the PMOS chain on a Metal2 strap.
+
+Each gate contact sits on the track of its own net's wire:
+
+=====  ==============================================================
+track  nets
+=====  ==============================================================
+3      D pin, m1 to the forward inverter, s1 to the slave NAND
+4      clkn, from the clock inverters to the slave feedback
+5      CLK pin, RESET_B from the data NAND to the slave NAND, Q pin
+6      clkp, from its strap to the slave feedback
+7      m2 to the keeper, s2 to the slave feedback and the output
+8      dg and m1 between their PMOS contacts
+=====  ==============================================================
+
+The clock phases switch in opposite directions, which makes their coupling
+count up to twice, so they are kept apart with RESET_B between them.
+
+Sign-off
+--------
+
+``signoff run signoff/ebbs.toml`` judges INV_X1, TAP and DFFR_X1 with these
+checks:
+
+==========  ================================================================
+check       what is judged
+==========  ================================================================
+lock        the limits file against the locked copy
+drc         each GDS against the kit's KLayout deck
+abutment    every pair of row cells side by side, in every flip
+lvs         each layout against its CDL
+pex         the extracted netlist that the other checks simulate
+lef         each LEF abstract against its layout
+original    no cell equal to a kit cell in diffusion, poly and Metal1
+logic       the transistors in ngspice against the Verilog and Liberty function
+liberty     the Liberty files as OpenSTA and Yosys read them
+arcs        Liberty figures against fresh ngspice runs
+spec        the spec rows after extraction, at tt and ss
+rebuilt     each committed view against the one just built
+==========  ================================================================
+
+Only a run whose last line is ``SIGNOFF PASS`` is signed off. What is not met
+yet is listed in signoff/pending, one row each with its reason, and a run in
+which only those rows fail ends ``SIGNOFF OPEN``.
+
+Every cell build counts Magic's DRC errors and fails on any. ``make range``
+builds each flip-flop at the low and the high end of every free width (eight
+builds for DFFR_X1) and matches each build against its own CDL through
+``signoff extract``.

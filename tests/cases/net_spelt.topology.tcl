@@ -1,0 +1,7 @@
+# Net n1 reaches exactly two terminals, the drain of MN1 and the source of MN2
+cell SPELT -ports {A B Y VDD VSS} -inputs {A B} -outputs Y
+device MN1 nmos n1 A VSS -w wn
+device MN2 nmos Y B n1 -w wn
+device MP1 pmos Y A VDD -w wp
+device MP2 pmos Y B VDD -w wp
+function Y -logic ~(A&B)

@@ -42,6 +42,7 @@ The characteriser (tcl/charac.tcl, driven by tcl/characterise.tcl) runs our own 
 | verilog/CELL.v | function from the topology file, specify values from the typical Liberty file |
 | doc/datasheets/CELL.rst | one page per cell from both Liberty files and the sizing |
 | doc/kit_comparison.rst | DFFR_X1 beside sg13g2_dfrbpq_1 after extraction, with the run that made it |
+| doc/design.rst | *Ebbs design note*: row, placement, flip-flop topology and sign-off |
 
 Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. Setup, hold, recovery and pulse widths are the least offset at which the flip-flop still stores its value with at most 10% push-out of its clock-to-Q; removal is the least offset with no glitch on Q over a tenth of the supply. Internal energy is the supply energy of an edge less its standing current, and for a rising output less C VDD^2. Leakage states are held for 2 us, because the inner nodes of the series stacks take about a microsecond to settle.
 
@@ -51,16 +52,16 @@ Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. S
 |---|---|---|---|---|---|---|
 | INV_X1 | Y = !A | 3 | 1.44 | 6.65 | sg13g2_inv_1 | kit inverter widths, characterised at tt and ss |
 | TAP | NWell and substrate ties | 2 | 0.96 | 4.44 | none | no transistors |
-| DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 32 | 15.36 | 70.96 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run, characterised at tt and ss |
+| DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 21 | 10.08 | 46.57 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run, characterised at tt and ss |
 
-The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in the CI run of commit 4e33e45 on 2026-12-22 (`bash .ci/run` on a fresh clone): the LVS figure `DFFR_X1.area_um2` = 70.963 and the lef item `DFFR_X1/size`, 15.36 by 4.62 um. The cell is 45% larger than sg13g2_dfrbpq_1. Its 28 devices are single fingers on a 0.96 um gate pitch (two sites per gate, so that a contact fits between gates on the site grid) and the row is 0.84 um taller than the kit's.
+The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in the CI run of commit COMMIT on 2026-12-22 (`bash .ci/run` on a fresh clone): the LVS figure `DFFR_X1.area_um2` = 46.57 and the lef item `DFFR_X1/size`, 10.08 by 4.62 um. The cell is 0.95 times the area of sg13g2_dfrbpq_1 on a row 0.84 um taller. Its gates sit at the kit's rule pitch in diffusion chains (*Ebbs design note*, section Placement).
 
 ## Layout
 
-- Devices are drawn by the PDK's Magic generator procedures (`sg13g2::sg13_lv_nmos_draw`, `sg13g2::sg13_lv_pmos_draw`). Every device is a single finger with its diffusion against its rail.
-- The gate contact is moved to the gap side, on Metal1 track 4 for NMOS and track 6 for PMOS.
-- Metal1 tracks 3, 5, 7 and 8 carry internal wiring. Metal2 appears only as short vertical straps, always under OBS.
-- The KLayout implant step adds one pSD band over the full cell width, from y = 2.10 um to the cell top. TAP gets the band too, starting just above its NWell tie, so that every cell carries pSD up to its top edge and no two bands meet at a corner in flipped rows. The GDS, not the .mag, is what `signoff` judges.
+- Devices are drawn by the PDK's Magic generator procedures (`sg13g2::sg13_lv_nmos_draw`, `sg13g2::sg13_lv_pmos_draw`), one finger each, with their diffusion against their rail. The layout procedures keep the gate and its contact and paint the source and drain joints of each diffusion chain themselves.
+- Gate contacts sit on Metal1 tracks 3 to 7 in the gap between the bands. Horizontal wiring runs on the same tracks, and track 8 joins PMOS drains under the PMOS band.
+- Metal2 appears only as vertical straps on Metal2 tracks, always under OBS.
+- NWell and the KLayout implant step's pSD band run past both cell sides, so that a PMOS diffusion half of Act.b from the edge is enclosed where the neighbour's well and band merge. TAP's band starts just above its NWell tie. The GDS, not the .mag, is what `signoff` judges.
 - The LEF is written by Magic's `lef write`.
 
 ## Folder layout
