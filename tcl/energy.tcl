@@ -572,6 +572,18 @@ proc ::ebbs::energy::bracket {log corner kind edge offsets {where "timing log"}}
     boundary $offsets [dict get $result passes] "$where ($kind, D $edge)"
 }
 
+# Boundary of a fine run between a coarse miss and a coarse capture. The
+# ends repeat offsets that the coarse run has already decided, and a limit
+# that lies on a coarse offset can read either way there within the
+# simulator's noise, so the coarse results stand at the ends.
+proc ::ebbs::energy::fine_boundary {offsets passes {what "search"}} {
+    if {[llength $passes] >= 2} {
+        set passes [lreplace $passes 0 0 0]
+        set passes [lreplace $passes end end 1]
+    }
+    boundary $offsets $passes $what
+}
+
 # Offsets of the coarse run and of the fine run between LOW and HIGH
 proc ::ebbs::energy::coarse_offsets {kind} {
     variable coarse
@@ -671,7 +683,9 @@ proc ::ebbs::energy::timing {jobs {workers 0}} {
     foreach run $runs bounds $brackets log $logs task $tasks {
         lassign $run key cell corner dir kind edge
         set where [file join {*}$task].log
-        lassign [bracket $log $corner $kind $edge [fine_offsets {*}$bounds] $where] - limit
+        set offsets [fine_offsets {*}$bounds]
+        set result [timing_result $log $corner $kind $edge $offsets $where]
+        lassign [fine_boundary $offsets [dict get $result passes] "$where ($kind, D $edge)"] - limit
         dict set results $key ${kind}_${edge}_ps $limit
     }
     return $results

@@ -96,6 +96,19 @@ test energy-3.2 {a netlist with no wiring capacitors fails the strip} -body {
     ::ebbs::energy::strip_wiring $cell [file join $scratch cap.nowire.spice]
 } -returnCodes error -match glob -result {*has no wiring capacitors*}
 
+# FINE SEARCH ENDS
+test energy-2.7 {a fine run that captures D at the coarse miss keeps the coarse result there} -body {
+    ::ebbs::energy::fine_boundary {-100 -75 -50 -25 0} {1 1 1 1 1}
+} -result {-100 -75}
+
+test energy-2.8 {a fine run that misses D at the coarse capture keeps the coarse result there} -body {
+    ::ebbs::energy::fine_boundary {-100 -75 -50 -25 0} {0 0 0 0 0}
+} -result {-25 0}
+
+test energy-2.9 {a fine run that captures and then misses inside the bracket still fails} -body {
+    ::ebbs::energy::fine_boundary {-100 -75 -50 -25 0} {0 1 0 1 1}
+} -returnCodes error -match glob -result {*D is missed at -50 ps after it was captured at -75 ps}
+
 # Hand sums of the Cw lines of wired_sum.spice: on D 0.22 + 0.01 + 0.35 =
 # 0.58 fF (D first, D second and D as the second node after VSS); on Q 0.22 fF
 test energy-3.3 {wiring capacitance of a net sums its Cw lines in either node order} -body {
