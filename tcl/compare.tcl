@@ -353,7 +353,9 @@ Bounds of the plan
 
 The plan asks that the worst clock-to-Q and the worst setup time of DFFR_X1
 are not above those of sg13g2_dfrbpq_1 measured by the same bench, at both
-corners.
+corners. For the compact placement it asks for a clock-only energy at tt, at
+the start widths, of at most 0.65 of the kit cell's, with a wiring share not
+above the kit cell's.
 
 - [clockBound]
 - [bound cq_ps clock-to-Q]

@@ -54,7 +54,7 @@ Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. S
 | TAP | NWell and substrate ties | 2 | 0.96 | 4.44 | none | no transistors |
 | DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 21 | 10.08 | 46.57 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run, characterised at tt and ss |
 
-The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in the CI run of commit COMMIT on 2026-12-22 (`bash .ci/run` on a fresh clone): the LVS figure `DFFR_X1.area_um2` = 46.57 and the lef item `DFFR_X1/size`, 10.08 by 4.62 um. The cell is 0.95 times the area of sg13g2_dfrbpq_1 on a row 0.84 um taller. Its gates sit at the kit's rule pitch in diffusion chains (*Ebbs design note*, section Placement).
+The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in the run at commit d966735 on 2026-12-22: the LVS figure `DFFR_X1.area_um2` = 46.57 and the lef item `DFFR_X1/size`, 10.08 by 4.62 um. The cell is 0.95 times the area of sg13g2_dfrbpq_1 on a row 0.84 um taller. Its gates sit at the kit's rule pitch in diffusion chains (*Ebbs design note*, section Placement).
 
 ## Layout
 
