@@ -306,8 +306,11 @@ proc ::ebbs::layout::cx {kind net {index 0}} {
 }
 
 # Metal1 from the contact strip of KIND at X to height Y
-proc ::ebbs::layout::stub {kind x y {half 0.08}} {
+proc ::ebbs::layout::stub {kind x y {half ""}} {
     variable contact
+    if {$half eq ""} {
+        set half [expr {$::ebbs::row::rule(M1.a) / 2.0}]
+    }
     foreach c $contact {
         if {[dict get $c kind] eq $kind && abs([dict get $c x] - $x) < 1e-6} {
             set y1 [dict get $c y1]
@@ -353,12 +356,8 @@ proc ::ebbs::layout::htrack {k x1 x2 {half ""}} {
         set half $::ebbs::row::head_pad
     }
     set y [::ebbs::row::track $k]
-    rect metal1 [expr {min($x1, $x2) - $half}] [expr {$y - 0.08}] [expr {max($x1, $x2) + $half}] [expr {$y + 0.08}]
-}
-
-# Vertical Metal1 wire at x from y1 to y2 (centre lines)
-proc ::ebbs::layout::vwire {x y1 y2 {half 0.08}} {
-    rect metal1 [expr {$x - $half}] [expr {min($y1, $y2) - 0.08}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.08}]
+    set w [expr {$::ebbs::row::rule(M1.a) / 2.0}]
+    rect metal1 [expr {min($x1, $x2) - $half}] [expr {$y - $w}] [expr {max($x1, $x2) + $half}] [expr {$y + $w}]
 }
 
 # Via1 on a Metal2 track, with its Metal1 endcaps along DIR (v or h)
@@ -518,6 +517,15 @@ proc ::ebbs::layout::finish {dir} {
     return $count
 }
 
+# Pin bar on Metal1 track T from X1 to X2, made taller where a short bar
+# would miss M1.d
+proc ::ebbs::layout::pin_span {name t x1 x2} {
+    set grid [expr {2 * $::ebbs::row::grid}]
+    set h [expr {max($::ebbs::row::rule(M1.a), ceil($::ebbs::row::rule(M1.d) / ($x2 - $x1) / $grid) * $grid)}]
+    set y [::ebbs::row::track $t]
+    pin $name $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}]
+}
+
 # Pin bar on Metal1 track T through the gate contact at X, long enough to
 # land Via1 on the two Metal2 tracks nearest to it
 proc ::ebbs::layout::pin_bar {name t x} {
@@ -527,5 +535,5 @@ proc ::ebbs::layout::pin_bar {name t x} {
     set y [::ebbs::row::track $t]
     set x1 [expr {min($x - $::ebbs::row::head_pad, $left - $e)}]
     set x2 [expr {max($x + $::ebbs::row::head_pad, $right + $e)}]
-    pin $name $x1 [expr {$y - $::ebbs::row::rule(M1.a) / 2.0}] $x2 [expr {$y + $::ebbs::row::rule(M1.a) / 2.0}]
+    pin_span $name $t $x1 $x2
 }

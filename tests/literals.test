@@ -11,6 +11,8 @@ set templateNames {
     height track_pitch site_width m2_offset rail_width rail_inside well_edge
     nwell_top psd_edge nmos_band_bottom nmos_band_top pmos_band_bottom
     pmos_band_top nmos_band pmos_band wiring_allowance well_gap pin_length
+    contacted_pitch uncontacted_pitch stepped_pitch dogbone_pitch head_clearance
+    head_corner_pitch head_pitch wire_pass strap_tolerance nwell_overhang psd_overhang
 }
 
 proc templateValues {} {

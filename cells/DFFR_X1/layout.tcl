@@ -40,7 +40,7 @@ strap $s $yn $yp
 foreach c [list [cx pmos dg 0] [cx pmos dg 1]] {
     stub pmos $c [y 8]
 }
-htrack 8 [cx pmos dg 0] [cx pmos dg 1] 0.08
+htrack 8 [cx pmos dg 0] [cx pmos dg 1] [expr {$::ebbs::row::rule(M1.a) / 2.0}]
 
 # MASTER: m1 on track 3 to the forward inverter, m2 on track 7 to the keeper
 set s [m2 [cx nmos m1]]
@@ -49,7 +49,7 @@ htrack 3 $s [x MFN]
 foreach c [list [cx pmos m1 0] [cx pmos m1 1]] {
     stub pmos $c [y 8]
 }
-htrack 8 [cx pmos m1 0] [cx pmos m1 1] 0.08
+htrack 8 [cx pmos m1 0] [cx pmos m1 1] [expr {$::ebbs::row::rule(M1.a) / 2.0}]
 name m1 [x MKN2] [y 3]
 
 set s [m2 [cx nmos m2]]
@@ -73,4 +73,4 @@ name s2 [x MLN2] [y 7]
 set q [cx nmos Q]
 stub nmos $q [y 5]
 stub pmos $q [y 5]
-pin Q [expr {$q - 0.08}] [expr {[y 5] - 0.08}] [expr {[m2 $q] + 0.145}] [expr {[y 5] + 0.08}]
+pin_span Q 5 [expr {$q - $::ebbs::row::rule(M1.a) / 2.0}] [expr {[m2 [expr {$q + $::ebbs::row::site_width / 2.0}]] + $::ebbs::row::via_pad_y}]

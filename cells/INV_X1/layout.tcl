@@ -10,9 +10,7 @@ set t6 [::ebbs::row::track $::ebbs::row::pmos_gate_track]
 stub nmos $y $t6
 stub pmos $y $t6
 set m2 [::ebbs::row::m2_track [expr {$y + $::ebbs::row::site_width / 2.0}]]
-pin Y [expr {$y - 0.08}] [expr {$t6 - 0.08}] [expr {$m2 + $::ebbs::row::via_pad_y}] [expr {$t6 + 0.08}]
+pin_span Y $::ebbs::row::pmos_gate_track [expr {$y - $::ebbs::row::rule(M1.a) / 2.0}] [expr {$m2 + $::ebbs::row::via_pad_y}]
 
-# INPUT: a bar this short needs a little more height for M1.d
-set t4 [::ebbs::row::track $::ebbs::row::nmos_gate_track]
-set a [get MN x]
-pin A [expr {[column 0] - $::ebbs::row::via_pad_y}] [expr {$t4 - 0.09}] [expr {$a + $::ebbs::row::head_pad}] [expr {$t4 + 0.09}]
+# INPUT
+pin_span A $::ebbs::row::nmos_gate_track [expr {[column 0] - $::ebbs::row::via_pad_y}] [expr {[get MN x] + $::ebbs::row::head_pad}]
