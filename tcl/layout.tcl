@@ -16,10 +16,6 @@ proc ::ebbs::layout::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc ::ebbs::layout::column {k} {
-    return [::ebbs::row::snap [expr {$::ebbs::row::m2_offset + $k * $::ebbs::row::site_width}]]
-}
-
 proc ::ebbs::layout::begin {name topology sizes} {
     variable cell $name
     variable width 0
@@ -311,15 +307,24 @@ proc ::ebbs::layout::stub {kind x y {half ""}} {
     if {$half eq ""} {
         set half [expr {$::ebbs::row::rule(M1.a) / 2.0}]
     }
+    set c [contact_at $kind $x 1e-6]
+    if {$c eq ""} {
+        error "stub: no $kind contact at $x"
+    }
+    set y1 [dict get $c y1]
+    set y2 [dict get $c y2]
+    rect metal1 [expr {$x - $half}] [expr {min($y, $y1)}] [expr {$x + $half}] [expr {max($y, $y2)}]
+}
+
+# The contact of KIND within TOLERANCE of X, or ""
+proc ::ebbs::layout::contact_at {kind x tolerance} {
+    variable contact
     foreach c $contact {
-        if {[dict get $c kind] eq $kind && abs([dict get $c x] - $x) < 1e-6} {
-            set y1 [dict get $c y1]
-            set y2 [dict get $c y2]
-            rect metal1 [expr {$x - $half}] [expr {min($y, $y1)}] [expr {$x + $half}] [expr {max($y, $y2)}]
-            return
+        if {[dict get $c kind] eq $kind && abs([dict get $c x] - $x) <= $tolerance + 1e-6} {
+            return $c
         }
     }
-    error "stub: no $kind contact at $x"
+    return ""
 }
 
 # Magic reports boxes in the units set by "units microns"
@@ -402,12 +407,10 @@ proc ::ebbs::layout::strap {x args} {
 # Metal1 under an in-band via, as wide as a contact strip and large enough
 # for M1.d when the strip is short
 proc ::ebbs::layout::landing {kind x} {
-    variable contact
     set half $::ebbs::row::head_pad
-    foreach c $contact {
-        if {[dict get $c kind] eq $kind && abs([dict get $c x] - $x) <= $::ebbs::row::strap_tolerance + 1e-6} {
-            set x [dict get $c x]
-        }
+    set c [contact_at $kind $x $::ebbs::row::strap_tolerance]
+    if {$c ne ""} {
+        set x [dict get $c x]
     }
     set h [expr {ceil($::ebbs::row::rule(M1.d) / (2 * $half) / $::ebbs::row::grid) * $::ebbs::row::grid}]
     set inset $::ebbs::row::rule(Cnt.c)

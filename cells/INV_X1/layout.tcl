@@ -13,4 +13,4 @@ set m2 [::ebbs::row::m2_track [expr {$y + $::ebbs::row::site_width / 2.0}]]
 pin_span Y $::ebbs::row::pmos_gate_track [expr {$y - $::ebbs::row::rule(M1.a) / 2.0}] [expr {$m2 + $::ebbs::row::via_pad_y}]
 
 # INPUT
-pin_span A $::ebbs::row::nmos_gate_track [expr {[column 0] - $::ebbs::row::via_pad_y}] [expr {[get MN x] + $::ebbs::row::head_pad}]
+pin_span A $::ebbs::row::nmos_gate_track [expr {$::ebbs::row::m2_offset - $::ebbs::row::via_pad_y}] [expr {[get MN x] + $::ebbs::row::head_pad}]
