@@ -1,8 +1,8 @@
 # Ebbs: `make` builds the library, `make test` runs every test and sign-off.
 
 SHELL := /bin/bash
-CELLS := INV_X1 TAP DFFR_X1
-FLOPS := DFFR_X1
+CELLS := INV_X1 TAP DFFR_X1 SDFFR_X1 EDFFR_X1
+FLOPS := DFFR_X1 SDFFR_X1 EDFFR_X1
 CORNERS := tt ss
 TCLSH ?= tclsh
 PYTHON ?= python3
@@ -62,14 +62,16 @@ tcltest:
 pytest:
 	$(PYTHON) -m pytest -q tests/test_liberty.py
 
-# DFFR_X1 beside the kit's flip-flop: `compare` into build/compare, as CI
+# Each flip-flop beside the kit's: `compare` into build/compare, as CI
 # runs it; `comparison` rewrites reports/ and doc/ from a clean tree
+KIT_COMPARED := sg13g2_dfrbpq_1 sg13g2_sdfrbpq_1 sg13g2_mux2_1
+
 compare: extract
-	$(SIGNOFF) extract signoff/ebbs.toml sg13g2_dfrbpq_1
+	$(SIGNOFF) extract signoff/ebbs.toml $(KIT_COMPARED)
 	$(TCLSH) tcl/compare.tcl -out build/compare -report build/compare -doc build/compare
 
 comparison: extract
-	$(SIGNOFF) extract signoff/ebbs.toml sg13g2_dfrbpq_1
+	$(SIGNOFF) extract signoff/ebbs.toml $(KIT_COMPARED)
 	$(TCLSH) tcl/compare.tcl -out build/compare
 
 signoff: library

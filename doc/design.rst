@@ -184,6 +184,86 @@ track  nets
 The clock phases switch in opposite directions, which makes their coupling
 count up to twice, so they are kept apart with RESET_B between them.
 
+Scan and enable flip-flops
+--------------------------
+
+SDFFR_X1 and EDFFR_X1 keep the master, slave and output of DFFR_X1 and
+replace its data NAND with a static mux gate. RESET_B sits in that gate after
+the mux, so that SCD and the hold branch are gated like D and nothing is
+written against the keeper during reset:
+
+=========  ===============================================  ==================
+cell       mux gate                                         select inverter
+=========  ===============================================  ==================
+SDFFR_X1   dg = !((D & !SCE | SCD & SCE) & RESET_B)         sceb = !SCE
+EDFFR_X1   dg = !((D & DE | s1 & !DE) & RESET_B)            deb = !DE
+=========  ===============================================  ==================
+
+The hold branch of EDFFR_X1 reads the slave storage node s1, which carries
+the value of Q. The NMOS side has a select device at VSS and a data device
+above it in each branch, and RESET_B (MXN5) between the branches and dg,
+which makes two graded stacks of three that share MXN5. The PMOS side is the
+dual network: MXP5 alone from VDD, or one of the branch selects or data
+inputs (SCE or SCD, deb or s1) in series with one of the others (sceb or D,
+DE or D). We use the dual rather than the two tristate branches of the kit's
+scan flip-flop, because the dual pairs the same inputs on both sides (D with
+sceb, SCD with SCE). Each column then has one gate net, and no gate crosses
+from one column to another.
+
+A mux writes the master through three NMOS or two PMOS in series, where the
+data NAND of DFFR_X1 uses two NMOS or one PMOS. In schematic transients of
+SDFFR_X1 with the DFFR_X1 keeper (0.30 um), a mux NMOS width of 0.42 um did
+not write a 1 at tt, and 0.55 um did not write a 1 at sf. Both cells
+therefore start with ``mux_n`` at 0.55 um and the keeper at 0.20 um. At
+those widths a 0 and a 1 were written through D and through SCD at tt, ss,
+sf and fs, and EDFFR_X1 wrote through D and held through DE low at the same
+corners. Writes through D also succeeded for keepers of 0.18 to 0.22 um
+(NMOS) and 0.18 to 0.25 um (PMOS), and a 0 was not written with a 0.15 um
+keeper NMOS at tt and fs. The write-margin bench that will bound this is not
+built yet. The free widths and their ranges are those of DFFR_X1.
+
+The mux columns are placed in the order of the table below, so that each
+NMOS stack runs on uncontacted joints and the PMOS pairs share their
+contacts. Both chains break between the first branch and the select
+inverter.
+
+==========  ========================  ========================
+column      SDFFR_X1 gate             EDFFR_X1 gate
+==========  ========================  ========================
+MXN1, MXP3  sceb                      DE
+MXN2, MXP4  D                         D
+MEN, MEP    SCE (inverter)            DE (inverter)
+MXN3, MXP1  SCE                       deb
+MXN4, MXP2  SCD                       s1
+MXN5, MXP5  RESET_B                   RESET_B
+==========  ========================  ========================
+
+The mux nodes nx (NMOS) and z (PMOS) each join contacts on both sides of the
+break. SDFFR_X1 places its clock inverters between the mux and the master
+write gate, so that clkn and clkp do not cross the mux. Its dg crosses the
+clock inverters on track 7 to the write gate, and RESET_B crosses them on
+track 5. EDFFR_X1 has one more long wire, s1 from the slave to the hold
+branch, which needs a track over the master. Its master keeper takes its gate
+contact on track 8 and m2 runs there above the keeper and the forward
+inverter, which leaves track 7 free for s1. Its clock inverters sit at the
+right end, beyond the output, so that s1 does not cross them, and its Q
+drains are joined by a Metal2 strap under the clock wires.
+
+=====  =================================  =================================
+track  SDFFR_X1                           EDFFR_X1
+=====  =================================  =================================
+3      nx, m1, s1                         nx, m1, s1
+4      sceb, clkn                         deb, clkn
+5      SCE pin, RESET_B, Q pin            DE pin, RESET_B, Q pin, CLK pin
+6      D and SCD pins, CLK pin, clkp      D pin, s1 at the hold gate, clkp
+7      dg, m2, s2                         z, s1, s2
+8      z, m1 between PMOS contacts        dg, m2
+=====  =================================  =================================
+
+Track 8 runs over the PMOS diffusion of the mux and of the keeper, so it
+holds only while those devices are at most 0.68 um wide. The mux widths are
+not free widths yet, and the keeper's range ends at 0.42 um.
+
 Sign-off
 --------
 

@@ -48,10 +48,13 @@ Findings
        level and bounds the current at four times the worst leakage state
        (reference states as in case A below).
      - The spec row ``dffr_reset_contention`` of ``signoff run
-       signoff/ebbs.toml`` (benches/reset_contention.sp) at tt and ss.
-       tests/contention.test runs the same deck on a copy of DFFR_X1 whose D
-       is not gated and requires a ratio over 4. The scan, enable and set pins
-       of later cells are still to come (``plan:reset-contention``).
+       signoff/ebbs.toml`` (benches/reset_contention_DFFR_X1.sp) at tt and
+       ss. tcl/contention.tcl writes that deck and those of SDFFR_X1 and
+       EDFFR_X1 over every static level of their other inputs.
+       tests/contention.test runs them on the schematics, and requires a
+       ratio over 100 from a DFFR_X1 whose D is not gated and from an
+       SDFFR_X1 gated in front of its scan mux. The set pins of later cells
+       are still to come (``plan:reset-contention``).
    * - 3
      - Write margin measured on a closed loop
      - A closed latch has two DC solutions and ``.op`` picks one by its
@@ -166,7 +169,9 @@ Each row gives the rule we adopt.
        fail.
      - The reference leakage is taken only from states with RESET_B (and
        SET_B) high, at the same corner.
-     - built for DFFR_X1 (the ``dffr_reset_contention`` spec row)
+     - built for DFFR_X1, SDFFR_X1 and EDFFR_X1 (the
+       ``dffr_reset_contention``, ``sdffr_reset_contention`` and
+       ``edffr_reset_contention`` spec rows)
      - ``plan:reset-contention``
    * - B
      - Reset contention and write margin are tested only through D, never
@@ -174,8 +179,9 @@ Each row gives the rule we adopt.
      - Reset gates the data path after the mux. The contention bench runs
        over every static input state, with both async pins low among them.
        Write margin and function are measured through every mux branch.
-     - not built yet
-     - ``plan:write-margin``
+     - contention bench built over every static state of SDFFR_X1 and
+       EDFFR_X1; write margin and function not built yet
+     - ``plan:write-margin``, ``plan:functional-check``
    * - C
      - Clock-to-Q is bounded only at 4 fF, so the loop can shrink the output
        driver.

@@ -12,10 +12,21 @@ namespace eval ::ebbs::charac {
     variable quick 0.02         ;# ns, slew of edges that only lead up to a measurement
     variable settle 8.0         ;# ns given to every measured edge, at the heaviest load
     variable max_step 0.02      ;# ns; input-pin energies at 10 ps edges need it
+    variable arc_step 0.05      ;# ns, clock and clear arcs: energies within 0.2% of a 4 ps step
+    variable probe_load 2       ;# index of the load of the side-state probes
+    variable probe_settle 2.0   ;# ns after a probed edge
     variable search_step 0.1    ;# ns, within 1 ps of a 5 ps step on clock-to-Q
     variable pushout 1.10       ;# clock-to-Q that still counts as a clean capture
-    variable points 8           ;# offsets in one search deck
+    variable first_points 4     ;# offsets of the first round of a search
+    variable points 1           ;# new offsets of each later round
     variable resolution 0.015   ;# ns, step at which a search stops
+    variable fine 0.003         ;# ns, least step, for limits near zero
+    variable chain 9            ;# searches whose tests share one deck
+    variable observe 2.0        ;# ns after the last edge of a test
+    variable steady 2.5         ;# ns that inputs stand before a clock edge that must take them
+    variable window 0.1         ;# ns either side of the anchor's limit
+    variable pin_settle 3.0     ;# ns given to an edge of the pin-energy decks, at the lightest load
+    variable max_rounds 24
     variable margin 0.05        ;# ns between an energy window and the next edge
 }
 
@@ -158,25 +169,138 @@ proc ::ebbs::charac::expect_level {values name level vdd what} {
 
 # CELL FUNCTIONS
 
-# The flip-flop's pins from its topology: clock, data, clear, output
+# The flip-flop's pins from its topology: clock, data, clear, output, and
+# the scan or enable pins of a flip-flop that has them
 proc ::ebbs::charac::flop_pins {topo} {
+    set name [dict get $topo name]
     set outputs [dict keys [dict get $topo function]]
     if {[llength $outputs] != 1} {
-        error "[dict get $topo name]: a flip-flop here has one output"
+        error "$name: a flip-flop here has one output"
     }
     set out [lindex $outputs 0]
     set spec [dict get $topo function $out]
     if {[lindex $spec 0] ne "-flop"} {
-        error "[dict get $topo name]: $out is not a flip-flop output"
+        error "$name: $out is not a flip-flop output"
     }
     set spec [lindex $spec 1]
-    foreach key {clock data clear} {
-        if {![dict exists $spec $key]} {
-            error "[dict get $topo name]: the characteriser needs a flip-flop with $key"
+    foreach key [dict keys $spec] {
+        if {$key ni {clock data clear scan_in scan_enable enable}} {
+            error "$name: the characteriser has no flip-flop with $key"
         }
     }
-    return [dict create clock [dict get $spec clock] data [dict get $spec data] \
+    foreach key {clock data clear} {
+        if {![dict exists $spec $key]} {
+            error "$name: the characteriser needs a flip-flop with $key"
+        }
+    }
+    if {[dict exists $spec scan_in] != [dict exists $spec scan_enable]} {
+        error "$name: scan_in and scan_enable come together"
+    }
+    if {[dict exists $spec scan_in] && [dict exists $spec enable]} {
+        error "$name: a flip-flop here has scan or enable, not both"
+    }
+    set pins [dict create clock [dict get $spec clock] data [dict get $spec data] \
         clear [dict get $spec clear] out $out]
+    foreach key {scan_in scan_enable enable} {
+        if {[dict exists $spec $key]} {
+            dict set pins $key [dict get $spec $key]
+        }
+    }
+    set names [dict values $pins]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "$name: a pin has two roles in the flip-flop"
+    }
+    foreach pin [dict values [dict remove $pins out]] {
+        if {$pin ni [dict get $topo ports] || [dict get $topo directions $pin] ne "input"} {
+            error "$name: flip-flop pin $pin is not an input"
+        }
+    }
+    return $pins
+}
+
+# Synchronous inputs, in the order that states name them
+proc ::ebbs::charac::data_pins {pins} {
+    set list [list [dict get $pins data]]
+    foreach key {scan_in scan_enable enable} {
+        if {[dict exists $pins $key]} {
+            lappend list [dict get $pins $key]
+        }
+    }
+    return $list
+}
+
+# Levels of the synchronous inputs that load LEVEL through D
+proc ::ebbs::charac::load_levels {pins level} {
+    set levels [dict create [dict get $pins data] $level]
+    foreach {key other} {scan_in 0 scan_enable 0 enable 1} {
+        if {[dict exists $pins $key]} {
+            dict set levels [dict get $pins $key] $other
+        }
+    }
+    return $levels
+}
+
+# Level that a clock edge stores from input LEVELS with Q at Q
+proc ::ebbs::charac::next_state {pins levels q} {
+    set d [dict get $levels [dict get $pins data]]
+    if {[dict exists $pins scan_enable]} {
+        if {[dict get $levels [dict get $pins scan_enable]]} {
+            return [dict get $levels [dict get $pins scan_in]]
+        }
+        return $d
+    }
+    if {[dict exists $pins enable]} {
+        return [expr {[dict get $levels [dict get $pins enable]] ? $d : $q}]
+    }
+    return $d
+}
+
+# Liberty next_state of the ff group
+proc ::ebbs::charac::next_state_text {pins} {
+    set d [dict get $pins data]
+    if {[dict exists $pins scan_enable]} {
+        set se [dict get $pins scan_enable]
+        return "($se&[dict get $pins scan_in])|(!$se&$d)"
+    }
+    if {[dict exists $pins enable]} {
+        set de [dict get $pins enable]
+        return "($de&$d)|(!$de&IQ)"
+    }
+    return $d
+}
+
+# Every combination of levels of the synchronous inputs
+proc ::ebbs::charac::data_states {pins} {
+    set states [list {}]
+    foreach pin [data_pins $pins] {
+        set next {}
+        foreach state $states {
+            foreach level {0 1} {
+                lappend next [dict merge $state [list $pin $level]]
+            }
+        }
+        set states $next
+    }
+    return $states
+}
+
+# Liberty condition of pins at levels: CLK&!D
+proc ::ebbs::charac::condition {levels} {
+    set terms {}
+    dict for {pin level} $levels {
+        lappend terms [expr {$level ? $pin : "!$pin"}]
+    }
+    return [join $terms &]
+}
+
+# Programs {PIN {0 edges}} that take pins from 0 to LEVELS at time T
+proc ::ebbs::charac::raised {levels t} {
+    variable quick
+    set programs {}
+    dict for {pin level} $levels {
+        dict set programs $pin [list 0 [expr {$level ? [list [list $t 1 $quick]] : {}}]]
+    }
+    return $programs
 }
 
 # Sense and one-input function of a single-input gate
@@ -221,7 +345,7 @@ proc ::ebbs::charac::run {experiments} {
     foreach e $experiments {
         lappend tasks [lindex $e 0]
     }
-    set logs [::ebbs::spice::pool $tasks]
+    set logs [pool $tasks]
     set facts {}
     foreach e $experiments log $logs {
         lassign $e task reader owner
@@ -232,6 +356,33 @@ proc ::ebbs::charac::run {experiments} {
         dict set facts $owner $found
     }
     return $facts
+}
+
+# Logs of TASKS. A deck that stops on a time step too small is run once
+# more with Gear integration: near a metastable capture the floating inner
+# node of a feedback stack can stall the trapezoidal rule. Every other
+# failure stands, and so does a second one.
+proc ::ebbs::charac::pool {tasks} {
+    if {![catch {::ebbs::spice::pool $tasks} logs]} {
+        return $logs
+    }
+    set again {}
+    foreach line [split $logs \n] {
+        if {![regexp {^ngspice failed on (\S+)\.sp: .*Timestep too small} $line -> deck]} {
+            error $logs
+        }
+        set file $deck.sp
+        set text [::ebbs::slurp "deck" $file]
+        if {![regsub -line {^\.options .*$} $text {& method=gear} text]} {
+            error "$file: no .options line to add Gear integration to"
+        }
+        set fh [open $file w]
+        puts -nonewline $fh $text
+        close $fh
+        lappend again [list [file dirname $file] [file tail $deck]]
+    }
+    ::ebbs::spice::pool $again
+    return [lmap task $tasks {::ebbs::spice::log $task 0}]
 }
 
 # GATE TIMING: one deck per input slew, one copy per load
@@ -469,105 +620,354 @@ proc ::ebbs::charac::leakage_result {facts} {
     return [dict create leakage $list cell_leakage [expr {$sum / [llength $list]}]]
 }
 
+# FLIP-FLOP STATES
+
+# Programs that store Q with a clock pulse and then hold the clock at
+# CLOCKLEVEL and the synchronous inputs at LEVELS from 4.5 ns, with the
+# clear pin released at 0.5 ns; every program starts low
+proc ::ebbs::charac::state_programs {pins levels q clockLevel} {
+    variable quick
+    set clockEdges [list [list 2.5 1 $quick] [list 3.5 0 $quick]]
+    if {$clockLevel} {
+        lappend clockEdges [list 4.0 1 $quick]
+    }
+    set programs [dict create [dict get $pins clear] [list 0 [list [list 0.5 1 $quick]]] \
+        [dict get $pins clock] [list 0 $clockEdges]]
+    set loaded [load_levels $pins $q]
+    foreach pin [data_pins $pins] {
+        set edges {}
+        set now 0
+        foreach {t level} [list 0.5 [dict get $loaded $pin] 4.5 [dict get $levels $pin]] {
+            if {$level != $now} {
+                lappend edges [list $t $level $quick]
+                set now $level
+            }
+        }
+        dict set programs $pin [list 0 $edges]
+    }
+    return $programs
+}
+
+# Programs of a state in reset: the clear pin low throughout
+proc ::ebbs::charac::reset_programs {pins levels clockLevel} {
+    variable quick
+    set programs [dict create [dict get $pins clear] {0 {}} \
+        [dict get $pins clock] [list 0 [expr {$clockLevel ? [list [list 2.0 1 $quick]] : {}}]]]
+    return [dict merge $programs [raised $levels 2.5]]
+}
+
+# Side states in which an input decides what the master takes, each
+# {levels q}: the other synchronous inputs and the level Q holds, or an
+# empty q where Q does not matter
+proc ::ebbs::charac::pin_sides {pins pin} {
+    set data [dict get $pins data]
+    if {$pin eq $data} {
+        return [list [list [dict remove [load_levels $pins 0] $pin] ""]]
+    }
+    if {[dict exists $pins scan_in] && $pin eq [dict get $pins scan_in]} {
+        return [list [list [dict create $data 0 [dict get $pins scan_enable] 1] ""]]
+    }
+    if {[dict exists $pins scan_enable] && $pin eq [dict get $pins scan_enable]} {
+        set scan [dict get $pins scan_in]
+        return [list [list [dict create $data 0 $scan 1] ""] [list [dict create $data 1 $scan 0] ""]]
+    }
+    if {[dict exists $pins enable] && $pin eq [dict get $pins enable]} {
+        return [list [list [dict create $data 1] 0] [list [dict create $data 0] 1]]
+    }
+    error "flip-flop: $pin is not a synchronous input"
+}
+
+# Side states of the setup and hold searches of PIN: those of the energy
+# copies, with the other data input of a scan flip-flop at both levels, as
+# its level moves the setup of D and SCD by over 5%
+proc ::ebbs::charac::search_sides {pins pin} {
+    set sides [lmap side [pin_sides $pins $pin] {lindex $side 0}]
+    if {![dict exists $pins scan_enable]} {
+        return $sides
+    }
+    set other [expr {$pin eq [dict get $pins data] ? [dict get $pins scan_in] : [dict get $pins data]}]
+    if {$pin ni [list [dict get $pins data] [dict get $pins scan_in]]} {
+        return $sides
+    }
+    set list {}
+    foreach side $sides {
+        foreach level {0 1} {
+            lappend list [dict replace $side $other $level]
+        }
+    }
+    return $list
+}
+
+# Input states of the leakage table: every state of the synchronous inputs,
+# or for scan those of D with SCE low and of SCD with SCE high, as the kit
+# lists them
+proc ::ebbs::charac::leakage_inputs {pins} {
+    if {![dict exists $pins scan_enable]} {
+        return [data_states $pins]
+    }
+    set list {}
+    foreach level {0 1} {
+        lappend list [load_levels $pins $level]
+    }
+    foreach level {0 1} {
+        set levels [load_levels $pins 0]
+        dict set levels [dict get $pins scan_in] $level
+        dict set levels [dict get $pins scan_enable] 1
+        lappend list $levels
+    }
+    return $list
+}
+
+# Leakage states of a flip-flop: reset states, then every clock level,
+# input state and stored level with the clear pin high
+proc ::ebbs::charac::flop_states {pins} {
+    dict with pins {}
+    set states {}
+    foreach c {0 1} {
+        foreach d {0 1} {
+            set levels [load_levels $pins $d]
+            set when [condition [dict merge [list $clock $c] $levels [list $clear 0 $out 0]]]
+            lappend states [list $when [reset_programs $pins $levels $c] 0]
+        }
+    }
+    foreach c {0 1} {
+        foreach levels [leakage_inputs $pins] {
+            foreach q {0 1} {
+                set when [condition [dict merge [list $clock $c] $levels [list $clear 1 $out $q]]]
+                lappend states [list $when [state_programs $pins $levels $q $c] $q]
+            }
+        }
+    }
+    return $states
+}
+
 # FLIP-FLOP TIMING
-# Clock arcs: Q rises on the first measured clock edge and falls on the second
-proc ::ebbs::charac::flop_clock {dir corner net cell pins} {
+
+# Side states of the clock arcs: pairs of input states, the first storing
+# a 1 over a 0 and the second a 0 over a 1
+proc ::ebbs::charac::clock_sides {pins} {
+    set rises {}
+    set falls {}
+    foreach levels [data_states $pins] {
+        if {[next_state $pins $levels 0] == 1} {
+            lappend rises $levels
+        }
+        if {[next_state $pins $levels 1] == 0} {
+            lappend falls $levels
+        }
+    }
+    if {![llength $rises] || [llength $rises] != [llength $falls]} {
+        error "flip-flop: [llength $rises] input states store a 1 and [llength $falls] store a 0"
+    }
+    return [lmap rise $rises fall $falls {list $rise $fall}]
+}
+
+# Side states of the clear arcs: each clock level with each input state
+proc ::ebbs::charac::clear_sides {pins} {
+    set sides {}
+    foreach clockLevel {0 1} {
+        foreach levels [data_states $pins] {
+            lappend sides [list $clockLevel $levels]
+        }
+    }
+    return $sides
+}
+
+# Clock and clear arcs of one slew. Where an arc has several side states, a
+# short probe deck at one load times them all and the tables are measured
+# for the slowest alone, because a copy of each state at every load would
+# make the clear deck of SDFFR_X1 eighty copies long. The states differ
+# ahead of the master write gate, by about 1% of the delay in DFFR_X1, so
+# the slowest at the probe load may trail another by that much elsewhere.
+
+# Clock arcs: Q rises on the first measured clock edge and falls on the
+# second. SIDES are pairs of input states; MODE is full or probe.
+proc ::ebbs::charac::clock_deck {dir corner net cell pins i sides mode} {
     variable slews
-    variable loads
     variable settle
+    variable probe_settle
     variable quick
     variable margin
     set vdd [dict get $corner vdd]
-    dict with pins {}
-    set experiments {}
-    foreach slew $slews i [range [llength $slews]] {
-        set r [ramp $slew]
-        set hold [expr {$r + $settle}]
-        set t1 [expr {4.5 + $r / 2.0}]
-        set t2 [expr {$t1 + 2 * $hold}]
-        set stop [expr {$t2 + $hold}]
-        set copies {}
-        set measures {}
-        foreach load $loads j [range [llength $loads]] {
-            set inputs [dict create \
-                $clear [list 0 [list [list 0.5 1 $quick]]] \
-                $data [list 0 [list [list 2.0 1 $quick] [list [expr {$t1 + $hold + $r / 2.0 + 0.5}] 0 $quick]]] \
-                $clock [list 0 [list [list $t1 1 $slew] [list [expr {$t1 + $hold}] 0 $slew] [list $t2 1 $slew]]]]
-            lappend copies [dict create tag $j inputs $inputs loads [list $out $load]]
-            set node [string tolower $out]_$j
-            foreach {edge t direction} [list a $t1 rise b $t2 fall] {
-                set from [expr {$t - $r / 2.0 - $margin}]
-                set to [expr {$t + $hold - $r / 2.0 - $margin}]
-                lappend measures [level_at w$edge$j $node $from]
-                lappend measures [crossing t$edge$j $node [expr {$vdd / 2.0}] $direction [expr {$t - $r / 2.0}]]
-                lappend measures {*}[slew_lines s$edge$j $node $direction [expr {$t - $r / 2.0}] $vdd]
-                lappend measures {*}[window e$edge$j $j $from $to]
-                lappend measures [level_at v$edge$j $node $to]
+    set clock [dict get $pins clock]
+    set out [dict get $pins out]
+    set slew [lindex $slews $i]
+    set r [ramp $slew]
+    set full [expr {$mode eq "full"}]
+    set hold [expr {$r + ($full ? $settle : $probe_settle)}]
+    set t1 [expr {4.5 + $r / 2.0}]
+    set t2 [expr {$t1 + 2 * $hold}]
+    set stop [expr {$t2 + $hold}]
+    set change [expr {$t1 + $hold + $r / 2.0 + 0.5}]
+    set windows {}
+    foreach {edge t direction} [list a $t1 rise b $t2 fall] {
+        lappend windows [list $edge $t $direction [expr {$t - $r / 2.0 - $margin}] [expr {$t + $hold - $r / 2.0 - $margin}]]
+    }
+    set programs {}
+    foreach side $sides {
+        lassign $side rise fall
+        set inputs [raised $rise 2.0]
+        dict for {pin level} $fall {
+            if {$level != [dict get $rise $pin]} {
+                set edges [lindex [dict get $inputs $pin] 1]
+                dict set inputs $pin [list 0 [concat $edges [list [list $change $level $quick]]]]
             }
         }
-        set text [deck "$cell clock arcs at slew $slew ns" $corner $net $cell $copies $stop $measures]
-        set windows {}
-        foreach {edge t direction} [list a $t1 rise b $t2 fall] {
-            lappend windows [list $edge $t $direction [expr {$t - $r / 2.0 - $margin}] [expr {$t + $hold - $r / 2.0 - $margin}]]
+        dict set inputs [dict get $pins clear] [list 0 [list [list 0.5 1 $quick]]]
+        dict set inputs $clock [list 0 [list [list $t1 1 $slew] [list [expr {$t1 + $hold}] 0 $slew] [list $t2 1 $slew]]]
+        lappend programs $inputs
+    }
+    return [arc_experiment $dir $corner $net $cell clock $i $programs $out $windows $r $stop $full]
+}
+
+# Clear arcs: Q holds a 1, the other inputs take the side state, then the
+# clear pin falls. SIDES are {clock-level input-state}.
+proc ::ebbs::charac::clear_deck {dir corner net cell pins i sides mode} {
+    variable slews
+    variable settle
+    variable probe_settle
+    variable quick
+    variable margin
+    set vdd [dict get $corner vdd]
+    set clock [dict get $pins clock]
+    set clear [dict get $pins clear]
+    set out [dict get $pins out]
+    set slew [lindex $slews $i]
+    set r [ramp $slew]
+    set full [expr {$mode eq "full"}]
+    set hold [expr {$r + ($full ? $settle : $probe_settle)}]
+    set t1 [expr {7.0 + $r / 2.0}]
+    set stop [expr {$t1 + $hold}]
+    set windows [list [list a $t1 fall [expr {$t1 - $r / 2.0 - $margin}] [expr {$stop - $margin}]]]
+    set programs {}
+    foreach side $sides {
+        lassign $side clockLevel levels
+        set clockEdges [list [list 2.5 1 $quick] [list 4.0 0 $quick]]
+        if {$clockLevel} {
+            lappend clockEdges [list 5.0 1 $quick]
         }
-        lappend experiments [experiment $dir clock$i $text [list ::ebbs::charac::read_flop_edges clock $i $windows $vdd {{}}]]
+        set inputs [dict create $clear [list 0 [list [list 0.5 1 $quick] [list $t1 0 $slew]]] \
+            $clock [list 0 $clockEdges]]
+        dict for {pin level} [load_levels $pins 1] {
+            set final [dict get $levels $pin]
+            dict set inputs $pin [list $level [expr {$final != $level ? [list [list 6.0 $final $quick]] : {}}]]
+        }
+        lappend programs $inputs
+    }
+    return [arc_experiment $dir $corner $net $cell clear $i $programs $out $windows $r $stop $full]
+}
+
+# One deck of arc copies, each PROGRAM at every load (full) or at the probe
+# load, read by the full or the probe reader
+proc ::ebbs::charac::arc_experiment {dir corner net cell arc i programs out windows r stop full} {
+    variable slews
+    variable loads
+    variable probe_load
+    variable arc_step
+    set vdd [dict get $corner vdd]
+    set copies {}
+    set measures {}
+    foreach inputs $programs s [range [llength $programs]] {
+        foreach j [expr {$full ? [range [llength $loads]] : $probe_load}] {
+            set tag ${s}_$j
+            lappend copies [dict create tag $tag inputs $inputs loads [list $out [lindex $loads $j]]]
+            lappend measures {*}[edge_lines $tag [string tolower $out]_$tag $windows $r $vdd $full]
+        }
+    }
+    set slew [lindex $slews $i]
+    set text [deck "$cell $arc arcs at slew $slew ns[expr {$full ? {} : {, probe}}]" $corner $net $cell $copies $stop $measures $arc_step]
+    set tags [range [llength $programs]]
+    if {$full} {
+        return [experiment $dir $arc$i $text [list ::ebbs::charac::read_flop_edges $arc $i $windows $vdd $tags]]
+    }
+    return [experiment $dir probe_$arc$i $text [list ::ebbs::charac::read_probe $arc $i $windows $vdd $tags]]
+}
+
+# Control lines of a copy's measured edges: the level before and after and
+# the delay, and in full the slew and the energy window too
+proc ::ebbs::charac::edge_lines {tag node windows r vdd full} {
+    set lines {}
+    foreach window $windows {
+        lassign $window edge t direction from to
+        set after [expr {$t - $r / 2.0}]
+        lappend lines [level_at w$edge$tag $node $from]
+        lappend lines [crossing t$edge$tag $node [expr {$vdd / 2.0}] $direction $after]
+        if {$full} {
+            lappend lines {*}[slew_lines s$edge$tag $node $direction $after $vdd]
+            lappend lines {*}[window e$edge$tag $tag $from $to]
+        }
+        lappend lines [level_at v$edge$tag $node $to]
+    }
+    return $lines
+}
+
+# Delays of a probe deck: {probe ARC SIDE DIR I} for each side state
+proc ::ebbs::charac::read_probe {arc i edges vdd sides log where} {
+    variable probe_load
+    set names {}
+    foreach side $sides {
+        foreach edge $edges {
+            set e [lindex $edge 0]
+            lappend names w$e${side}_$probe_load t$e${side}_$probe_load v$e${side}_$probe_load
+        }
+    }
+    set v [::ebbs::spice::values $log $names $where]
+    set facts {}
+    foreach side $sides {
+        set tag ${side}_$probe_load
+        foreach edge $edges {
+            lassign $edge e t dir
+            set rising [expr {$dir eq "rise"}]
+            expect_level $v w$e$tag [expr {!$rising}] $vdd "$where, copy $tag before its edge"
+            expect_level $v v$e$tag $rising $vdd "$where, copy $tag after its edge"
+            lappend facts [list probe $arc $side $dir $i] [expr {[dict get $v t$e$tag] * 1e9 - $t}]
+        }
+    }
+    return $facts
+}
+
+# The side state of the greatest probed delay of an arc at slew I
+proc ::ebbs::charac::choose {facts arc count dir i} {
+    set delays {}
+    foreach side [range $count] {
+        dict set delays $side [dict get $facts [list probe $arc $side $dir $i]]
+    }
+    return [lindex [::ebbs::spice::worst $delays max] 0]
+}
+
+# First decks of the clock and clear arcs: in full where an arc has one
+# side state, else the probes
+proc ::ebbs::charac::flop_arcs {dir corner net cell pins} {
+    variable slews
+    set clockSides [clock_sides $pins]
+    set clearSides [clear_sides $pins]
+    set experiments {}
+    foreach i [range [llength $slews]] {
+        set mode [expr {[llength $clockSides] > 1 ? "probe" : "full"}]
+        lappend experiments [clock_deck $dir $corner $net $cell $pins $i $clockSides $mode]
+        set mode [expr {[llength $clearSides] > 1 ? "probe" : "full"}]
+        lappend experiments [clear_deck $dir $corner $net $cell $pins $i $clearSides $mode]
     }
     return $experiments
 }
 
-# Clear arcs: Q holds a 1, the other inputs take each side state, then the
-# clear pin falls; one copy per side state and load
-proc ::ebbs::charac::flop_clear {dir corner net cell pins} {
+# Full decks of the probed arcs at their slowest side states, once the
+# probes are in FACTS
+proc ::ebbs::charac::flop_chosen {dir corner net cell pins facts} {
     variable slews
-    variable loads
-    variable settle
-    variable quick
-    variable margin
-    set vdd [dict get $corner vdd]
-    dict with pins {}
-    set sides {{0 0} {0 1} {1 0} {1 1}}
+    set clockSides [clock_sides $pins]
+    set clearSides [clear_sides $pins]
     set experiments {}
-    foreach slew $slews i [range [llength $slews]] {
-        set r [ramp $slew]
-        set hold [expr {$r + $settle}]
-        set t1 [expr {7.0 + $r / 2.0}]
-        set stop [expr {$t1 + $hold}]
-        set copies {}
-        set measures {}
-        foreach side $sides s [range [llength $sides]] {
-            lassign $side clockLevel dataLevel
-            foreach load $loads j [range [llength $loads]] {
-                set tag ${s}_$j
-                set clockEdges [list [list 2.5 1 $quick] [list 4.0 0 $quick]]
-                if {$clockLevel} {
-                    lappend clockEdges [list 5.0 1 $quick]
-                }
-                set dataEdges [list]
-                if {!$dataLevel} {
-                    lappend dataEdges [list 6.0 0 $quick]
-                }
-                set inputs [dict create \
-                    $clear [list 0 [list [list 0.5 1 $quick] [list $t1 0 $slew]]] \
-                    $data [list 1 $dataEdges] \
-                    $clock [list 0 $clockEdges]]
-                lappend copies [dict create tag $tag inputs $inputs loads [list $out $load]]
-                set node [string tolower $out]_$tag
-                set from [expr {$t1 - $r / 2.0 - $margin}]
-                set to [expr {$stop - $margin}]
-                lappend measures [level_at wa$tag $node $from]
-                lappend measures [crossing ta$tag $node [expr {$vdd / 2.0}] fall [expr {$t1 - $r / 2.0}]]
-                lappend measures {*}[slew_lines sa$tag $node fall [expr {$t1 - $r / 2.0}] $vdd]
-                lappend measures {*}[window ea$tag $tag $from $to]
-                lappend measures [level_at va$tag $node $to]
-            }
+    foreach i [range [llength $slews]] {
+        if {[llength $clockSides] > 1} {
+            set rise [lindex $clockSides [choose $facts clock [llength $clockSides] rise $i] 0]
+            set fall [lindex $clockSides [choose $facts clock [llength $clockSides] fall $i] 1]
+            lappend experiments [clock_deck $dir $corner $net $cell $pins $i [list [list $rise $fall]] full]
         }
-        set text [deck "$cell clear arcs at slew $slew ns" $corner $net $cell $copies $stop $measures]
-        set tags {}
-        foreach s [range [llength $sides]] {
-            lappend tags $s
+        if {[llength $clearSides] > 1} {
+            set side [lindex $clearSides [choose $facts clear [llength $clearSides] fall $i]]
+            lappend experiments [clear_deck $dir $corner $net $cell $pins $i [list $side] full]
         }
-        set windows [list [list a $t1 fall [expr {$t1 - $r / 2.0 - $margin}] [expr {$stop - $margin}]]]
-        lappend experiments [experiment $dir clear$i $text [list ::ebbs::charac::read_flop_edges clear $i $windows $vdd $tags]]
     }
     return $experiments
 }
@@ -610,26 +1010,48 @@ proc ::ebbs::charac::read_flop_edges {arc i edges vdd sides log where} {
     return $facts
 }
 
+
 # Pin energies and charges: each copy holds a state and moves one pin up,
-# then down, with Q standing
+# then down, with Q standing. An entry is {pin when level program}.
 proc ::ebbs::charac::flop_pin_copies {pins} {
-    variable quick
     dict with pins {}
-    set high [list 0 [list [list 0.5 1 $quick]]]
     set copies {}
-    lappend copies [list $clock "$clear&!$data&!$out" 0 [dict create $clear $high $data {0 {}}]]
-    lappend copies [list $clock "$clear&$data&$out" 1 [dict create $clear $high \
-        $data [list 0 [list [list 1.0 1 $quick]]] $clock [list 0 [list [list 3.0 1 $quick] [list 4.0 0 $quick]]]]]
-    lappend copies [list $data "!$clock&$clear" 0 [dict create $clear $high $clock {0 {}}]]
-    lappend copies [list $data "$clock&$clear" 0 [dict create $clear $high $clock [list 0 [list [list 2.0 1 $quick]]]]]
-    lappend copies [list $data "!$clear" 0 [dict create $clear {0 {}} $clock {0 {}}]]
+
+    # Clock, with Q at the level that D loads
+    foreach level {0 1} {
+        set levels [load_levels $pins $level]
+        set when [condition [dict merge [list $clear 1] $levels [list $out $level]]]
+        lappend copies [list $clock $when $level [state_programs $pins $levels $level 0]]
+    }
+
+    # Each synchronous input where it decides what the master takes, with
+    # the clock low and high, and in reset
+    foreach pin [data_pins $pins] {
+        foreach side [pin_sides $pins $pin] {
+            lassign $side levels q
+            set levels [dict merge $levels [list $pin 0]]
+            set level [expr {$q eq "" ? 0 : $q}]
+            foreach clockLevel {0 1} {
+                set state [dict merge [list $clock $clockLevel $clear 1] [dict remove $levels $pin]]
+                if {$q ne ""} {
+                    dict set state $out $q
+                }
+                lappend copies [list $pin [condition $state] $level [state_programs $pins $levels $level $clockLevel]]
+            }
+        }
+        set program [dict create $clear {0 {}} $clock {0 {}}]
+        foreach other [data_pins $pins] {
+            dict set program $other {0 {}}
+        }
+        lappend copies [list $pin "!$clear" 0 $program]
+    }
+
+    # Clear, at each clock level and with D at each level
     foreach clockLevel {0 1} {
-        foreach dataLevel {0 1} {
-            set when [expr {$clockLevel ? $clock : "!$clock"}]&[expr {$dataLevel ? $data : "!$data"}]
-            set program [dict create \
-                $clock [list 0 [expr {$clockLevel ? [list [list 2.0 1 $quick]] : {}}]] \
-                $data [list 0 [expr {$dataLevel ? [list [list 2.5 1 $quick]] : {}}]]]
-            lappend copies [list $clear $when 0 $program]
+        foreach level {0 1} {
+            set levels [load_levels $pins $level]
+            set when [condition [dict merge [list $clock $clockLevel] $levels]]
+            lappend copies [list $clear $when 0 [reset_programs $pins $levels $clockLevel]]
         }
     }
     return $copies
@@ -638,7 +1060,7 @@ proc ::ebbs::charac::flop_pin_copies {pins} {
 proc ::ebbs::charac::flop_pin_decks {dir corner net cell pins} {
     variable slews
     variable loads
-    variable settle
+    variable pin_settle
     variable margin
     set vdd [dict get $corner vdd]
     set out [dict get $pins out]
@@ -646,8 +1068,8 @@ proc ::ebbs::charac::flop_pin_decks {dir corner net cell pins} {
     set experiments {}
     foreach slew $slews i [range [llength $slews]] {
         set r [ramp $slew]
-        set hold [expr {$r + $settle}]
-        set ta [expr {6.0 + $r / 2.0}]
+        set hold [expr {$r + $pin_settle}]
+        set ta [expr {7.0 + $r / 2.0}]
         set tb [expr {$ta + $hold}]
         set stop [expr {$tb + $hold}]
         set windows [list a $ta [expr {$ta - $r / 2.0 - $margin}] [expr {$tb - $r / 2.0 - $margin}] \
@@ -695,103 +1117,26 @@ proc ::ebbs::charac::read_flop_pins {plan i windows vdd log where} {
     return $facts
 }
 
-# Leakage states of a flip-flop: reset states, then every clock, data and
-# stored level with the clear pin high
-proc ::ebbs::charac::flop_states {pins} {
-    variable quick
-    dict with pins {}
-    set states {}
-    foreach c {0 1} {
-        foreach d {0 1} {
-            set when [join [list [expr {$c ? $clock : "!$clock"}] [expr {$d ? $data : "!$data"}] "!$clear" "!$out"] &]
-            set program [dict create $clear {0 {}} \
-                $clock [list 0 [expr {$c ? [list [list 2.0 1 $quick]] : {}}]] \
-                $data [list 0 [expr {$d ? [list [list 2.5 1 $quick]] : {}}]]]
-            lappend states [list $when $program 0]
-        }
-    }
-    foreach c {0 1} {
-        foreach d {0 1} {
-            foreach q {0 1} {
-                set when [join [list [expr {$c ? $clock : "!$clock"}] [expr {$d ? $data : "!$data"}] $clear [expr {$q ? $out : "!$out"}]] &]
-                set clockEdges [list [list 2.5 1 $quick] [list 3.5 0 $quick]]
-                if {$c} {
-                    lappend clockEdges [list 4.5 1 $quick]
-                }
-                set dataEdges [expr {$d != $q ? [list [list 5.5 $d $quick]] : {}}]
-                set program [dict create $clear [list 0 [list [list 0.5 1 $quick]]] \
-                    $clock [list 0 $clockEdges] $data [list $q $dataEdges]]
-                lappend states [list $when $program $q]
-            }
-        }
-    }
-    return $states
-}
 
 # CONSTRAINT SEARCHES
-# A search finds the least offset at which the flip-flop still stores what it
-# must, with at most the allowed push-out of its clock-to-Q (or, for removal,
-# no glitch on Q over a tenth of the supply). Offsets run up in one deck of
-# copies; each round narrows to the step where the copies start to pass.
+# A search finds the least offset at which the flip-flop still stores what
+# it must, with at most the allowed push-out of its clock-to-Q, or, where
+# it must keep the level Q holds, with no excursion of Q over a tenth of the
+# supply. A search first scans the kind's whole range or, at the outer
+# clock slews, a window around the limit found at the middle one; each
+# later round splits the step where the tests start to pass.
+#
+# The tests of several searches run one after another on a single copy of
+# the cell, each after a clock pulse that sets its own start state. Copies
+# side by side with staggered edges would each take the time steps of all
+# the others, and every copy pays for the expansion of the kit's device
+# models, which costs about as much as its transient.
 
 proc ::ebbs::charac::search_range {kind r} {
     switch -- $kind {
         setup - recovery {return {-1.0 3.0}}
         hold - removal {return {-2.0 2.0}}
         clock_high - clock_low - clear_low {return [list [expr {$r + 0.005}] [expr {$r + 4.0}]]}
-    }
-    error "search: unknown kind '$kind'"
-}
-
-# Inputs of one copy at offset X, and what it must show:
-# {inputs reference-time level direction mode}
-proc ::ebbs::charac::search_program {search pins x tc} {
-    variable quick
-    dict with pins {}
-    set kind [dict get $search kind]
-    set cs [dict get $search cslew]
-    set rs [dict get $search rslew]
-    set e [dict get $search edge]
-    set released [list 0 [list [list 0.5 1 $quick]]]
-    switch -- $kind {
-        setup {
-            set inputs [dict create $clear $released \
-                $data [list [expr {!$e}] [list [list [expr {$tc - $x}] $e $cs]]] \
-                $clock [list 0 [list [list 2.0 1 $quick] [list 3.0 0 $quick] [list $tc 1 $rs]]]]
-            return [list $inputs $tc $e [expr {$e ? "rise" : "fall"}] pushout]
-        }
-        hold {
-            set inputs [dict create $clear $released \
-                $data [list $e [list [list 3.5 [expr {!$e}] $quick] [list [expr {$tc + $x}] $e $cs]]] \
-                $clock [list 0 [list [list 2.0 1 $quick] [list 3.0 0 $quick] [list $tc 1 $rs]]]]
-            return [list $inputs $tc [expr {!$e}] [expr {$e ? "fall" : "rise"}] pushout]
-        }
-        recovery {
-            set inputs [dict create $clear [list 0 [list [list [expr {$tc - $x}] 1 $cs]]] \
-                $data {1 {}} $clock [list 0 [list [list $tc 1 $rs]]]]
-            return [list $inputs $tc 1 rise pushout]
-        }
-        removal {
-            set inputs [dict create $clear [list 0 [list [list [expr {$tc + $x}] 1 $cs]]] \
-                $data {1 {}} $clock [list 0 [list [list $tc 1 $rs]]]]
-            return [list $inputs $tc 0 fall glitch]
-        }
-        clock_high {
-            set inputs [dict create $clear $released $data [list 0 [list [list 1.0 1 $quick]]] \
-                $clock [list 0 [list [list $tc 1 $rs] [list [expr {$tc + $x}] 0 $rs]]]]
-            return [list $inputs $tc 1 rise pushout]
-        }
-        clock_low {
-            set inputs [dict create $clear $released $data [list 0 [list [list 2.0 1 $quick]]] \
-                $clock [list 0 [list [list 1.0 1 $quick] [list $tc 0 $rs] [list [expr {$tc + $x}] 1 $rs]]]]
-            return [list $inputs [expr {$tc + $x}] 1 rise pushout]
-        }
-        clear_low {
-            set inputs [dict create $clear [list 0 [list [list 0.5 1 $quick] [list $tc 0 $rs] [list [expr {$tc + $x}] 1 $rs]]] \
-                $data [list 0 [list [list 1.0 1 $quick]]] \
-                $clock [list 0 [list [list 2.5 1 $quick] [list 3.5 0 $quick]]]]
-            return [list $inputs $tc 0 fall pushout]
-        }
     }
     error "search: unknown kind '$kind'"
 }
@@ -804,157 +1149,426 @@ proc ::ebbs::charac::linspace {lo hi n} {
     return $list
 }
 
-proc ::ebbs::charac::search_deck {dir corner net cell pins search round} {
-    variable points
-    variable loads
-    set vdd [dict get $corner vdd]
-    set out [dict get $pins out]
-    set rc [ramp [dict get $search cslew]]
-    set rr [ramp [dict get $search rslew]]
-    set lo [dict get $search lo]
-    set hi [dict get $search hi]
-    set offsets [linspace $lo $hi $points]
+# What a setup or hold test of PIN must show when the synchronous inputs
+# are at LEVELS at the clock edge: {q level mode}, with q the level Q holds
+# before the edge
+proc ::ebbs::charac::expected {pins levels pin} {
+    set low [next_state $pins $levels 0]
+    if {$low == [next_state $pins $levels 1]} {
+        return [list [expr {!$low}] $low pushout]
+    }
 
-    # The first round also runs a copy far from the limit, whose clock-to-Q
-    # is the reference for the push-out of every later round
-    set list $offsets
-    if {$round == 0} {
-        set list [list [expr {$hi + 1.0}] {*}$offsets]
+    # The flip-flop keeps its level, so Q starts against what the pin's
+    # other level would store, and a late change shows as a glitch
+    set other [dict merge $levels [list $pin [expr {![dict get $levels $pin]}]]]
+    set stored [next_state $pins $other 0]
+    if {$stored != [next_state $pins $other 1]} {
+        error "flip-flop: neither level of $pin loads a value"
     }
-    set span [expr {max(abs($lo), abs([lindex $list 0]), abs($hi))}]
-    set tc [expr {5.0 + $span + $rc + $rr}]
-    set stop [expr {$tc + $span + $rc + $rr + 2.0}]
-    set copies {}
-    set measures {}
-    set programs {}
-    foreach x $list k [range [llength $list]] {
-        lassign [search_program $search $pins $x $tc] inputs tref level direction mode
-        lappend copies [dict create tag $k inputs $inputs loads [list $out [lindex $loads 0]]]
-        set node [string tolower $out]_$k
-        lappend measures [level_at v$k $node [expr {$stop - 0.05}]]
-        lappend measures [crossing t$k $node [expr {$vdd / 2.0}] $direction [expr {$tref - $rr / 2.0}]]
-        lappend measures [format "meas tran m%d max v(%s) from=%.6fn to=%.6fn" $k $node [expr {$tc - $rr / 2.0}] [expr {$stop - 0.05}]]
-        lappend programs [list $tref $level $mode]
-    }
-    set name [join [list [dict get $search kind] [dict get $search edge] [dict get $search ci] [dict get $search rj] r$round] _]
-    set text [deck "$cell $name" $corner $net $cell $copies $stop $measures $::ebbs::charac::search_step]
-    set reference [expr {$round == 0 ? "" : [dict get $search reference]}]
-    return [experiment $dir $name $text [list ::ebbs::charac::read_search [dict get $search key] $offsets $programs $reference $vdd]]
+    return [list [expr {!$stored}] [expr {!$stored}] glitch]
 }
 
-# Pass or fail of each copy; with no REFERENCE the first copy gives it
-proc ::ebbs::charac::read_search {key offsets programs reference vdd log where} {
+# Waveforms that tests append to, each PIN {initial edges level}
+proc ::ebbs::charac::wave_to {wavesVar pin t level slew} {
+    upvar 1 $wavesVar waves
+    lassign [dict get $waves $pin] initial edges now
+    if {$level != $now} {
+        lappend edges [list $t $level $slew]
+        dict set waves $pin [list $initial $edges $level]
+    }
+}
+
+proc ::ebbs::charac::wave_levels {wavesVar levels t} {
+    upvar 1 $wavesVar waves
+    variable quick
+    dict for {pin level} $levels {
+        wave_to waves $pin $t $level $quick
+    }
+}
+
+# One test at offset X from time START, appended to WAVES. Returns
+# {tref level direction mode from end}: the edge that Q follows, the level
+# Q must end at, how a pass is judged, and the window over which Q is read.
+proc ::ebbs::charac::test {wavesVar pins search side x start} {
+    upvar 1 $wavesVar waves
+    variable quick
+    variable observe
+    variable steady
+    set clock [dict get $pins clock]
+    set clear [dict get $pins clear]
+    set kind [dict get $search kind]
+    set pin [dict get $search pin]
+    set e [dict get $search edge]
+    set cs [dict get $search cslew]
+    set rs [dict get $search rslew]
+    set rc [ramp $cs]
+    set rr [ramp $rs]
+    set a $start
+    set mode pushout
+
+    wave_to waves $clock [expr {$a + 0.1}] 0 $quick
+    wave_to waves $clear [expr {$a + 0.1}] [expr {$kind ni {recovery removal}}] $quick
+    switch -- $kind {
+        setup - hold - recovery - removal {
+            if {$kind in {setup hold}} {
+                set at [dict merge $side [list $pin [expr {$kind eq "setup" ? $e : !$e}]]]
+                lassign [expected $pins $at $pin] q level mode
+                wave_levels waves [load_levels $pins $q] [expr {$a + 0.2}]
+                set pulse [expr {$a + 0.2 + $steady}]
+                wave_to waves $clock $pulse 1 $quick
+                wave_to waves $clock [expr {$pulse + 1.0}] 0 $quick
+                wave_levels waves [dict merge $side [list $pin [expr {!$e}]]] [expr {$pulse + 1.5}]
+                set ready [expr {$pulse + 1.5 + $steady}]
+            } else {
+                wave_levels waves [load_levels $pins 1] [expr {$a + 0.2}]
+                set ready [expr {$a + 0.2 + $steady}]
+                set level [expr {$kind eq "recovery"}]
+                set mode [expr {$level ? "pushout" : "glitch"}]
+            }
+            if {$kind in {setup recovery}} {
+                set tc [expr {$ready + max($rr / 2.0, $x + $rc / 2.0)}]
+                set moved [expr {$tc - $x}]
+            } else {
+                set tc [expr {$ready + max($rr / 2.0, $rc / 2.0 - $x)}]
+                set moved [expr {$tc + $x}]
+            }
+            wave_to waves $pin $moved $e $cs
+            wave_to waves $clock $tc 1 $rs
+            set tref $tc
+            set from [expr {min($tc - $rr / 2.0, $moved - $rc / 2.0)}]
+            set last [expr {max($tc + $rr / 2.0, $moved + $rc / 2.0)}]
+        }
+        clock_high {
+            wave_levels waves [load_levels $pins 0] [expr {$a + 0.2}]
+            set pulse [expr {$a + 0.2 + $steady}]
+            wave_to waves $clock $pulse 1 $quick
+            wave_to waves $clock [expr {$pulse + 1.0}] 0 $quick
+            wave_levels waves [load_levels $pins 1] [expr {$pulse + 1.5}]
+            set tc [expr {$pulse + 1.5 + $steady + $rr / 2.0}]
+            wave_to waves $clock $tc 1 $rs
+            wave_to waves $clock [expr {$tc + $x}] 0 $rs
+            set tref $tc
+            set level 1
+        }
+        clock_low {
+            wave_levels waves [load_levels $pins 0] [expr {$a + 0.2}]
+            set pulse [expr {$a + 0.2 + $steady}]
+            wave_to waves $clock $pulse 1 $quick
+            wave_levels waves [load_levels $pins 1] [expr {$pulse + 1.0}]
+            set tc [expr {$pulse + 1.0 + $steady + $rr / 2.0}]
+            wave_to waves $clock $tc 0 $rs
+            wave_to waves $clock [expr {$tc + $x}] 1 $rs
+            set tref [expr {$tc + $x}]
+            set level 1
+        }
+        clear_low {
+            wave_levels waves [load_levels $pins 1] [expr {$a + 0.2}]
+            set pulse [expr {$a + 0.2 + $steady}]
+            wave_to waves $clock $pulse 1 $quick
+            if {![dict exists $side $clock] || ![dict get $side $clock]} {
+                wave_to waves $clock [expr {$pulse + 1.0}] 0 $quick
+            }
+            set tc [expr {$pulse + 1.5 + $rr / 2.0}]
+            wave_to waves $clear $tc 0 $rs
+            wave_to waves $clear [expr {$tc + $x}] 1 $rs
+            set tref $tc
+            set level 0
+        }
+        default {
+            error "search: unknown kind '$kind'"
+        }
+    }
+    if {$kind in {clock_high clock_low clear_low}} {
+        set from [expr {$tc - $rr / 2.0}]
+        set last [expr {$tc + $x + $rr / 2.0}]
+    }
+    return [list $tref $level [expr {$level ? "rise" : "fall"}] $mode $from [expr {$last + $observe}]]
+}
+
+# Offsets of a search's round: the whole range first, or the ends of a
+# window; an end that is not yet known; then new points inside the step
+# where the tests start to pass
+proc ::ebbs::charac::search_offsets {search} {
+    variable first_points
+    variable points
+    set lo [dict get $search lo]
+    set hi [dict get $search hi]
+    set low [dict get $search low]
+    set high [dict get $search high]
+    if {!$low && !$high} {
+        return [expr {[dict get $search width] > 0 ? [list $lo $hi] : [linspace $lo $hi $first_points]}]
+    }
+    if {!$low} {
+        return [list $lo]
+    }
+    if {!$high} {
+        return [list $hi]
+    }
+    return [lrange [linspace $lo $hi [expr {$points + 2}]] 1 end-1]
+}
+
+# One deck with the tests of SEARCHES chained on one copy. The first round
+# of a search opens with a test far from the limit for each side state,
+# whose clock-to-Q is the reference for the push-out of every later test.
+proc ::ebbs::charac::search_deck {dir corner net cell pins searches name} {
+    variable loads
+    variable search_step
+    set vdd [dict get $corner vdd]
+    set out [dict get $pins out]
+    set node [string tolower $out]_0
+    set waves {}
+    foreach pin [dict values [dict remove $pins out]] {
+        dict set waves $pin {0 {} 0}
+    }
+    set t 0.5
+    set k 0
+    set measures {}
+    set plan {}
+    foreach search $searches {
+        set sides [dict get $search sides]
+        set offsets [search_offsets $search]
+        set tests {}
+        set reference [dict get $search reference]
+        if {[dict get $search round] == 0} {
+            set reference [lrepeat [llength $sides] ""]
+            foreach s [range [llength $sides]] {
+                lappend tests [list far $s [expr {[dict get $search hi] + 1.0}]]
+            }
+        }
+        foreach x $offsets n [range [llength $offsets]] {
+            foreach s [range [llength $sides]] {
+                lappend tests [list $n $s $x]
+            }
+        }
+        set entries {}
+        foreach entry $tests {
+            lassign $entry n s x
+            lassign [test waves $pins $search [lindex $sides $s] $x $t] tref level direction mode from end
+            lappend measures [level_at v$k $node [expr {$end - 0.05}]]
+            if {$mode eq "pushout"} {
+                set after [expr {$tref - [ramp [dict get $search rslew]] / 2.0}]
+                lappend measures [crossing t$k $node [expr {$vdd / 2.0}] $direction $after]
+            } else {
+                lappend measures [format "meas tran m%d %s v(%s) from=%.6fn to=%.6fn" \
+                    $k [expr {$level ? "min" : "max"}] $node $from [expr {$end - 0.05}]]
+            }
+            lappend entries [list $k $n $s $tref $level $mode $end]
+            incr k
+            set t $end
+        }
+        lappend plan [dict create key [dict get $search key] offsets $offsets reference $reference tests $entries]
+    }
+    set inputs [dict map {pin wave} $waves {lrange $wave 0 1}]
+    set copy [dict create tag 0 inputs $inputs loads [list $out [lindex $loads 0]]]
+    set text [deck "$cell searches $name" $corner $net $cell [list $copy] [expr {$t + 0.1}] $measures $search_step]
+    return [experiment $dir $name $text [list ::ebbs::charac::read_search $plan $vdd]]
+}
+
+# Pass or fail of each offset of each search of a deck, where a pass needs
+# every side state to pass; returns {search KEY} {offsets passes reference}
+proc ::ebbs::charac::read_search {plan vdd log where} {
     variable pushout
     set names {}
     set optional {}
-    foreach program $programs k [range [llength $programs]] {
-        lappend names v$k m$k
-        lappend optional t$k
+    foreach entry $plan {
+        foreach test [dict get $entry tests] {
+            lassign $test k n s tref level mode end
+            lappend names v$k
+            if {$mode eq "glitch"} {
+                lappend names m$k
+            } else {
+                lappend optional t$k
+            }
+        }
     }
     set v [::ebbs::spice::values $log $names $where $optional]
-    set passes {}
-    set first [expr {$reference eq ""}]
-    foreach program $programs k [range [llength $programs]] {
-        lassign $program tref level mode
-        set end [dict get $v v$k]
-        set right [expr {$level ? $end > 0.9 * $vdd : $end < 0.1 * $vdd}]
-        set t [dict get $v t$k]
-        if {$mode eq "glitch"} {
-            set pass [expr {$right && [dict get $v m$k] < 0.1 * $vdd}]
-            set delay 0.0
-        } elseif {!$right || $t eq ""} {
-            set pass 0
-        } else {
-            set delay [expr {$t * 1e9 - $tref}]
-            set pass [expr {$first && $k == 0 ? 1 : $delay <= $pushout * $reference}]
-        }
-        if {$first && $k == 0} {
-            if {!$pass} {
-                error "$where: the copy far from the limit does not store its value"
+    set facts {}
+    foreach entry $plan {
+        set key [dict get $entry key]
+        set reference [dict get $entry reference]
+        set passes [lrepeat [llength [dict get $entry offsets]] 1]
+        foreach test [dict get $entry tests] {
+            lassign $test k n s tref level mode end
+            set final [dict get $v v$k]
+            set right [expr {$level ? $final > 0.9 * $vdd : $final < 0.1 * $vdd}]
+            set delay ""
+            if {$mode eq "glitch"} {
+                set m [dict get $v m$k]
+                set pass [expr {$right && ($level ? $m > 0.9 * $vdd : $m < 0.1 * $vdd)}]
+            } else {
+                set t [dict get $v t$k]
+                set pass [expr {$right && $t ne "" && $t * 1e9 < $end}]
+                if {$pass} {
+                    set delay [expr {$t * 1e9 - $tref}]
+                }
             }
-            set reference $delay
-            continue
+            if {$n eq "far"} {
+                if {!$pass} {
+                    error "$where: search $key, side $s: the test far from the limit does not store its value"
+                }
+                lset reference $s $delay
+                continue
+            }
+            if {$pass && $mode eq "pushout"} {
+                set pass [expr {$delay <= $pushout * [lindex $reference $s]}]
+            }
+            if {!$pass} {
+                lset passes $n 0
+            }
         }
-        lappend passes $pass
+        lappend facts [list search $key] [list [dict get $entry offsets] $passes $reference]
     }
-    return [list [list search $key] [list $offsets $passes $reference]]
+    return $facts
 }
 
-# Next bounds of a search from one round: {lo hi done}. The first round
-# must show both a failing and a passing offset. A later round whose offsets
-# all pass, or all fail, puts the limit at its end next to the bound of the
-# round before, because the copies near the limit differ by less than the
-# simulator's noise on the push-out.
+# Next state of a search from one round, as {lo hi low high done}: low and
+# high say whether lo is known to fail and hi to pass. A pass below a
+# failure does not count. Where every offset fails, or every one passes, a
+# window moves on by its width within the kind's range, and a scan of the
+# whole range fails, but a pulse that works down to its own edges takes
+# the shortest. The step at which a search stops shrinks for limits near
+# zero, so that 30% short of the limit still fails.
 proc ::ebbs::charac::narrow {search offsets passes} {
-    set n [llength $passes]
-    set round [dict get $search round]
+    variable resolution
+    variable fine
     set key [dict get $search key]
-    if {![lindex $passes end]} {
-        if {$round > 0} {
-            return [list [lindex $offsets end] [lindex $offsets end] 1]
+    lassign [dict get $search range] bottom top
+    set list $offsets
+    set results $passes
+    if {[dict get $search low]} {
+        set list [linsert $list 0 [dict get $search lo]]
+        set results [linsert $results 0 0]
+    }
+    if {[dict get $search high]} {
+        lappend list [dict get $search hi]
+        lappend results 1
+    }
+    set width [dict get $search width]
+    if {![lindex $results end]} {
+        set last [lindex $list end]
+        if {$width <= 0 || $last >= $top} {
+            error "search $key: no offset up to $last ns stores the value"
         }
-        error "search $key: no offset up to [lindex $offsets end] ns stores the value"
+        return [dict create lo $last hi [expr {min($last + $width, $top)}] low 1 high 0 done 0]
     }
-    set first [expr {$n - 1}]
-    while {$first > 0 && [lindex $passes [expr {$first - 1}]]} {
-        incr first -1
-    }
-    if {$first == 0} {
-        if {$round > 0 || [dict get $search kind] in {clock_high clock_low clear_low}} {
-            return [list [lindex $offsets 0] [lindex $offsets 0] 1]
+    set failures [lsearch -all -exact $results 0]
+    if {![llength $failures]} {
+        set first [lindex $list 0]
+        if {$width > 0 && $first > $bottom} {
+            return [dict create lo [expr {max($first - $width, $bottom)}] hi $first low 0 high 1 done 0]
         }
-        error "search $key: every offset down to [lindex $offsets 0] ns stores the value"
+        if {[dict get $search kind] in {clock_high clock_low clear_low}} {
+            return [dict create lo $first hi $first low 1 high 1 done 1]
+        }
+        error "search $key: every offset down to $first ns stores the value"
     }
-    set lo [lindex $offsets [expr {$first - 1}]]
-    set hi [lindex $offsets $first]
-    return [list $lo $hi [expr {$hi - $lo < $::ebbs::charac::resolution}]]
+    set k [lindex $failures end]
+    set lo [lindex $list $k]
+    set hi [lindex $list $k+1]
+    set step [expr {min($resolution, max($fine, 0.2 * min(abs($lo), abs($hi))))}]
+    return [dict create lo $lo hi $hi low 1 high 1 done [expr {$hi - $lo < $step}]]
+}
+
+# A search whose anchor, the same check at the middle clock slew, is done
+# starts in a window around the anchor's limit
+proc ::ebbs::charac::release {searches} {
+    variable window
+    set limits {}
+    foreach search $searches {
+        if {[dict get $search done]} {
+            dict set limits [list [dict get $search cell] [dict get $search key]] [dict get $search hi]
+        }
+    }
+    set list {}
+    foreach search $searches {
+        set anchor [list [dict get $search cell] [dict get $search anchor]]
+        if {[dict get $search waiting] && [dict exists $limits $anchor]} {
+            lassign [dict get $search range] bottom top
+            set limit [dict get $limits $anchor]
+            dict set search lo [expr {max($limit - $window, $bottom)}]
+            dict set search hi [expr {min($limit + $window, $top)}]
+            dict set search width [expr {2 * $window}]
+            dict set search waiting 0
+        }
+        lappend list $search
+    }
+    return $list
 }
 
 # Every search of a flip-flop
 proc ::ebbs::charac::flop_searches {pins} {
     variable constraint_slews
-    set searches {}
     set n [llength $constraint_slews]
-    foreach kind {setup hold} {
-        foreach e {1 0} {
-            foreach cs $constraint_slews ci [range $n] {
-                foreach rs $constraint_slews rj [range $n] {
-                    lappend searches [dict create kind $kind edge $e cslew $cs rslew $rs ci $ci rj $rj]
+    set searches {}
+    foreach pin [data_pins $pins] {
+        set sides [search_sides $pins $pin]
+        foreach kind {setup hold} {
+            foreach e {1 0} {
+                foreach cs $constraint_slews ci [range $n] {
+                    foreach rs $constraint_slews rj [range $n] {
+                        lappend searches [dict create pin $pin kind $kind edge $e \
+                            cslew $cs rslew $rs ci $ci rj $rj sides $sides]
+                    }
                 }
             }
         }
     }
+    set clear [dict get $pins clear]
     foreach kind {recovery removal} {
         foreach cs $constraint_slews ci [range $n] {
             foreach rs $constraint_slews rj [range $n] {
-                lappend searches [dict create kind $kind edge 1 cslew $cs rslew $rs ci $ci rj $rj]
+                lappend searches [dict create pin $clear kind $kind edge 1 \
+                    cslew $cs rslew $rs ci $ci rj $rj sides {{}}]
             }
         }
     }
-    foreach kind {clock_high clock_low clear_low} {
+    set clock [dict get $pins clock]
+    foreach {kind pin sides} [list clock_high $clock {{}} clock_low $clock {{}} \
+            clear_low $clear [list [list $clock 0] [list $clock 1]]] {
         foreach rs $constraint_slews rj [range $n] {
-            lappend searches [dict create kind $kind edge 1 cslew $rs rslew $rs ci 0 rj $rj]
+            lappend searches [dict create pin $pin kind $kind edge 1 \
+                cslew $rs rslew $rs ci 0 rj $rj sides $sides]
         }
     }
     set list {}
     foreach search $searches {
-        set key [list [dict get $search kind] [dict get $search edge] [dict get $search ci] [dict get $search rj]]
-        lassign [search_range [dict get $search kind] [ramp [dict get $search cslew]]] lo hi
-        lappend list [dict merge $search [dict create key $key lo $lo hi $hi round 0 done 0]]
+        set key [list [dict get $search pin] [dict get $search kind] [dict get $search edge] \
+            [dict get $search ci] [dict get $search rj]]
+        set range [search_range [dict get $search kind] [ramp [dict get $search cslew]]]
+        set anchor ""
+        if {[dict get $search kind] in {setup hold recovery removal} && [dict get $search rj] != 1} {
+            set anchor [lreplace $key end end 1]
+        }
+        lappend list [dict merge $search [dict create key $key range $range lo [lindex $range 0] hi [lindex $range 1] \
+            low 0 high 0 width 0 anchor $anchor waiting [expr {$anchor ne ""}] round 0 done 0 reference {}]]
     }
     return $list
 }
 
+# Decks of the open SEARCHES of one cell, CHAIN searches to a deck
+proc ::ebbs::charac::search_decks {dir corner net cell pins searches round} {
+    variable chain
+    set experiments {}
+    for {set i 0} {$i < [llength $searches]} {incr i $chain} {
+        set part [lrange $searches $i [expr {$i + $chain - 1}]]
+        lappend experiments [search_deck $dir $corner $net $cell $pins $part search[expr {$i / $chain}]_r$round]
+    }
+    return $experiments
+}
+
 # FLIP-FLOP ASSEMBLY
+# Returns the first experiments, the command that assembles the result from
+# the facts, the searches, and the command that gives the experiments that
+# follow from the first facts
 proc ::ebbs::charac::flop {dir corner net topo} {
     set cell [dict get $topo name]
     set pins [flop_pins $topo]
     set experiments {}
-    lappend experiments {*}[flop_clock $dir $corner $net $cell $pins]
-    lappend experiments {*}[flop_clear $dir $corner $net $cell $pins]
+    lappend experiments {*}[flop_arcs $dir $corner $net $cell $pins]
     lappend experiments {*}[flop_pin_decks $dir $corner $net $cell $pins]
     lappend experiments {*}[leakage $dir $corner $net $cell [flop_states $pins] [dict get $pins out]]
-    return [list $experiments [list ::ebbs::charac::flop_result $topo $pins [dict get $corner vdd]] [flop_searches $pins]]
+    return [list $experiments [list ::ebbs::charac::flop_result $topo $pins [dict get $corner vdd]] \
+        [flop_searches $pins] [list ::ebbs::charac::flop_chosen $dir $corner $net $cell $pins]]
 }
 
 # Worst of unequal values over side states: the greatest delay, with the
@@ -969,55 +1583,69 @@ proc ::ebbs::charac::slowest {facts arc sides dir i j} {
     return [list $delay [dict get $facts [list $key transition $i $j]] [dict get $facts [list $key power $i $j]]]
 }
 
+# Delay, transition and energy tables of an arc, each point from the
+# slowest side state there
+proc ::ebbs::charac::slowest_tables {facts arc sides dir} {
+    variable slews
+    variable loads
+    set tables {cell {} transition {} power {}}
+    foreach i [range [llength $slews]] {
+        set rows {cell {} transition {} power {}}
+        foreach j [range [llength $loads]] {
+            foreach name {cell transition power} value [slowest $facts $arc $sides $dir $i $j] {
+                dict lappend rows $name $value
+            }
+        }
+        dict for {name row} $rows {
+            dict lappend tables $name $row
+        }
+    }
+    return $tables
+}
+
 proc ::ebbs::charac::flop_result {topo pins vdd facts} {
     variable slews
     variable loads
     variable constraint_slews
     variable max_capacitance
-    dict with pins {}
+    set clock [dict get $pins clock]
+    set clear [dict get $pins clear]
+    set out [dict get $pins out]
     set n [llength $constraint_slews]
 
-    # CLOCK TO Q
+    # CLOCK TO Q, AT THE SLOWEST SIDE STATE
+    # Each arc's full deck holds one side state, the only one or the slowest
+    set sides {0}
     set arc [dict create pin $out related $clock type rising_edge sense non_unate slews $slews loads $loads]
     set power [dict create pin $out related $clock slews $slews loads $loads]
     foreach dir {rise fall} {
-        foreach {name what} [list cell_$dir cell ${dir}_transition transition] {
-            dict set arc $name [grid $facts [list [list clock {} $dir] $what]]
-        }
-        dict set power $dir [grid $facts [list [list clock {} $dir] power]]
+        set tables [slowest_tables $facts clock $sides $dir]
+        dict set arc cell_$dir [dict get $tables cell]
+        dict set arc ${dir}_transition [dict get $tables transition]
+        dict set power $dir [dict get $tables power]
     }
 
     # CLEAR, AT THE SLOWEST SIDE STATE
-    set clearArc [dict create pin $out related $clear type clear sense positive_unate slews $slews loads $loads]
-    set clearPower [dict create pin $out related $clear slews $slews loads $loads]
-    array set clearRows {cell {} transition {} power {}}
-    foreach i [range [llength $slews]] {
-        array set rowOf {cell {} transition {} power {}}
-        foreach j [range [llength $loads]] {
-            lassign [slowest $facts clear {0 1 2 3} fall $i $j] d t p
-            lappend rowOf(cell) $d
-            lappend rowOf(transition) $t
-            lappend rowOf(power) $p
-        }
-        foreach table {cell transition power} {
-            lappend clearRows($table) $rowOf($table)
-        }
-    }
-    dict set clearArc cell_fall $clearRows(cell)
-    dict set clearArc fall_transition $clearRows(transition)
-    dict set clearPower fall $clearRows(power)
+    set tables [slowest_tables $facts clear $sides fall]
+    set clearArc [dict create pin $out related $clear type clear sense positive_unate slews $slews loads $loads \
+        cell_fall [dict get $tables cell] fall_transition [dict get $tables transition]]
+    set clearPower [dict create pin $out related $clear slews $slews loads $loads fall [dict get $tables power]]
 
     # CONSTRAINTS
+    set checks {}
+    foreach pin [data_pins $pins] {
+        lappend checks $pin setup setup_rising {1 0} $pin hold hold_rising {1 0}
+    }
+    lappend checks $clear recovery recovery_rising 1 $clear removal removal_rising 1
     set constraints {}
-    foreach {kind type pin related} [list setup setup_rising $data $clock hold hold_rising $data $clock \
-            recovery recovery_rising $clear $clock removal removal_rising $clear $clock] {
-        set entry [dict create pin $pin related $related type $type constrained $constraint_slews related_slews $constraint_slews]
-        foreach e [expr {$kind in {setup hold} ? {1 0} : {1}}] {
+    foreach {pin kind type edges} $checks {
+        set entry [dict create pin $pin related $clock type $type constrained $constraint_slews related_slews $constraint_slews]
+        foreach e $edges {
             set rows {}
             foreach ci [range $n] {
                 set row {}
                 foreach rj [range $n] {
-                    lappend row [dict get $facts [list constraint $kind $e $ci $rj]]
+                    lappend row [dict get $facts [list constraint $pin $kind $e $ci $rj]]
                 }
                 lappend rows $row
             }
@@ -1030,7 +1658,7 @@ proc ::ebbs::charac::flop_result {topo pins vdd facts} {
         foreach {dir kind} $kinds {
             set list {}
             foreach rj [range $n] {
-                lappend list [dict get $facts [list constraint $kind 1 0 $rj]]
+                lappend list [dict get $facts [list constraint $pin $kind 1 0 $rj]]
             }
             dict set entry $dir $list
         }
@@ -1072,7 +1700,7 @@ proc ::ebbs::charac::flop_result {topo pins vdd facts} {
     }
 
     set result [dict create pins $pinDicts \
-        ff [dict create clocked_on $clock next_state $data clear "!$clear"] \
+        ff [dict create clocked_on $clock next_state [next_state_text $pins] clear "!$clear"] \
         timing [list $arc $clearArc] constraints $constraints \
         power [list $power $clearPower {*}$inputPower]]
     return [dict merge $result [leakage_result $facts]]

@@ -30,11 +30,13 @@ proc ::ebbs::charac::footprint {cell} {
     return [string tolower [regsub {_X[0-9]+$} $cell ""]]
 }
 
-# One corner: every cell's experiments in one pool, then the searches round
-# by round until every one has narrowed to its step
+# One corner: every cell's experiments in one pool, then round by round the
+# searches until every one has narrowed to its step, and the decks that a
+# cell's first facts call for
 proc ::ebbs::charac::characterise {cornerName cells extracted work} {
     set corner [::ebbs::spice::corner $cornerName]
     set experiments {}
+    set followups {}
     set assemble {}
     set searches {}
     set results {}
@@ -49,7 +51,8 @@ proc ::ebbs::charac::characterise {cornerName cells extracted work} {
         set dir [file join $work $cornerName $cell]
         file delete -force $dir
         if {[llength [dict keys [dict get $topo function]]] && [lindex [dict get $topo function [lindex [dict keys [dict get $topo function]] 0]] 0] eq "-flop"} {
-            lassign [flop $dir $corner $net $topo] list command found
+            lassign [flop $dir $corner $net $topo] list command found then
+            dict set followups $cell $then
             foreach search $found {
                 lappend searches [dict merge $search [dict create cell $cell dir $dir net $net pins [flop_pins $topo]]]
             }
@@ -67,11 +70,15 @@ proc ::ebbs::charac::characterise {cornerName cells extracted work} {
     while {[llength $experiments] || [llength $searches]} {
         set open {}
         foreach search $searches {
-            if {![dict get $search done]} {
-                set e [search_deck [dict get $search dir] $corner [dict get $search net] [dict get $search cell] \
-                    [dict get $search pins] $search $round]
-                lappend experiments [list {*}$e [list search [dict get $search cell]]]
-                lappend open $search
+            if {![dict get $search done] && ![dict get $search waiting]} {
+                dict lappend open [dict get $search cell] $search
+            }
+        }
+        dict for {cell list} $open {
+            set first [lindex $list 0]
+            foreach e [search_decks [dict get $first dir] $corner [dict get $first net] $cell \
+                    [dict get $first pins] $list $round] {
+                lappend experiments [list {*}$e [list search $cell]]
             }
         }
         if {![llength $experiments]} {
@@ -85,33 +92,38 @@ proc ::ebbs::charac::characterise {cornerName cells extracted work} {
                 dict set facts $owner [dict merge $old $list]
             }
         }
+        set experiments {}
+        dict for {cell then} $followups {
+            foreach e [{*}$then [dict get $facts $cell]] {
+                lappend experiments [list {*}$e $cell]
+            }
+        }
+        set followups {}
+
         set next {}
         foreach search $searches {
-            if {[dict get $search done]} {
+            if {[dict get $search done] || [dict get $search waiting]} {
                 lappend next $search
                 continue
             }
             set owner [list search [dict get $search cell]]
             lassign [dict get $found $owner [list search [dict get $search key]]] offsets passes reference
+            set search [dict merge $search [narrow $search $offsets $passes]]
             dict set search reference $reference
-            lassign [narrow $search $offsets $passes] lo hi done
-            dict set search lo $lo
-            dict set search hi $hi
-            dict set search done $done
             dict incr search round
-            if {$done} {
-                dict set facts [dict get $search cell] [list constraint {*}[dict get $search key]] $hi
+            if {[dict get $search done]} {
+                dict set facts [dict get $search cell] [list constraint {*}[dict get $search key]] [dict get $search hi]
             }
             lappend next $search
         }
-        set searches $next
-        set experiments {}
+        set searches [release $next]
         incr round
-        if {$round > 8} {
-            error "characterise $cornerName: searches still open after 8 rounds"
+        if {$round > $::ebbs::charac::max_rounds} {
+            error "characterise $cornerName: searches still open after $::ebbs::charac::max_rounds rounds"
         }
     }
 
+    file mkdir $work
     set fh [open [file join $work $cornerName.facts.tcl] w]
     puts $fh $facts
     close $fh
@@ -131,7 +143,7 @@ proc ::ebbs::charac::characterise {cornerName cells extracted work} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {![llength $argv]} usage
     set corner [lindex $argv 0]
-    set cells {INV_X1 TAP DFFR_X1}
+    set cells {INV_X1 TAP DFFR_X1 SDFFR_X1 EDFFR_X1}
     set extracted build/extracted
     set work build/char
     set out build/lib

@@ -74,7 +74,14 @@ proc ::ebbs::datasheet::function_text {topo} {
             }
             -flop {
                 set flop [lindex $spec 1]
-                lappend sentences "$output takes the value of [dict get $flop data] on the rising edge of [dict get $flop clock]."
+                set sentence "$output takes the value of [dict get $flop data] on the rising edge of [dict get $flop clock]"
+                if {[dict exists $flop scan_in] && [dict exists $flop scan_enable]} {
+                    append sentence ", or that of [dict get $flop scan_in] while [dict get $flop scan_enable] is high"
+                }
+                if {[dict exists $flop enable]} {
+                    append sentence " while [dict get $flop enable] is high, and keeps its value while [dict get $flop enable] is low"
+                }
+                lappend sentences "$sentence."
                 if {[dict exists $flop clear]} {
                     lappend sentences "While [dict get $flop clear] is low, $output is held at 0."
                 }

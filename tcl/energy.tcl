@@ -19,6 +19,13 @@ namespace eval ::ebbs::energy {
         toggle {d 0 toggle 1}
     }
 
+    # Extra copies of a cell with a disable level (DE low): the first edge
+    # stores d, then the pin goes to its disable level and D to !d
+    variable disabled_copies {
+        off0 {d 0 toggle 0 disable 1}
+        off1 {d 1 toggle 0 disable 1}
+    }
+
     # Offset ranges (ps) of the coarse setup and hold runs
     variable coarse {
         setup {from -200 to 1400 step 100}
@@ -31,30 +38,89 @@ namespace eval ::ebbs::energy {
 
 # CELLS
 
-# Subcircuit NAME of NETLIST with its port order; every flip-flop pin must be there
-proc ::ebbs::energy::cell {name netlist} {
-    variable pins
-    set text [::ebbs::slurp "netlist of $name" $netlist]
+# Port list of subcircuit NAME in netlist TEXT
+proc ::ebbs::energy::ports_of {text name where} {
     set text [regsub -all {\n\+} $text " "]
-    set ports ""
     foreach line [split $text \n] {
         if {[string equal -nocase [lindex $line 0] .subckt] && [lindex $line 1] eq $name} {
-            set ports [lrange $line 2 end]
-            break
+            return [lrange $line 2 end]
         }
     }
-    if {$ports eq ""} {
-        error "$netlist has no .subckt $name"
+    error "$where has no .subckt $name"
+}
+
+# Subcircuit NAME of NETLIST with its port order; every flip-flop pin must
+# be there. HELD maps each further input (scan select, enable) to the level
+# it keeps in every bench, and DISABLE maps some of them to the level that
+# stops the cell from loading D.
+proc ::ebbs::energy::cell {name netlist {held {}} {disable {}}} {
+    variable pins
+    set ports [ports_of [::ebbs::slurp "netlist of $name" $netlist] $name $netlist]
+    dict for {pin level} $held {
+        if {$level ni {0 1}} {
+            error "$name: $pin is held at '$level', not 0 or 1"
+        }
     }
-    foreach pin $pins {
+    dict for {pin level} $disable {
+        if {![dict exists $held $pin] || $level ni {0 1} || $level == [dict get $held $pin]} {
+            error "$name: $pin cannot be disabled at '$level' (held: $held)"
+        }
+    }
+    set wanted [concat $pins [dict keys $held]]
+    foreach pin $wanted {
         if {$pin ni $ports} {
             error ".subckt $name in $netlist has no port $pin (ports: $ports)"
         }
     }
-    if {[llength $ports] != [llength $pins]} {
-        error ".subckt $name in $netlist has ports $ports, not exactly $pins"
+    if {[llength $ports] != [llength $wanted]} {
+        error ".subckt $name in $netlist has ports $ports, not exactly $wanted"
     }
-    return [dict create name $name netlist [file normalize $netlist] ports $ports]
+    dict create name $name netlist [file normalize $netlist] ports $ports held $held disable $disable
+}
+
+# Copies of the energy deck of CELL, the disabled ones included where the
+# cell has a disable level
+proc ::ebbs::energy::copies {{cell {}}} {
+    variable copies
+    variable disabled_copies
+    if {[dict exists $cell disable] && [dict size [dict get $cell disable]]} {
+        return [dict merge $copies $disabled_copies]
+    }
+    return $copies
+}
+
+# One netlist FILE holding the netlists of several cells and a subcircuit
+# NAME with PORTS that joins them. PARTS is a list of {cell netlist nets},
+# where nets maps every port of the cell to a port of NAME or an inner net.
+proc ::ebbs::energy::compose {name ports parts file} {
+    set lines [list "* $name: [join [lmap part $parts {lindex $part 0}] { and }]"]
+    set instances {}
+    foreach part $parts {
+        lassign $part cell netlist nets
+        set text [::ebbs::slurp "netlist of $cell" $netlist]
+        set line [list X$cell]
+        set own [ports_of $text $cell $netlist]
+        foreach port $own {
+            if {![dict exists $nets $port]} {
+                error "$name: port $port of $cell is not connected"
+            }
+            lappend line [dict get $nets $port]
+        }
+        dict for {port net} $nets {
+            if {$port ni $own} {
+                error "$name: $cell has no port $port (ports: $own)"
+            }
+        }
+        lappend line $cell
+        lappend lines "" [string trimright $text]
+        lappend instances [join $line]
+    }
+    lappend lines "" ".subckt $name [join $ports]" {*}$instances ".ends $name" ""
+    file mkdir [file dirname $file]
+    set fh [open $file w]
+    puts -nonewline $fh [join $lines \n]
+    close $fh
+    return [file normalize $file]
 }
 
 # Copy of a cell's netlist without Magic's wiring capacitors (Cw lines)
@@ -205,15 +271,35 @@ proc ::ebbs::energy::plan {} {
         end [expr {$last + 2 * $period}]
 }
 
-# Sources of one copy: pin, net, initial level, edges
-proc ::ebbs::energy::sources {copy plan} {
-    variable copies
-    set d [dict get $copies $copy d]
-    set data [expr {[dict get $copies $copy toggle] ? [dict get $plan data] : {}}]
+# Measured sources of one copy: pin, net, initial level, edges. A disabled
+# copy moves D while the clock is high after the first edge, when the
+# master is opaque, so the disable pin can move at the same time.
+proc ::ebbs::energy::sources {copy spec plan} {
+    set d [dict get $spec d]
+    set data {}
+    if {[dict get $spec toggle]} {
+        set data [dict get $plan data]
+    } elseif {[dict exists $spec disable]} {
+        set data [lrange [dict get $plan data] 0 0]
+    }
     list \
         CLK clk_$copy 0 [dict get $plan clock] \
         D d_$copy $d $data \
         RESET_B rb_$copy 0 [dict get $plan reset]
+}
+
+# Sources of the held pins of one copy, which are not measured: pin, net,
+# initial level, edges
+proc ::ebbs::energy::held_sources {cell copy spec plan} {
+    set sources {}
+    dict for {pin level} [dict get $cell held] {
+        set edges {}
+        if {[dict exists $spec disable] && [dict exists $cell disable $pin]} {
+            set edges [lrange [dict get $plan data] 0 0]
+        }
+        lappend sources $pin [string tolower $pin]_$copy $level $edges
+    }
+    return $sources
 }
 
 # Windows of the input rises that fall inside the measured cycles
@@ -228,18 +314,16 @@ proc ::ebbs::energy::counted_rises {initial edges plan} {
     return $counted
 }
 
-# Q level expected in measured cycle K (1 = first measured)
-proc ::ebbs::energy::expected_q {copy k} {
-    variable copies
-    if {[dict get $copies $copy toggle]} {
+# Q level expected in measured cycle K (1 = first measured) of a copy
+proc ::ebbs::energy::expected_q {spec k} {
+    if {[dict get $spec toggle]} {
         return [expr {$k % 2}]
     }
-    return [dict get $copies $copy d]
+    return [dict get $spec d]
 }
 
 proc ::ebbs::energy::energy_deck {cell corner} {
     variable max_step
-    variable copies
     variable period
     variable cycles
     variable load
@@ -252,11 +336,11 @@ proc ::ebbs::energy::energy_deck {cell corner} {
     set start [ns [dict get $plan start]]
     set stop [ns [dict get $plan stop]]
 
-    dict for {copy -} $copies {
+    dict for {copy spec} [copies $cell] {
         lappend lines "" "* [string toupper $copy]"
         lappend lines "Vdd_$copy vdd_$copy 0 $vdd"
         set nets [dict create VDD vdd_$copy VSS 0 Q q_$copy]
-        foreach {pin net initial edges} [sources $copy $plan] {
+        foreach {pin net initial edges} [concat [sources $copy $spec $plan] [held_sources $cell $copy $spec $plan]] {
             dict set nets $pin $net
             lappend lines [pwl V$net $net [wave $initial $edges $vdd]]
         }
@@ -264,7 +348,7 @@ proc ::ebbs::energy::energy_deck {cell corner} {
         lappend lines "Cl_$copy q_$copy 0 $load"
 
         lappend lines ".meas tran qdd_$copy INTEG i(Vdd_$copy) FROM=$start TO=$stop"
-        foreach {pin net initial edges} [sources $copy $plan] {
+        foreach {pin net initial edges} [sources $copy $spec $plan] {
             set i 0
             foreach window [counted_rises $initial $edges $plan] {
                 lassign $window from to
@@ -298,13 +382,12 @@ proc ::ebbs::energy::energy_deck {cell corner} {
 # ENERGY READER
 
 # Names of the charges and currents of the energy deck
-proc ::ebbs::energy::energy_names {} {
-    variable copies
+proc ::ebbs::energy::energy_names {{cell {}}} {
     set plan [plan]
     set names {}
-    dict for {copy -} $copies {
+    dict for {copy spec} [copies $cell] {
         lappend names qdd_$copy ihigh_$copy ilow_$copy
-        foreach {pin net initial edges} [sources $copy $plan] {
+        foreach {pin net initial edges} [sources $copy $spec $plan] {
             set count [llength [counted_rises $initial $edges $plan]]
             for {set i 0} {$i < $count} {incr i} {
                 lappend names q_${net}_$i
@@ -317,22 +400,21 @@ proc ::ebbs::energy::energy_names {} {
 
 # Energy terms of each copy in fJ per cycle, without the functional check:
 # supply, inputs (per pin), load, leakage (W), energy
-proc ::ebbs::energy::terms {log corner {where "energy log"}} {
-    variable copies
+proc ::ebbs::energy::terms {log corner {where "energy log"} {cell {}}} {
     variable cycles
     variable period
     variable load
     set plan [plan]
     set vdd [dict get $corner vdd]
-    set values [::ebbs::spice::values $log [energy_names] $where]
+    set values [::ebbs::spice::values $log [energy_names $cell] $where]
     set terms {}
-    dict for {copy -} $copies {
+    dict for {copy spec} [copies $cell] {
         # Supply currents are negative when the source delivers
         set supply [expr {-$vdd * [dict get $values qdd_$copy] * 1e15 / $cycles}]
         set inputs {}
         set input_total 0.0
         set clock_charge {}
-        foreach {pin net initial edges} [sources $copy $plan] {
+        foreach {pin net initial edges} [sources $copy $spec $plan] {
             set charge 0.0
             set count [llength [counted_rises $initial $edges $plan]]
             for {set i 0} {$i < $count} {incr i} {
@@ -348,7 +430,7 @@ proc ::ebbs::energy::terms {log corner {where "energy log"}} {
         }
         set rising 0
         for {set k 1} {$k <= $cycles} {incr k} {
-            if {[expected_q $copy $k] && ![expected_q $copy [expr {$k - 1}]]} {
+            if {[expected_q $spec $k] && ![expected_q $spec [expr {$k - 1}]]} {
                 incr rising
             }
         }
@@ -369,21 +451,21 @@ proc ::ebbs::energy::terms {log corner {where "energy log"}} {
     return $terms
 }
 
-# Q must follow D in every measured cycle
-proc ::ebbs::energy::check_function {log corner {where "energy log"}} {
-    variable copies
+# Q must follow D in every measured cycle, and keep its stored level in a
+# disabled copy
+proc ::ebbs::energy::check_function {log corner {where "energy log"} {cell {}}} {
     variable cycles
     set vdd [dict get $corner vdd]
     set names {}
-    dict for {copy -} $copies {
+    dict for {copy -} [copies $cell] {
         for {set k 1} {$k <= $cycles} {incr k} {
             lappend names vq_${copy}_$k
         }
     }
     set values [::ebbs::spice::values $log $names $where]
-    dict for {copy -} $copies {
+    dict for {copy spec} [copies $cell] {
         for {set k 1} {$k <= $cycles} {incr k} {
-            set want [expr {[expected_q $copy $k] * $vdd}]
+            set want [expr {[expected_q $spec $k] * $vdd}]
             set got [dict get $values vq_${copy}_$k]
             if {abs($got - $want) > 0.1 * $vdd} {
                 error "$where: Q of copy $copy is $got V in cycle $k, not $want V"
@@ -392,16 +474,17 @@ proc ::ebbs::energy::check_function {log corner {where "energy log"}} {
     }
 }
 
-# Figures of one energy run: energies in fJ per cycle, CLK pin capacitance
-# in fF, clock-to-Q in ps. The run's leakage is read too soon after the clock
+# Figures of one energy run: energies in fJ per cycle (with the disabled
+# copies' clock-only energy where CELL has them), CLK pin capacitance in fF,
+# clock-to-Q in ps. The run's leakage is read too soon after the clock
 # stops for the stack nodes to settle, so it is only subtracted from the
 # energies (under 0.1% of them) and not reported; tcl/compare.tcl takes
 # leakage from held states.
-proc ::ebbs::energy::energy_figures {log corner {where "energy log"}} {
+proc ::ebbs::energy::energy_figures {log corner {where "energy log"} {cell {}}} {
     variable ramp
     variable cycles
-    check_function $log $corner $where
-    set terms [terms $log $corner $where]
+    check_function $log $corner $where $cell
+    set terms [terms $log $corner $where $cell]
     set vdd [dict get $corner vdd]
 
     set clock [expr {([dict get $terms hold0 energy] + [dict get $terms hold1 energy]) / 2}]
@@ -419,7 +502,7 @@ proc ::ebbs::energy::energy_figures {log corner {where "energy log"}} {
     set rise [expr {([dict get $values tq_rise] * 1e9 - [lindex $edge $cycles-1] - $ramp / 2) * 1e3}]
     set fall [expr {([dict get $values tq_fall] * 1e9 - [lindex $edge $cycles] - $ramp / 2) * 1e3}]
 
-    dict create \
+    set figures [dict create \
         e_clock0_fj [dict get $terms hold0 energy] \
         e_clock1_fj [dict get $terms hold1 energy] \
         e_clock_fj $clock \
@@ -427,7 +510,15 @@ proc ::ebbs::energy::energy_figures {log corner {where "energy log"}} {
         e_activity_fj [expr {0.9 * $clock + 0.1 * $toggle}] \
         clk_cap_ff $clock_pin \
         cq_rise_ps $rise \
-        cq_fall_ps $fall
+        cq_fall_ps $fall]
+    if {[dict exists $terms off0]} {
+        set off0 [dict get $terms off0 energy]
+        set off1 [dict get $terms off1 energy]
+        dict set figures e_off0_fj $off0
+        dict set figures e_off1_fj $off1
+        dict set figures e_off_fj [expr {($off0 + $off1) / 2}]
+    }
+    return $figures
 }
 
 # TIMING DECKS
@@ -481,7 +572,11 @@ proc ::ebbs::energy::timing_deck {cell corner kind edge offsets} {
         set name [expr {$i ? $i : "ref"}]
         lappend lines "" "* [expr {$i ? "offset $offset ps" : "reference"}]"
         lappend lines [pwl Vd_$name d_$name [wave $initial $edges $vdd]]
-        lappend lines [instance $cell $name [dict create CLK clk D d_$name RESET_B rb Q q_$name VDD vdd VSS 0]]
+        set nets [dict create CLK clk D d_$name RESET_B rb Q q_$name VDD vdd VSS 0]
+        dict for {pin level} [dict get $cell held] {
+            dict set nets $pin [expr {$level ? "vdd" : 0}]
+        }
+        lappend lines [instance $cell $name $nets]
         lappend lines "Cl_$name q_$name 0 $load"
         lappend lines ".meas tran vq_$name FIND v(q_$name) AT=[ns $settled]"
         lappend lines ".meas tran tq_$name WHEN v(q_$name)=$half [string toupper $qedge]=LAST FROM=[ns $test] TO=[ns $settled]"
@@ -633,23 +728,28 @@ proc ::ebbs::energy::worsts {figures} {
 
 # RUNS
 
-# Energy tasks of one cell and corner: the extracted netlist and its copy
-# without wiring capacitors, in folders under DIR
+# Energy tasks of one cell and corner, each {task cell}: the extracted
+# netlist and its copy without wiring capacitors, in folders under DIR. The
+# copy is only read for its clock-only energy, so it runs no disabled copies.
 proc ::ebbs::energy::energy_tasks {cell corner dir} {
-    set tasks {}
-    lappend tasks [::ebbs::spice::task [file join $dir energy] energy [energy_deck $cell $corner]]
     set bare [strip_wiring $cell [file join $dir energy_nowire [dict get $cell name].nowire.spice]]
-    lappend tasks [::ebbs::spice::task [file join $dir energy_nowire] energy_nowire [energy_deck $bare $corner]]
-    return $tasks
+    dict set bare disable {}
+    list \
+        [list [::ebbs::spice::task [file join $dir energy] energy [energy_deck $cell $corner]] $cell] \
+        [list [::ebbs::spice::task [file join $dir energy_nowire] energy_nowire [energy_deck $bare $corner]] $bare]
 }
 
 # Setup and hold of several cells and corners, coarse then fine. JOBS is
-# a list of {key cell corner dir}; returns key -> per-edge figures (ps).
+# a list of {key cell corner dir ?kinds?}, where kinds defaults to setup
+# and hold; returns key -> per-edge figures (ps).
 proc ::ebbs::energy::timing {jobs {workers 0}} {
     set runs {}
     foreach job $jobs {
-        lassign $job key cell corner dir
-        foreach kind {setup hold} {
+        lassign $job key cell corner dir kinds
+        if {$kinds eq ""} {
+            set kinds {setup hold}
+        }
+        foreach kind $kinds {
             foreach edge {rise fall} {
                 lappend runs [list $key $cell $corner $dir $kind $edge]
             }

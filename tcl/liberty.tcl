@@ -246,11 +246,12 @@ proc ::ebbs::liberty::cell_lines {cell spec} {
                 require $entry {when value} "$where leakage"
                 allow $entry {when value} "$where leakage"
                 lappend lines "    leakage_power () \{"
-                lappend lines "      when : \"[dict get $entry when]\";"
-                lappend lines "      value : [number [dict get $entry value] "$where leakage [dict get $entry when]"];"
+                set when [expression [dict get $entry when] [dict keys [dict get $spec pins]] "$where leakage"]
+                lappend lines "      when : \"$when\";"
+                lappend lines "      value : [number [dict get $entry value] "$where leakage $when"];"
                 lappend lines "    \}"
             }
-            lappend lines {*}[ff_lines [dict get $spec ff] $where]
+            lappend lines {*}[ff_lines [dict get $spec ff] [dict keys [dict get $spec pins]] $where]
             lappend lines {*}[pin_lines $spec $where]
         }
         default {
@@ -269,13 +270,64 @@ proc ::ebbs::liberty::pg_pins {} {
     return $lines
 }
 
-proc ::ebbs::liberty::ff_lines {spec where} {
+# A Boolean expression of PINS and the ff states, in the syntax we write:
+# names, !, &, | and parentheses
+proc ::ebbs::liberty::expression {text pins where} {
+    if {![regexp {^[A-Za-z0-9_!&|() ]+$} $text]} {
+        error "$where: '$text' is not an expression of pins"
+    }
+    set depth 0
+    foreach char [split $text ""] {
+        if {$char eq "("} {
+            incr depth
+        } elseif {$char eq ")" && [incr depth -1] < 0} {
+            break
+        }
+    }
+    if {$depth != 0} {
+        error "$where: '$text' has unbalanced parentheses"
+    }
+    set operand 0
+    foreach token [regexp -all -inline {[A-Za-z0-9_]+|[!&|()]} $text] {
+        if {[regexp {^[A-Za-z0-9_]+$} $token]} {
+            if {$operand} {
+                error "$where: '$text' has two names in a row"
+            }
+            if {$token ni $pins && $token ni {IQ IQN}} {
+                error "$where: '$text' names $token, which is not a pin"
+            }
+            set operand 1
+        } elseif {$token in {& |}} {
+            if {!$operand} {
+                error "$where: '$text' has an operator without its left operand"
+            }
+            set operand 0
+        } elseif {$token eq ")"} {
+            if {!$operand} {
+                error "$where: '$text' closes a parenthesis after an operator"
+            }
+        } elseif {$operand} {
+            error "$where: '$text' has an operand where an operator belongs"
+        }
+    }
+    if {!$operand} {
+        error "$where: '$text' ends without an operand"
+    }
+    return $text
+}
+
+proc ::ebbs::liberty::ff_lines {spec pins where} {
     if {![llength $spec]} {
         return {}
     }
     set order {clocked_on next_state clear preset clear_preset_var1 clear_preset_var2}
     require $spec {clocked_on next_state} "$where ff"
     allow $spec $order "$where ff"
+    foreach key {clocked_on next_state clear preset} {
+        if {[dict exists $spec $key]} {
+            expression [dict get $spec $key] $pins "$where ff $key"
+        }
+    }
     set lines [list "    ff (IQ,IQN) \{"]
     foreach key $order {
         if {[dict exists $spec $key]} {
@@ -332,6 +384,9 @@ proc ::ebbs::liberty::pin_lines {spec where} {
     foreach power [dict get $spec power] {
         require $power {pin slews} "$where power"
         set at "$where pin [dict get $power pin] internal_power"
+        if {[dict exists $power when]} {
+            expression [dict get $power when] [dict keys $pins] $at
+        }
         dict lappend groups [dict get $power pin] [list power $power $at]
     }
     dict for {pin entries} $groups {

@@ -82,6 +82,11 @@ proc ::ebbs::sizing::widths {topo sizing} {
         foreach dev [dict get $s devices] {
             set scale [dict get $topo devices $dev scale]
             set w [snap [expr {$w0 * $scale * pow($g, $k)}]]
+            # a device shared by two stacks (a mux's gating device) must
+            # come out the same in both
+            if {[dict exists $widths $dev] && abs([dict get $widths $dev] - $w) > 1e-9} {
+                error "device $dev: stack $stack gives $w um, an earlier stack [dict get $widths $dev] um"
+            }
             dict set widths $dev $w
             lappend list $w
             lappend instack $dev

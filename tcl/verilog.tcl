@@ -53,12 +53,29 @@ proc ::ebbs::verilog::text {topo {header ""} {liberty ""}} {
 
 proc ::ebbs::verilog::flop {output spec} {
     foreach key [dict keys $spec] {
-        if {$key ni {clock data clear set}} {
+        if {$key ni {clock data clear set scan_in scan_enable enable}} {
             error "flop $output: unknown key '$key'"
         }
     }
+    foreach key {clock data} {
+        if {![dict exists $spec $key]} {
+            error "flop $output: no $key"
+        }
+    }
+    if {[dict exists $spec scan_in] != [dict exists $spec scan_enable]} {
+        error "flop $output: scan_in and scan_enable come together"
+    }
+    if {[dict exists $spec scan_in] && [dict exists $spec enable]} {
+        error "flop $output: scan and enable together"
+    }
     set clock [dict get $spec clock]
-    set data [dict get $spec data]
+    set next [dict get $spec data]
+    if {[dict exists $spec scan_enable]} {
+        set next "[dict get $spec scan_enable] ? [dict get $spec scan_in] : $next"
+    }
+    if {[dict exists $spec enable]} {
+        set next "[dict get $spec enable] ? $next : state"
+    }
     set events [list "posedge $clock"]
     set body {}
     set first if
@@ -72,9 +89,9 @@ proc ::ebbs::verilog::flop {output spec} {
         }
     }
     if {$first eq "if"} {
-        lappend body "    state <= $data;"
+        lappend body "    state <= $next;"
     } else {
-        lappend body "    else state <= $data;"
+        lappend body "    else state <= $next;"
     }
     return [list "  reg state;" "  always @([join $events { or }])" {*}$body "  assign $output = state;"]
 }
@@ -101,7 +118,13 @@ proc ::ebbs::verilog::specify {topo liberty signals} {
     }
     set data ""
     foreach ff [::ebbs::liberty::groups $cell ff] {
-        set data [expression [::ebbs::liberty::attribute $ff next_state]]
+        set state ""
+        foreach pinName [::ebbs::liberty::pin_names $cell] {
+            if {[::ebbs::liberty::attribute [::ebbs::liberty::pin $cell $pinName] function ""] eq "IQ"} {
+                set state $pinName
+            }
+        }
+        set data [expression [::ebbs::liberty::attribute $ff next_state] $state]
     }
 
     set paths {}
@@ -231,11 +254,19 @@ proc ::ebbs::verilog::point {table {column ""}} {
     return $text
 }
 
-# Liberty next_state expression as a Verilog expression
-proc ::ebbs::verilog::expression {text} {
+# Liberty next_state expression as a Verilog expression; the state IQ is
+# read at the output STATE that carries it
+proc ::ebbs::verilog::expression {text {state ""}} {
     if {![regexp {^[A-Za-z0-9_!&|^*+() ]+$} $text]} {
         error "next_state '$text': not a simple Liberty expression"
     }
     set text [string map {* & + |} [string trim $text]]
+    if {[regexp {\mIQN?\M} $text]} {
+        if {$state eq ""} {
+            error "next_state '$text': IQ is read, but no output carries it"
+        }
+        set text [regsub -all {\mIQN\M} $text "!$state"]
+        set text [regsub -all {\mIQ\M} $text $state]
+    }
     return [expr {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $text] ? $text : "($text)"}]
 }

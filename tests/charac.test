@@ -80,54 +80,201 @@ test charac-slowest-side-last {the clear arc takes the slowest side state with i
 } -result {0.20 0.02 0.002}
 
 # SEARCHES
-proc search {round {kind setup}} {
-    dict create key [list $kind 1 0 0] kind $kind round $round
+# A search in round ROUND with the ends LO and HI known where given, and a
+# window WIDTH (none where zero)
+proc search {round {kind setup} {lo ""} {hi ""} {width 0}} {
+    set range [expr {$kind in {clock_high clock_low clear_low} ? {0.02 4.02} : {-1.0 3.0}}]
+    dict create key [list D $kind 1 0 0] kind $kind round $round range $range width $width \
+        lo $lo hi $hi low [expr {$lo ne "" && $round > 0}] high [expr {$hi ne "" && $round > 0}]
 }
 
-test charac-narrow-step {the next range is the step where the copies start to pass} -body {
-    ::ebbs::charac::narrow [search 0] {0.0 0.1 0.2 0.3} {0 0 1 1}
-} -result {0.1 0.2 0}
+proc bounds {state} {
+    lmap key {lo hi low high done} {dict get $state $key}
+}
 
-test charac-narrow-done {a step under the resolution ends the search at its passing end} -body {
-    ::ebbs::charac::narrow [search 2] {0.100 0.105 0.110 0.114} {0 0 0 1}
-} -result {0.110 0.114 1}
+test charac-narrow-step {the next range is the step where the first round starts to pass} -body {
+    bounds [::ebbs::charac::narrow [search 0] {0.0 0.1 0.2 0.3} {0 0 1 1}]
+} -result {0.1 0.2 1 1 0}
 
 test charac-narrow-last-failure {a pass below a failure does not count} -body {
-    ::ebbs::charac::narrow [search 0] {0.0 0.1 0.2 0.3} {1 0 1 1}
-} -result {0.1 0.2 0}
+    bounds [::ebbs::charac::narrow [search 0] {0.0 0.1 0.2 0.3} {1 0 1 1}]
+} -result {0.1 0.2 1 1 0}
 
-test charac-narrow-none {a first round in which no offset passes fails} -body {
-    ::ebbs::charac::narrow [search 0] {0.0 0.1 0.2 0.3} {0 0 0 0}
-} -returnCodes error -result {search setup 1 0 0: no offset up to 0.3 ns stores the value}
+test charac-narrow-none {a scan in which no offset passes fails} -body {
+    ::ebbs::charac::narrow [search 0] {-1.0 0.0 3.0} {0 0 0}
+} -returnCodes error -result {search D setup 1 0 0: no offset up to 3.0 ns stores the value}
 
-test charac-narrow-all {a first round in which every offset passes fails} -body {
-    ::ebbs::charac::narrow [search 0] {0.0 0.1 0.2 0.3} {1 1 1 1}
-} -returnCodes error -result {search setup 1 0 0: every offset down to 0.0 ns stores the value}
+test charac-narrow-all {a scan in which every offset passes fails} -body {
+    ::ebbs::charac::narrow [search 0] {-1.0 0.0 3.0} {1 1 1}
+} -returnCodes error -result {search D setup 1 0 0: every offset down to -1.0 ns stores the value}
 
 test charac-narrow-pulse {a pulse that works down to its own edges takes the shortest} -body {
-    ::ebbs::charac::narrow [search 0 clock_high] {0.02 0.1 0.2 0.3} {1 1 1 1}
-} -result {0.02 0.02 1}
+    bounds [::ebbs::charac::narrow [search 0 clock_high] {0.02 0.1 0.2 0.3} {1 1 1 1}]
+} -result {0.02 0.02 1 1 1}
 
-test charac-narrow-later {a later round that passes throughout puts the limit at its first offset} -body {
-    ::ebbs::charac::narrow [search 1] {0.10 0.12 0.14} {1 1 1}
-} -result {0.10 0.10 1}
+test charac-narrow-later-pass {a later offset that passes becomes the passing end} -body {
+    bounds [::ebbs::charac::narrow [search 1 setup 0.1 0.2] {0.15} {1}]
+} -result {0.1 0.15 1 1 0}
+
+test charac-narrow-later-fail {a later offset that fails becomes the failing end} -body {
+    bounds [::ebbs::charac::narrow [search 1 setup 0.1 0.2] {0.15} {0}]
+} -result {0.15 0.2 1 1 0}
+
+test charac-narrow-done {a step just under the resolution ends the search at its passing end} -body {
+    bounds [::ebbs::charac::narrow [search 3 setup 0.3 0.33] {0.3155} {0}]
+} -result {0.3155 0.33 1 1 1}
+
+test charac-narrow-open {a step just over the resolution goes on} -body {
+    bounds [::ebbs::charac::narrow [search 3 setup 0.3 0.33] {0.3145} {0}]
+} -result {0.3145 0.33 1 1 0}
+
+test charac-narrow-near-zero {a limit near zero is narrowed to the fine step} -body {
+    list [bounds [::ebbs::charac::narrow [search 3 hold 0.01 0.02] {0.015} {0}]] \
+        [bounds [::ebbs::charac::narrow [search 4 hold 0.015 0.02] {0.0175} {0}]]
+} -result {{0.015 0.02 1 1 0} {0.0175 0.02 1 1 1}}
+
+test charac-narrow-window {a window that brackets the limit is split like a scan} -body {
+    bounds [::ebbs::charac::narrow [search 0 setup 0.2 0.4 0.2] {0.2 0.4} {0 1}]
+} -result {0.2 0.4 1 1 0}
+
+test charac-narrow-window-up {a window whose ends both fail moves up by its width} -body {
+    bounds [::ebbs::charac::narrow [search 0 setup 0.2 0.4 0.2] {0.2 0.4} {0 0}]
+} -result {0.4 0.6000000000000001 1 0 0}
+
+test charac-narrow-window-down {a window whose ends both pass moves down by its width} -body {
+    bounds [::ebbs::charac::narrow [search 0 setup 0.2 0.4 0.2] {0.2 0.4} {1 1}]
+} -result {0.0 0.2 0 1 0}
+
+test charac-narrow-window-top {a window that fails at the top of the range fails the search} -body {
+    set state [search 1 setup 2.9 "" 0.2]
+    dict set state hi 3.0
+    ::ebbs::charac::narrow $state {3.0} {0}
+} -returnCodes error -result {search D setup 1 0 0: no offset up to 3.0 ns stores the value}
+
+test charac-narrow-window-pulse {a pulse window that passes down to the pulse's own edges takes the shortest} -body {
+    set state [search 1 clock_high "" 0.1 0.2]
+    dict set state lo 0.02
+    bounds [::ebbs::charac::narrow $state {0.02} {1}]
+} -result {0.02 0.02 1 1 1}
+
+test charac-release {a search starts around its anchor's limit once the anchor is done} -body {
+    set anchor [dict create cell C key {D setup 1 0 1} done 1 hi 0.35 waiting 0 anchor {}]
+    set waiting [dict create cell C key {D setup 1 0 0} done 0 waiting 1 anchor {D setup 1 0 1} range {-1.0 3.0}]
+    set other [dict create cell B key {D setup 1 0 2} done 0 waiting 1 anchor {D setup 1 0 1} range {-1.0 3.0}]
+    lassign [lrange [::ebbs::charac::release [list $anchor $waiting $other]] 1 end] started idle
+    list [dict get $started waiting] [format %.2f [dict get $started lo]] [format %.2f [dict get $started hi]] \
+        [dict get $started width] [dict get $idle waiting] [dict exists $idle lo]
+} -result {0 0.25 0.45 0.2 1 0}
+
+# A deck of two searches: D setup on one side state with a far test, and
+# DE setup on two side states judged by the excursion of Q
+proc chainPlan {} {
+    list \
+        [dict create key {D setup 1 0 0} offsets {0.1 0.2 0.3} reference {{}} tests {
+            {0 far 0 10.0 1 pushout 20.0} {1 0 0 30.0 1 pushout 40.0}
+            {2 1 0 50.0 1 pushout 60.0} {3 2 0 70.0 1 pushout 80.0}}] \
+        [dict create key {DE setup 0 0 0} offsets {0.1 0.2 0.3} reference {{} {}} tests {
+            {4 far 0 90.0 0 glitch 100.0} {5 far 1 110.0 1 glitch 120.0}
+            {6 0 0 130.0 0 glitch 140.0} {7 0 1 150.0 1 glitch 160.0}
+            {8 1 0 170.0 0 glitch 180.0} {9 1 1 190.0 1 glitch 200.0}
+            {10 2 0 210.0 0 glitch 220.0} {11 2 1 230.0 1 glitch 240.0}}]
+}
 
 test charac-read-search {a capture just past the push-out limit fails, one inside passes} -body {
-    # reference 0.30 ns: 0.34 ns is past 1.1 times it, 0.32 ns is inside
-    set programs {{10.0 1 pushout} {10.0 1 pushout} {10.0 1 pushout} {10.0 1 pushout}}
-    lassign [lindex [::ebbs::charac::read_search {setup 1 0 0} {0.1 0.2 0.3} $programs "" 1.2 [caseText search.txt] search.txt] 1] offsets passes reference
-    list $offsets $passes [format %.3f $reference]
+    # reference 0.300 ns: 0.334 ns is past 1.1 times it, 0.328 ns is inside
+    set facts [::ebbs::charac::read_search [chainPlan] 1.2 [caseText chain.txt] chain.txt]
+    lassign [dict get $facts {search {D setup 1 0 0}}] offsets passes reference
+    list $offsets $passes [format %.3f [lindex $reference 0]]
 } -result {{0.1 0.2 0.3} {0 0 1} 0.300}
 
-test charac-read-search-garbled {a garbled level fails the deck} -body {
-    set programs {{10.0 1 pushout} {10.0 1 pushout}}
-    ::ebbs::charac::read_search {setup 1 0 0} {0.1} $programs "" 1.2 [caseText search_garbled.txt] search_garbled.txt
-} -returnCodes error -result {search_garbled.txt: v1 is '1.19999O', not a number}
+test charac-read-search-sides {an offset passes only where every side state passes, in either order} -body {
+    # Side 0 rises to 0.13 V at the first offset and side 1 falls to 1.07 V
+    # at the second, just past a tenth of the supply; 0.11 V and 1.09 V pass
+    set facts [::ebbs::charac::read_search [chainPlan] 1.2 [caseText chain.txt] chain.txt]
+    lrange [dict get $facts {search {DE setup 0 0 0}}] 0 1
+} -result {{0.1 0.2 0.3} {0 0 1}}
 
-test charac-read-search-missing {a level that is not printed fails the deck} -body {
-    set programs {{10.0 1 pushout} {10.0 1 pushout} {10.0 1 pushout} {10.0 1 pushout} {10.0 1 pushout}}
-    ::ebbs::charac::read_search {setup 1 0 0} {0.1 0.2 0.3 0.4} $programs "" 1.2 [caseText search.txt] search.txt
-} -returnCodes error -result {search.txt: no value for v4}
+test charac-read-search-late {a crossing after the end of its own test does not count} -body {
+    set plan [list [dict create key {D hold 1 0 0} offsets {0.1} reference 0.3 tests {{3 0 0 70.0 1 pushout 70.2}}]]
+    lindex [dict get [::ebbs::charac::read_search $plan 1.2 [caseText chain.txt] chain.txt] {search {D hold 1 0 0}}] 1
+} -result {0}
+
+test charac-read-search-far {a far test that does not store its value fails the deck} -body {
+    set plan [list [dict create key {D setup 0 0 0} offsets {0.1} reference {{}} tests {{1 far 0 30.0 1 pushout 40.0}}]]
+    ::ebbs::charac::read_search $plan 1.2 [caseText chain.txt] chain.txt
+} -returnCodes error -result {chain.txt: search D setup 0 0 0, side 0: the test far from the limit does not store its value}
+
+test charac-read-search-garbled {a garbled excursion fails the deck} -body {
+    ::ebbs::charac::read_search [chainPlan] 1.2 [caseText chain_garbled.txt] chain_garbled.txt
+} -returnCodes error -result {chain_garbled.txt: m6 is '1.3e-O1', not a number}
+
+test charac-read-search-missing {an excursion that is not printed fails the deck} -body {
+    set plan [chainPlan]
+    lset plan 1 [dict replace [lindex $plan 1] tests [concat [dict get [lindex $plan 1] tests] {{12 2 1 250.0 1 glitch 260.0}}]]
+    ::ebbs::charac::read_search $plan 1.2 [caseText chain.txt] chain.txt
+} -returnCodes error -result {chain.txt: no value for v12}
+
+test charac-search-offsets {a scan covers the range, a window its ends, later rounds the unknown end or the step inside} -body {
+    set first [::ebbs::charac::search_offsets {lo -1.0 hi 3.0 low 0 high 0 width 0}]
+    list [llength $first] [lindex $first 0] [lindex $first end] \
+        [::ebbs::charac::search_offsets {lo 0.1 hi 0.2 low 1 high 1 width 0}] \
+        [::ebbs::charac::search_offsets {lo 0.1 hi 0.3 low 0 high 0 width 0.2}] \
+        [::ebbs::charac::search_offsets {lo 0.1 hi 0.3 low 1 high 0 width 0.2}]
+} -result {4 -1.0 3.0 0.15000000000000002 {0.1 0.3} 0.3}
+
+test charac-test-hold {a hold test moves its pin after the clock edge, by the offset} -body {
+    set pins {clock CLK data D clear RESET_B out Q}
+    set waves {CLK {0 {} 0} D {0 {} 0} RESET_B {0 {} 0}}
+    set search {kind hold pin D edge 1 cslew 0.06 rslew 0.06}
+    lassign [::ebbs::charac::test waves $pins $search {} 0.2 1.0] tref level direction mode from end
+    list [format %.3f $tref] $level $direction $mode [format %.3f $end] \
+        [lmap edge [lindex [dict get $waves D] 1] {format %.3f [lindex $edge 0]}]
+} -result {7.750 0 fall pushout 10.000 {1.200 5.200 7.950}}
+
+# GEAR RETRY
+# The pool and the log reader are stood in for, so that a first run can
+# fail as ngspice does on a time step too small
+proc withPool {first body} {
+    set ::poolCalls {}
+    set ::poolFirst $first
+    rename ::ebbs::spice::pool ::realPool
+    rename ::ebbs::spice::log ::realLog
+    proc ::ebbs::spice::pool {tasks} {
+        lappend ::poolCalls $tasks
+        if {[llength $::poolCalls] == 1 && $::poolFirst ne ""} {
+            error $::poolFirst
+        }
+        return [lmap task $tasks {list log of [lindex $task 1]}]
+    }
+    proc ::ebbs::spice::log {task status} {
+        return [list log of [lindex $task 1]]
+    }
+    set code [catch {uplevel 1 $body} result]
+    rename ::ebbs::spice::pool {}
+    rename ::ebbs::spice::log {}
+    rename ::realPool ::ebbs::spice::pool
+    rename ::realLog ::ebbs::spice::log
+    return -code $code $result
+}
+
+set gearDir [file join [file dirname $here] build test charac]
+file mkdir $gearDir
+
+test charac-pool-gear {a deck that stops on a time step too small runs again with Gear integration} -body {
+    set fh [open [file join $gearDir stall.sp] w]
+    puts $fh "* stall\n.options reltol=1e-4 trtol=1\n.end"
+    close $fh
+    withPool "ngspice failed on [file join $gearDir stall.sp]: doAnalyses: TRAN:  Timestep too small; time = 1.9e-07" {
+        set logs [::ebbs::charac::pool [list [list $gearDir fine] [list $gearDir stall]]]
+    }
+    list $logs [lrange $::poolCalls 1 end] [lindex [split [::ebbs::slurp deck [file join $gearDir stall.sp]] \n] 1]
+} -result [list {{log of fine} {log of stall}} [list [list [list $gearDir stall]]] {.options reltol=1e-4 trtol=1 method=gear}]
+
+test charac-pool-other {any other ngspice failure stands without a second run} -body {
+    withPool "ngspice failed on [file join $gearDir stall.sp]: Error: unknown subckt" {
+        ::ebbs::charac::pool [list [list $gearDir stall]]
+    }
+} -returnCodes error -match glob -result {ngspice failed on *stall.sp: Error: unknown subckt}
 
 # MEASUREMENT READER
 test charac-values-failed {a failed measure that is not optional fails} -body {
@@ -195,5 +342,154 @@ test charac-pin-caps {input capacitance is charge over swing, averaged over the 
 test charac-pin-caps-missing {a pin never moved has no capacitance and fails} -body {
     ::ebbs::charac::pin_caps {} A 1.2
 } -returnCodes error -result {no input charge of A on its rise}
+
+# SCAN AND ENABLE
+proc pinsOf {cell} {
+    ::ebbs::charac::flop_pins [::ebbs::topology::load $cell]
+}
+
+test charac-flop-pins-scan {SDFFR_X1 names its scan pins} -body {
+    pinsOf SDFFR_X1
+} -result {clock CLK data D clear RESET_B out Q scan_in SCD scan_enable SCE}
+
+test charac-flop-pins-half {a scan input without its enable is refused} -body {
+    ::ebbs::charac::flop_pins [::ebbs::topology::load SCANHALF [file join $here cases scan_half.topology.tcl]]
+} -returnCodes error -result {SCANHALF: scan_in and scan_enable come together}
+
+test charac-flop-pins-unknown {a flip-flop key the characteriser does not know is refused} -body {
+    ::ebbs::charac::flop_pins [::ebbs::topology::load SCANODD [file join $here cases scan_odd.topology.tcl]]
+} -returnCodes error -result {SCANODD: the characteriser has no flip-flop with scan_out}
+
+test charac-next-state-scan {SCE high stores SCD, low stores D, whatever Q holds} -body {
+    set pins [pinsOf SDFFR_X1]
+    lmap levels {{D 0 SCD 1 SCE 1} {D 1 SCD 0 SCE 1} {D 1 SCD 0 SCE 0} {D 0 SCD 1 SCE 0}} {
+        list [::ebbs::charac::next_state $pins $levels 0] [::ebbs::charac::next_state $pins $levels 1]
+    }
+} -result {{1 1} {0 0} {1 1} {0 0}}
+
+test charac-next-state-enable {DE low keeps Q, high stores D} -body {
+    set pins [pinsOf EDFFR_X1]
+    lmap levels {{D 1 DE 0} {D 0 DE 0} {D 1 DE 1} {D 0 DE 1}} {
+        list [::ebbs::charac::next_state $pins $levels 0] [::ebbs::charac::next_state $pins $levels 1]
+    }
+} -result {{0 1} {0 1} {1 1} {0 0}}
+
+test charac-next-state-text {Liberty next_state of the three flip-flops} -body {
+    lmap cell {DFFR_X1 SDFFR_X1 EDFFR_X1} {::ebbs::charac::next_state_text [pinsOf $cell]}
+} -result {D (SCE&SCD)|(!SCE&D) (DE&D)|(!DE&IQ)}
+
+test charac-clock-sides {every input state that moves Q is a clock side state} -body {
+    lmap cell {DFFR_X1 SDFFR_X1 EDFFR_X1} {llength [::ebbs::charac::clock_sides [pinsOf $cell]]}
+} -result {1 4 1}
+
+test charac-clock-sides-store {each pair stores a 1 over a 0, then a 0 over a 1} -body {
+    set pins [pinsOf SDFFR_X1]
+    lsort -unique [lmap side [::ebbs::charac::clock_sides $pins] {
+        lassign $side rise fall
+        list [::ebbs::charac::next_state $pins $rise 0] [::ebbs::charac::next_state $pins $fall 1]
+    }]
+} -result {{1 0}}
+
+proc clockFacts {delays} {
+    set facts {}
+    foreach {side delay} $delays {
+        dict set facts [list [list clock $side rise] cell 0 0] $delay
+        dict set facts [list [list clock $side rise] transition 0 0] [expr {$delay / 10.0}]
+        dict set facts [list [list clock $side rise] power 0 0] [expr {$delay / 100.0}]
+    }
+    return $facts
+}
+
+test charac-slowest-clock-first {clock to Q takes the slowest of four side states, slowest first} -body {
+    ::ebbs::charac::slowest [clockFacts {0 0.30 1 0.20 2 0.25 3 0.10}] clock {0 1 2 3} rise 0 0
+} -result {0.30 0.03 0.003}
+
+test charac-slowest-clock-last {clock to Q takes the slowest of four side states, slowest last} -body {
+    ::ebbs::charac::slowest [clockFacts {0 0.10 1 0.20 2 0.25 3 0.30}] clock {0 1 2 3} rise 0 0
+} -result {0.30 0.03 0.003}
+
+proc probeFacts {delays} {
+    set facts {}
+    foreach {side delay} $delays {
+        dict set facts [list probe clear $side fall 2] $delay
+    }
+    return $facts
+}
+
+test charac-choose-first {the probe picks the slowest side state when it comes first} -body {
+    ::ebbs::charac::choose [probeFacts {0 0.196 1 0.193 2 0.194}] clear 3 fall 2
+} -result 0
+
+test charac-choose-last {the probe picks the slowest side state when it comes last} -body {
+    ::ebbs::charac::choose [probeFacts {0 0.193 1 0.194 2 0.196}] clear 3 fall 2
+} -result 2
+
+test charac-choose-missing {a side state the probe did not time fails} -body {
+    ::ebbs::charac::choose [probeFacts {0 0.193 1 0.194}] clear 3 fall 2
+} -returnCodes error -result {key "probe clear 2 fall 2" not known in dictionary}
+
+test charac-read-probe-level {a probed copy that does not move Q fails its deck} -body {
+    set log "wa0_2 = 1.2\nta0_2 = 7.2e-09\nva0_2 = 0.9\nwa1_2 = 1.2\nta1_2 = 7.21e-09\nva1_2 = 1.0e-06\n"
+    ::ebbs::charac::read_probe clear 0 {{a 7.0 fall 6.9 15.0}} 1.2 {0 1} $log probe.log
+} -returnCodes error -result {probe.log, copy 0_2 after its edge: the output is at 0.9 V where it must be low}
+
+test charac-expected-select {a select pin's tests store a new level over the old one on both sides} -body {
+    set pins [pinsOf SDFFR_X1]
+    lmap levels {{D 0 SCD 1 SCE 1} {D 1 SCD 0 SCE 1} {D 0 SCD 1 SCE 0} {D 1 SCD 0 SCE 0}} {
+        ::ebbs::charac::expected $pins $levels SCE
+    }
+} -result {{0 1 pushout} {1 0 pushout} {1 0 pushout} {0 1 pushout}}
+
+test charac-expected-enable {DE low keeps Q against D, so its tests look for a glitch} -body {
+    set pins [pinsOf EDFFR_X1]
+    lmap levels {{D 1 DE 0} {D 0 DE 0} {D 1 DE 1} {D 0 DE 1}} {
+        ::ebbs::charac::expected $pins $levels DE
+    }
+} -result {{0 0 glitch} {1 1 glitch} {0 1 pushout} {1 0 pushout}}
+
+test charac-searches {setup and hold for every synchronous input, recovery, removal and pulses} -body {
+    lmap {cell select} {DFFR_X1 D SDFFR_X1 SCE EDFFR_X1 DE} {
+        set searches [::ebbs::charac::flop_searches [pinsOf $cell]]
+        set selected [lindex [lsearch -all -inline -index 0 [lmap s $searches {list [dict get $s pin] [dict get $s sides]}] $select] 0]
+        list [llength $searches] [lsort -unique [lmap s $searches {dict get $s pin}]] [llength [lindex $selected 1]]
+    }
+} -result {{63 {CLK D RESET_B} 1} {135 {CLK D RESET_B SCD SCE} 2} {99 {CLK D DE RESET_B} 2}}
+
+test charac-search-sides-scan {D and SCD of SDFFR_X1 are searched with the other data input at both levels} -body {
+    set pins [pinsOf SDFFR_X1]
+    list [::ebbs::charac::search_sides $pins D] [::ebbs::charac::search_sides $pins SCD] \
+        [llength [::ebbs::charac::search_sides $pins SCE]]
+} -result {{{SCD 0 SCE 0} {SCD 1 SCE 0}} {{D 0 SCE 1} {D 1 SCE 1}} 2}
+
+test charac-search-sides-plain {D of DFFR_X1 and EDFFR_X1 has one side state} -body {
+    list [::ebbs::charac::search_sides [pinsOf DFFR_X1] D] [::ebbs::charac::search_sides [pinsOf EDFFR_X1] D]
+} -result {{{}} {{DE 1}}}
+
+test charac-test-clear-pulse-high {a clear pulse with the clock high leaves the clock up through the pulse} -body {
+    set pins {clock CLK data D clear RESET_B out Q}
+    set search {kind clear_low pin RESET_B edge 1 cslew 0.06 rslew 0.06}
+    set result {}
+    foreach side {{CLK 0} {CLK 1}} {
+        set waves {CLK {0 {} 0} D {0 {} 0} RESET_B {0 {} 0}}
+        ::ebbs::charac::test waves $pins $search $side 0.3 0.0
+        lappend result [lmap edge [lindex [dict get $waves CLK] 1] {lrange $edge 0 1}] \
+            [lmap edge [lindex [dict get $waves RESET_B] 1] {lrange $edge 0 1}]
+    }
+    set result
+} -result {{{2.7 1} {3.7 0}} {{0.1 1} {4.25 0} {4.55 1}} {{2.7 1}} {{0.1 1} {4.25 0} {4.55 1}}}
+
+test charac-leakage-scan {SDFFR_X1 leakage states follow the kit's list} -body {
+    set states [::ebbs::charac::flop_states [pinsOf SDFFR_X1]]
+    list [llength $states] [lindex $states 4 0] [lindex $states 11 0] [lindex $states 11 2]
+} -result {20 !CLK&!D&!SCD&!SCE&RESET_B&!Q !CLK&!D&SCD&SCE&RESET_B&Q 1}
+
+test charac-leakage-dffr {DFFR_X1 keeps its twelve states, reset states first} -body {
+    set states [::ebbs::charac::flop_states {clock CLK data D clear RESET_B out Q}]
+    list [llength $states] [lindex $states 0 0] [lindex $states end 0]
+} -result {12 !CLK&!D&!RESET_B&!Q CLK&D&RESET_B&Q}
+
+test charac-pin-copies-enable {DE is moved with D against Q at both levels, clock low and high} -body {
+    lmap copy [lsearch -all -inline -index 0 [::ebbs::charac::flop_pin_copies [pinsOf EDFFR_X1]] DE] {lrange $copy 1 2}
+} -result {{!CLK&RESET_B&D&!Q 0} {CLK&RESET_B&D&!Q 0} {!CLK&RESET_B&!D&Q 1} {CLK&RESET_B&!D&Q 1} {!RESET_B 0}}
 
 cleanupTests

@@ -183,4 +183,131 @@ test energy-5.6 {the fine offsets run from the last miss to the first capture} -
     list [llength $offsets] [lindex $offsets 0] [lindex $offsets end]
 } -result {26 100.0 200.0}
 
+# HELD AND DISABLED PINS
+# Hand calculation as in energy-1.1: the disabled copies count CLK alone,
+# 14.4 fJ per cycle. D moves and DE falls before the measured cycles, so a
+# window that took in D's move would add 14.4 fJ over 8 cycles (1.8 fJ).
+set capDeLog ""
+proc capDeRun {} {
+    if {$::capDeLog eq ""} {
+        file delete -force [file join $::scratch capde]
+        set cell [::ebbs::energy::cell CAPDE10F [file join $::cases capde.spice] {DE 1} {DE 0}]
+        set task [::ebbs::spice::task [file join $::scratch capde] capde [::ebbs::energy::energy_deck $cell $::tt]]
+        set ::capDeLog [list $cell [lindex [::ebbs::spice::pool [list $task] 1] 0]]
+    }
+    return $::capDeLog
+}
+
+test energy-6.1 {a disabled copy counts only CLK into 10 fF, 14.4 fJ per cycle} -body {
+    lassign [capDeRun] cell log
+    set terms [::ebbs::energy::terms $log $::tt energy $cell]
+    lmap copy {off0 off1} {format %.2f [dict get $terms $copy energy]}
+} -result {14.40 14.40}
+
+test energy-6.2 {a cell with a disable level gets two more copies, one without gets none} -body {
+    lassign [capDeRun] cell log
+    set plain [::ebbs::energy::cell CAP10F [file join $cases cap.spice]]
+    list [dict keys [::ebbs::energy::copies $cell]] [dict keys [::ebbs::energy::copies $plain]]
+} -result {{hold0 hold1 toggle off0 off1} {hold0 hold1 toggle}}
+
+test energy-6.3 {a Q that follows D with DE low fails the disabled copies} -body {
+    file delete -force [file join $scratch follower]
+    set cell [::ebbs::energy::cell FOLLOWER [file join $cases follower.spice] {DE 1} {DE 0}]
+    set task [::ebbs::spice::task [file join $scratch follower] follower [::ebbs::energy::energy_deck $cell $tt]]
+    ::ebbs::energy::energy_figures [lindex [::ebbs::spice::pool [list $task] 1] 0] $tt energy $cell
+} -returnCodes error -match glob -result {energy: Q of copy off0 is * V in cycle 1, not 0.0 V}
+
+test energy-6.4 {a held pin has its own unmeasured source in the energy deck} -body {
+    lassign [capDeRun] cell log
+    set deck [::ebbs::energy::energy_deck $cell $tt]
+    list [regexp -line {^Vde_hold0 de_hold0 0 PWL\(0.0000n 1.2000\)$} $deck] \
+        [regexp -line {^Vde_off0 de_off0 0 PWL\(0.0000n 1.2000 7.5000n 1.2000 7.5500n 0.0000\)$} $deck] \
+        [regexp -all {i\(Vde_} $deck]
+} -result {1 1 0}
+
+test energy-6.5 {timing decks tie a pin held high to VDD and one held low to ground} -body {
+    set cell [::ebbs::energy::cell CAPDE10F [file join $cases capde.spice] {DE 1}]
+    set low [::ebbs::energy::cell CAPDE10F [file join $cases capde.spice] {DE 0}]
+    list \
+        [regexp -line {^Xref clk d_ref vdd rb q_ref vdd 0 CAPDE10F$} [::ebbs::energy::timing_deck $cell $tt setup rise {100}]] \
+        [regexp -line {^Xref clk d_ref 0 rb q_ref vdd 0 CAPDE10F$} [::ebbs::energy::timing_deck $low $tt setup rise {100}]]
+} -result {1 1}
+
+test energy-6.6 {a held level other than 0 or 1 fails} -body {
+    ::ebbs::energy::cell CAPDE10F [file join $cases capde.spice] {DE high}
+} -returnCodes error -result {CAPDE10F: DE is held at 'high', not 0 or 1}
+
+test energy-6.7 {a disable level on a pin that is not held fails} -body {
+    ::ebbs::energy::cell CAPDE10F [file join $cases capde.spice] {DE 1} {SCE 1}
+} -returnCodes error -result {CAPDE10F: SCE cannot be disabled at '1' (held: DE 1)}
+
+test energy-6.8 {a port that is neither a flip-flop pin nor held fails} -body {
+    ::ebbs::energy::cell CAPDE10F [file join $cases capde.spice]
+} -returnCodes error -match glob -result {*has ports CLK D DE RESET_B Q VDD VSS, not exactly CLK D RESET_B Q VDD VSS}
+
+# COMPOSED UNITS
+# Port orders of the .subckt lines: PICK has Y B A S VDD VSS, HOLD has Q CK D VDD VSS
+set pickNets {Y m A Q B D S E VDD VDD VSS VSS}
+set holdNets {Q Q CK CK D m VDD VDD VSS VSS}
+
+test energy-7.1 {a composed unit wires each cell by port name in the cell's own port order} -body {
+    set file [::ebbs::energy::compose UNIT {CK D E Q VDD VSS} [list \
+        [list PICK [file join $cases pick.spice] $pickNets] \
+        [list HOLD [file join $cases hold.spice] $holdNets]] [file join $scratch unit.spice]]
+    set text [::ebbs::slurp "unit" $file]
+    list [regexp -all -line {^\.subckt (PICK|HOLD) } $text] \
+        [regexp -line {^XPICK m D Q E VDD VSS PICK$} $text] \
+        [regexp -line {^XHOLD Q CK m VDD VSS HOLD$} $text] \
+        [regexp -line {^\.subckt UNIT CK D E Q VDD VSS$} $text]
+} -result {2 1 1 1}
+
+test energy-7.2 {a cell port left unconnected fails} -body {
+    ::ebbs::energy::compose UNIT {CK D E Q VDD VSS} [list \
+        [list PICK [file join $cases pick.spice] [dict remove $pickNets S]]] [file join $scratch unit.spice]
+} -returnCodes error -result {UNIT: port S of PICK is not connected}
+
+test energy-7.3 {a net on a port the cell does not have fails} -body {
+    ::ebbs::energy::compose UNIT {CK D E Q VDD VSS} [list \
+        [list HOLD [file join $cases hold.spice] [dict replace $holdNets CLK CK]]] [file join $scratch unit.spice]
+} -returnCodes error -result {UNIT: HOLD has no port CLK (ports: Q CK D VDD VSS)}
+
+test energy-7.4 {a cell missing from its netlist fails} -body {
+    ::ebbs::energy::compose UNIT {CK D E Q VDD VSS} [list \
+        [list HOLD [file join $cases pick.spice] $holdNets]] [file join $scratch unit.spice]
+} -returnCodes error -match glob -result {*pick.spice has no .subckt HOLD}
+
+# A second simulation of the DE low figure: the kit's schematic mux and
+# flip-flop in the energy bench. With D and DE static, the mux's nodes do
+# not switch whichever input it passes, so the clock-only energy with DE low
+# must be within 2% of that with DE high.
+proc kitSchematic {name} {
+    set cdl [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell cdl sg13g2_stdcell.cdl]
+    set text [::ebbs::slurp "kit CDL" $cdl]
+    if {![regexp -nocase "\n(\\.SUBCKT $name .*?\n\\.ENDS)" $text -> body]} {
+        error "$cdl has no .SUBCKT $name"
+    }
+    regsub -all -line {^M} $body XM body
+    set file [file join $::scratch $name.spice]
+    file mkdir $::scratch
+    set fh [open $file w]
+    puts $fh $body
+    close $fh
+    return $file
+}
+
+test energy-7.5 {the kit pair holds Q with DE low, and its clock-only energy barely moves} -body {
+    file delete -force [file join $scratch kitpair]
+    set file [::ebbs::energy::compose kit_pair {CLK D DE RESET_B Q VDD VSS} [list \
+        [list sg13g2_mux2_1 [kitSchematic sg13g2_mux2_1] {X dm A0 Q A1 D S DE VDD VDD VSS VSS}] \
+        [list sg13g2_dfrbpq_1 [kitSchematic sg13g2_dfrbpq_1] {Q Q CLK CLK D dm RESET_B RESET_B VDD VDD VSS VSS}]] \
+        [file join $scratch kit_pair.spice]]
+    set cell [::ebbs::energy::cell kit_pair $file {DE 1} {DE 0}]
+    set task [::ebbs::spice::task [file join $scratch kitpair] kitpair [::ebbs::energy::energy_deck $cell $tt]]
+    set figures [::ebbs::energy::energy_figures [lindex [::ebbs::spice::pool [list $task] 1] 0] $tt energy $cell]
+    set off [dict get $figures e_off_fj]
+    set on [dict get $figures e_clock_fj]
+    list [expr {abs($off - $on) <= 0.02 * $on}] \
+        [expr {abs($off - ([dict get $figures e_off0_fj] + [dict get $figures e_off1_fj]) / 2) < 1e-9}]
+} -result {1 1}
+
 cleanupTests

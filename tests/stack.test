@@ -34,6 +34,24 @@ test stack-graded {w0 0.5 with taper 0.7 gives 0.5 then 0.35} -body {
     list [dict get $widths MN1] [dict get $widths MN2]
 } -result {0.500 0.350}
 
+# A DEVICE IN TWO STACKS
+proc sharedWidths {sizing} {
+    set topo [caseTopology SHARED shared]
+    ::ebbs::sizing::widths $topo [::ebbs::sizing::load SHARED [file join $::cases $sizing.sizing.tcl]]
+}
+
+test stack-shared-equal {a device shared by two stacks of equal widths gets that width} -body {
+    dict get [sharedWidths shared_equal] MN3
+} -result 0.350
+
+test stack-shared-wider-first {a shared device given two widths is refused, wider stack first} -body {
+    sharedWidths shared_left
+} -returnCodes error -match glob -result {device MN3: stack right gives 0.280 um, an earlier stack 0.350 um}
+
+test stack-shared-wider-second {a shared device given two widths is refused, wider stack second} -body {
+    sharedWidths shared_right
+} -returnCodes error -match glob -result {device MN3: stack right gives 0.350 um, an earlier stack 0.280 um}
+
 # TOPOLOGY SHAPE
 test stack-not-series {a device off the chain is refused} -body {
     caseTopology OPEN stack_open

@@ -14,11 +14,11 @@ module DFFR_X1 (CLK, D, RESET_B, Q);
   specify
     (posedge CLK => (Q +: D)) = (0.241, 0.252);
     (negedge RESET_B => (Q +: 1'b0)) = (0.117, 0.117);
-    $setuphold(posedge CLK, posedge D, 0.353, -0.309);
-    $setuphold(posedge CLK, negedge D, 0.271, -0.134);
-    $recrem(posedge RESET_B, posedge CLK, 0.364, -0.332);
+    $setuphold(posedge CLK, posedge D, 0.354, -0.312);
+    $setuphold(posedge CLK, negedge D, 0.271, -0.146);
+    $recrem(posedge RESET_B, posedge CLK, 0.354, -0.333);
     $width(posedge CLK, 0.255);
-    $width(negedge CLK, 0.383);
+    $width(negedge CLK, 0.369);
     $width(negedge RESET_B, 0.255);
   endspecify
 endmodule

@@ -1,0 +1,101 @@
+begin SDFFR_X1 $topo $widths
+
+# CHAINS: scan mux, clock inverters beside the master write gate, then the
+# master and slave as in DFFR_X1
+set columns {
+    {MXN1 MXP3} {MXN2 MXP4} {MEN MEP} {MXN3 MXP1} {MXN4 MXP2} {MXN5 MXP5}
+    {MCN1 MCP1} {MCN2 MCP2} {MWN MWP} {MKN2 MKP1} {MKN1 MKP2}
+    {MFN MFP} MSN MSP {MBN2 MBP2} {MBN1 MBP1} {MLN1 MLP1} {MLN2 MLP2} {MQN MQP}
+}
+chains {
+    nmos {VSS MXN1 ~na MXN2 nx | *sceb MEN VSS MXN3 ~nb MXN4 nx MXN5 *dg | *clkn MCN1 VSS MCN2 *clkp | *dg MWN *m1 MKN2 ~nk MKN1 VSS MFN *m2 MSN *s1 MBN2 ~nfn MBN1 VSS MLN1 ~ns MLN2 *s2 | VSS MQN +Q}
+    pmos {z MXP3 *dg MXP4 z | *sceb MEP VDD MXP1 z MXP2 VDD MXP5 *dg | *clkn MCP1 VDD MCP2 *clkp | *dg MWP *m1 MKP1 VDD MKP2 m1 | VDD MFP *m2 MSP *s1 MBP2 ~nfp MBP1 VDD MLP1 s2 MLP2 VDD MQP +Q}
+} $columns [set heads {
+    MXN1 4 MXN2 6 MEN 5 MXN3 5 MXN4 6 MXN5 5 MCN1 6 MCN2 4
+    MWN 4 MWP 6 MKP1 7 MKN1 5 MFN 3
+    MSN 6 MSP 4 MBN2 4 MBP2 6 MBP1 7 MLN1 5 MLN2 3 MQP 7
+}]
+
+proc x {device} {get $device x}
+proc y {t} {::ebbs::row::track $t}
+proc m2 {x} {::ebbs::row::m2_track $x}
+set yn [band_via nmos]
+set yp [band_via pmos]
+set half [expr {$::ebbs::row::rule(M1.a) / 2.0}]
+
+# SCAN SELECT: sceb from the inverter's strap to its mux gate on track 4,
+# SCE joins the inverter and mux gates on track 5
+set s [m2 [cx nmos sceb]]
+strap $s $yn $yp [list [y 4] h]
+htrack 4 [x MXN1] $s
+pin_span SCE 5 [x MEN] [expr {[m2 [x MXN3]] + $::ebbs::row::via_pad_y}]
+
+# DATA PINS
+pin_bar D 6 [x MXN2]
+pin_bar SCD 6 [x MXN4]
+
+# MUX NODES: nx under the gap on track 3, z over the PMOS band on track 8
+foreach c [list [cx nmos nx 0] [cx nmos nx 1]] {
+    stub nmos $c [y 3]
+}
+htrack 3 [cx nmos nx 0] [cx nmos nx 1] $half
+foreach c [list [cx pmos z 0] [cx pmos z 1] [cx pmos z 2]] {
+    stub pmos $c [y 8]
+}
+htrack 8 [cx pmos z 0] [cx pmos z 2] $half
+
+# DATA: dg from the mux over the clock inverters to the master write gate on
+# track 7, through three straps
+set s [m2 [cx pmos dg 0]]
+strap $s $yp [list [y 7] h]
+set s [m2 [cx nmos dg 0]]
+strap $s $yn $yp [list [y 7] h]
+set s [m2 [cx nmos dg 1]]
+strap $s $yn $yp [list [y 7] h]
+htrack 7 [m2 [cx pmos dg 0]] $s
+
+# CLOCKS: clkn on track 4 from its strap, clkp on track 6 from its strap
+set s [m2 [cx nmos clkn]]
+strap $s $yn $yp [list [y 4] h]
+htrack 4 $s [x MBN2]
+pin_bar CLK 6 [x MCN1]
+set s [m2 [cx nmos clkp]]
+strap $s $yn $yp [list [y 6] h]
+htrack 6 $s [x MBP2]
+
+# RESET_B: from the mux over the clock inverters to the master and slave
+htrack 5 [x MXN5] [x MLN1]
+pin_bar RESET_B 5 [x MKN1]
+
+# MASTER: m1 on track 3 to the forward inverter, m2 on track 7 to the keeper
+set s [m2 [cx nmos m1]]
+strap $s $yn $yp [list [y 3] h]
+htrack 3 $s [x MFN]
+foreach c [list [cx pmos m1 0] [cx pmos m1 1]] {
+    stub pmos $c [y 8]
+}
+htrack 8 [cx pmos m1 0] [cx pmos m1 1] $half
+name m1 [x MKN2] [y 3]
+
+set s [m2 [cx nmos m2]]
+strap $s $yn $yp [list [y 7] h]
+htrack 7 [x MKP1] $s
+name m2 [x MKN1] [y 7]
+
+# SLAVE: s1 on track 3 to the NAND, s2 on track 7 to the feedback and output
+set s [m2 [cx nmos s1]]
+strap $s $yn $yp [list [y 3] h]
+htrack 3 $s [x MLN2]
+name s1 [x MLN1] [y 3]
+
+set s [m2 [cx nmos s2]]
+strap $s $yn [list [y 7] h]
+stub pmos [cx pmos s2] [y 7]
+htrack 7 [x MBP1] [x MQP]
+name s2 [x MLN2] [y 7]
+
+# OUTPUT: both drains joined past the output gate's contact
+set q [cx nmos Q]
+stub nmos $q [y 5]
+stub pmos $q [y 5]
+pin_span Q 5 [expr {$q - $half}] [expr {[m2 [expr {$q + $::ebbs::row::site_width / 2.0}]] + $::ebbs::row::via_pad_y}]
