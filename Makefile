@@ -43,10 +43,12 @@ build/views.done: $(foreach k,$(CORNERS),build/char/$(k).done) tcl/views.tcl tcl
 	$(TCLSH) tcl/views.tcl $(CELLS)
 	touch $@
 
-# Copy the built views over the committed ones, after a change to a cell
-views: library
+# Copy the built views over the committed ones, after a change to a cell.
+# The CDL goes first, because extraction matches the layout against it.
+views: layout
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
+	$(MAKE) --no-print-directory library
 	cp build/verilog/*.v verilog/
 	mkdir -p lib doc/datasheets
 	cp build/lib/*.lib lib/

@@ -212,15 +212,26 @@ from one column to another.
 
 A mux writes the master through three NMOS or two PMOS in series, where the
 data NAND of DFFR_X1 uses two NMOS or one PMOS. In schematic transients of
-SDFFR_X1 with the DFFR_X1 keeper (0.30 um), a mux NMOS width of 0.42 um did
+SDFFR_X1 run while the cells were drawn (that bench is not kept, and the
+functional check that will replace it is ``plan:functional-check``), with
+the DFFR_X1 keeper (0.30 um), a mux NMOS width of 0.42 um did
 not write a 1 at tt, and 0.55 um did not write a 1 at sf. Both cells
 therefore start with ``mux_n`` at 0.55 um and the keeper at 0.20 um. At
 those widths a 0 and a 1 were written through D and through SCD at tt, ss,
 sf and fs, and EDFFR_X1 wrote through D and held through DE low at the same
 corners. Writes through D also succeeded for keepers of 0.18 to 0.22 um
-(NMOS) and 0.18 to 0.25 um (PMOS), and a 0 was not written with a 0.15 um
-keeper NMOS at tt and fs. The write-margin bench that will bound this is not
+(NMOS) and 0.18 to 0.25 um (PMOS), and a 0 was not written with 0.15 um
+keeper devices at tt and fs. The write-margin bench that will bound this is not
 built yet. The free widths and their ranges are those of DFFR_X1.
+
+A falling D is slowed when the other mux data input is 1 (SCD for
+SDFFR_X1, and s1 for EDFFR_X1, which is always 1 when Q falls), because the
+second branch then hangs its inner node on dg. In characterisation runs at
+tt on development builds of a67d113 (not kept), a forward inverter of
+0.74 um NMOS and 0.68 um PMOS, in place of 0.42 and 0.63 um, shortened that
+setup from 1.09 to 0.79 ns in SDFFR_X1 and from 0.92 to 0.66 ns in
+EDFFR_X1, with the setup of a rising D 0.02 ns longer and clock-to-Q
+within 3 ps. Both cells start with the wider forward inverter.
 
 The mux columns are placed in the order of the table below, so that each
 NMOS stack runs on uncontacted joints and the PMOS pairs share their
@@ -260,8 +271,9 @@ track  SDFFR_X1                           EDFFR_X1
 8      z, m1 between PMOS contacts        dg, m2
 =====  =================================  =================================
 
-Track 8 runs over the PMOS diffusion of the mux and of the keeper, so it
-holds only while those devices are at most 0.68 um wide. The mux widths are
+Track 8 runs over the PMOS diffusion of the mux, and in EDFFR_X1 over the
+keeper and the master forward inverter too, so it holds only while those
+devices are at most 0.68 um wide. The mux and forward inverter widths are
 not free widths yet, and the keeper's range ends at 0.42 um.
 
 Sign-off

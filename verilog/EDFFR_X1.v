@@ -13,15 +13,15 @@ module EDFFR_X1 (CLK, D, DE, RESET_B, Q);
     else state <= DE ? D : state;
   assign Q = state;
   specify
-    (posedge CLK => (Q +: ((DE&D)|(!DE&Q)))) = (0.309, 0.304);
+    (posedge CLK => (Q +: ((DE&D)|(!DE&Q)))) = (0.306, 0.291);
     (negedge RESET_B => (Q +: 1'b0)) = (0.124, 0.124);
-    $setuphold(posedge CLK, posedge D, 0.281, -0.250);
-    $setuphold(posedge CLK, negedge D, 0.958, -0.229);
-    $setuphold(posedge CLK, posedge DE, 1.010, -0.250);
-    $setuphold(posedge CLK, negedge DE, 0.896, -0.333);
-    $recrem(posedge RESET_B, posedge CLK, 0.271, -0.250);
+    $setuphold(posedge CLK, posedge D, 0.292, -0.271);
+    $setuphold(posedge CLK, negedge D, 0.677, -0.219);
+    $setuphold(posedge CLK, posedge DE, 0.729, -0.271);
+    $setuphold(posedge CLK, negedge DE, 0.635, -0.354);
+    $recrem(posedge RESET_B, posedge CLK, 0.292, -0.271);
     $width(posedge CLK, 0.255);
-    $width(negedge CLK, 0.276);
+    $width(negedge CLK, 0.286);
     $width(negedge RESET_B, 0.255);
   endspecify
 endmodule

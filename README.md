@@ -1,6 +1,6 @@
 # Ebbs
 
-Ebbs is a standard-cell library of low-energy flip-flops for IHP SG13G2 at 1.2 V. Its cells sit on a row of their own, 4.62 um high (11 tracks of 0.42 um), on the site EbbsSite, which is 0.48 um wide. Flip-flop widths are chosen by a sizing loop that runs on extracted netlists and scores energy per clock cycle. The loop has not run yet, so DFFR_X1 carries the start widths written in its sizing file.
+Ebbs is a standard-cell library of low-energy flip-flops for IHP SG13G2 at 1.2 V. Its cells sit on a row of their own, 4.62 um high (11 tracks of 0.42 um), on the site EbbsSite, which is 0.48 um wide. Flip-flop widths are chosen by a sizing loop that runs on extracted netlists and scores energy per clock cycle. The loop has not run yet, so the flip-flops carry the start widths written in their sizing files.
 
 ## Requirements
 
@@ -53,8 +53,12 @@ Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. S
 | INV_X1 | Y = !A | 3 | 1.44 | 6.65 | sg13g2_inv_1 | kit inverter widths, characterised at tt and ss |
 | TAP | NWell and substrate ties | 2 | 0.96 | 4.44 | none | no transistors |
 | DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 21 | 10.08 | 46.57 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run, characterised at tt and ss |
+| SDFFR_X1 | as DFFR_X1, SCE high selects SCD | 29 | 13.92 | 64.31 | sg13g2_sdfrbpq_1 (16.8 um by 3.78 um, 63.5 um2) | start widths, loop not run, characterised at tt and ss |
+| EDFFR_X1 | as DFFR_X1, DE low holds Q | 27 | 12.96 | 59.88 | sg13g2_dfrbpq_1 with sg13g2_mux2_1 (67.1 um2 together) | start widths, loop not run, characterised at tt and ss |
 
 The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in the run at commit d966735 on 2026-12-22: the LVS figure `DFFR_X1.area_um2` = 46.57 and the lef item `DFFR_X1/size`, 10.08 by 4.62 um. The cell is 0.95 times the area of sg13g2_dfrbpq_1 on a row 0.84 um taller. Its gates sit at the kit's rule pitch in diffusion chains (*Ebbs design note*, section Placement).
+
+The SDFFR_X1 and EDFFR_X1 figures come from the same command in the run at commit a67d113 on 2026-12-23: `SDFFR_X1.area_um2` = 64.31 and `EDFFR_X1.area_um2` = 59.875, with the lef items `SDFFR_X1/size` and `EDFFR_X1/size`. SDFFR_X1 is 1.01 times the area of sg13g2_sdfrbpq_1, and EDFFR_X1 0.89 times that of sg13g2_dfrbpq_1 and sg13g2_mux2_1 together. Both keep the DFFR_X1 master and slave and replace its data NAND with a mux gate that RESET_B gates after the mux (*Ebbs design note*, section Scan and enable flip-flops).
 
 ## Layout
 
