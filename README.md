@@ -58,7 +58,7 @@ Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. S
 
 The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in the run at commit d966735 on 2026-12-22: the LVS figure `DFFR_X1.area_um2` = 46.57 and the lef item `DFFR_X1/size`, 10.08 by 4.62 um. The cell is 0.95 times the area of sg13g2_dfrbpq_1 on a row 0.84 um taller. Its gates sit at the kit's rule pitch in diffusion chains (*Ebbs design note*, section Placement).
 
-The SDFFR_X1 and EDFFR_X1 figures come from the same command in the run at commit a67d113 on 2026-12-23: `SDFFR_X1.area_um2` = 64.31 and `EDFFR_X1.area_um2` = 59.875, with the lef items `SDFFR_X1/size` and `EDFFR_X1/size`. SDFFR_X1 is 1.01 times the area of sg13g2_sdfrbpq_1, and EDFFR_X1 0.89 times that of sg13g2_dfrbpq_1 and sg13g2_mux2_1 together. Both keep the DFFR_X1 master and slave and replace its data NAND with a mux gate that RESET_B gates after the mux (*Ebbs design note*, section Scan and enable flip-flops).
+The SDFFR_X1 and EDFFR_X1 figures come from the same command in the run at commit be33da7 on 2026-12-23: `SDFFR_X1.area_um2` = 64.31 and `EDFFR_X1.area_um2` = 59.875, with the lef items `SDFFR_X1/size` and `EDFFR_X1/size`. SDFFR_X1 is 1.01 times the area of sg13g2_sdfrbpq_1, and EDFFR_X1 0.89 times that of sg13g2_dfrbpq_1 and sg13g2_mux2_1 together. Both keep the DFFR_X1 master and slave and replace its data NAND with a mux gate that RESET_B gates after the mux (*Ebbs design note*, section Scan and enable flip-flops).
 
 ## Layout
 
