@@ -179,8 +179,11 @@ Each row gives the rule we adopt.
      - Reset gates the data path after the mux. The contention bench runs
        over every static input state, with both async pins low among them.
        Write margin and function are measured through every mux branch.
-     - contention bench built over every static state of SDFFR_X1 and
-       EDFFR_X1; write margin and function not built yet
+     - gating after the mux built in SDFFR_X1 and EDFFR_X1; contention
+       bench built over every static state, and the planted SDFFR_X1 with
+       its gating in front of the mux is caught by the
+       ``sdffr_reset_contention`` row; write margin and function not built
+       yet
      - ``plan:write-margin``, ``plan:functional-check``
    * - C
      - Clock-to-Q is bounded only at 4 fF, so the loop can shrink the output

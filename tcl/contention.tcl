@@ -284,27 +284,9 @@ proc ::ebbs::contention::deck {topo} {
     }
 
     lappend lines "" "* $clear LOW"
-    foreach line $instances {
-        if {[string match xreset_* $line]} {
-            lappend lines $line
-        }
-    }
-    foreach line $supplies {
-        if {[string match vreset_* $line]} {
-            lappend lines $line
-        }
-    }
+    lappend lines {*}[lsearch -all -inline -glob $instances xreset_*] {*}[lsearch -all -inline -glob $supplies vreset_*]
     lappend lines "" "* $clear HIGH, THE LEAKAGE REFERENCE"
-    foreach line $instances {
-        if {[string match xleak_* $line]} {
-            lappend lines $line
-        }
-    }
-    foreach line $supplies {
-        if {[string match vleak_* $line]} {
-            lappend lines $line
-        }
-    }
+    lappend lines {*}[lsearch -all -inline -glob $instances xleak_*] {*}[lsearch -all -inline -glob $supplies vleak_*]
 
     lassign $window from to
     set from ${from}u

@@ -540,3 +540,55 @@ proc ::ebbs::layout::pin_bar {name t x} {
     set x2 [expr {max($x + $::ebbs::row::head_pad, $right + $e)}]
     pin_span $name $t $x1 $x2
 }
+
+# WIRING OF THE DFFR FAMILY
+
+# m1 on track 3 to the forward inverter and on track 8 between its PMOS
+# contacts, m2 on track 7 to the keeper
+proc ::ebbs::layout::master_wires {} {
+    set yn [band_via nmos]
+    set yp [band_via pmos]
+    set s [::ebbs::row::m2_track [cx nmos m1]]
+    strap $s $yn $yp [list [::ebbs::row::track 3] h]
+    htrack 3 $s [get MFN x]
+    foreach c [list [cx pmos m1 0] [cx pmos m1 1]] {
+        stub pmos $c [::ebbs::row::track 8]
+    }
+    htrack 8 [cx pmos m1 0] [cx pmos m1 1] [expr {$::ebbs::row::rule(M1.a) / 2.0}]
+    name m1 [get MKN2 x] [::ebbs::row::track 3]
+
+    set s [::ebbs::row::m2_track [cx nmos m2]]
+    strap $s $yn $yp [list [::ebbs::row::track 7] h]
+    htrack 7 [get MKP1 x] $s
+    name m2 [get MKN1 x] [::ebbs::row::track 7]
+}
+
+# s1 on track 3 to the slave NAND, s2 on track 7 to the feedback and the
+# output; the s1 strap takes a via on each of TRACKS
+proc ::ebbs::layout::slave_wires {{tracks 3}} {
+    set yn [band_via nmos]
+    set yp [band_via pmos]
+    set vias {}
+    foreach t $tracks {
+        lappend vias [list [::ebbs::row::track $t] h]
+    }
+    set s [::ebbs::row::m2_track [cx nmos s1]]
+    strap $s $yn $yp {*}$vias
+    htrack 3 $s [get MLN2 x]
+    name s1 [get MLN1 x] [::ebbs::row::track 3]
+
+    set s [::ebbs::row::m2_track [cx nmos s2]]
+    strap $s $yn [list [::ebbs::row::track 7] h]
+    stub pmos [cx pmos s2] [::ebbs::row::track 7]
+    htrack 7 [get MBP1 x] [get MQP x]
+    name s2 [get MLN2 x] [::ebbs::row::track 7]
+}
+
+# Q drains joined past the output gate's contact, the pin on track 5
+proc ::ebbs::layout::output_wires {} {
+    set q [cx nmos Q]
+    stub nmos $q [::ebbs::row::track 5]
+    stub pmos $q [::ebbs::row::track 5]
+    set right [::ebbs::row::m2_track [expr {$q + $::ebbs::row::site_width / 2.0}]]
+    pin_span Q 5 [expr {$q - $::ebbs::row::rule(M1.a) / 2.0}] [expr {$right + $::ebbs::row::via_pad_y}]
+}

@@ -54,7 +54,6 @@ htrack 8 [cx pmos dg 0] [cx pmos dg 1] $half
 # HOLD: s1 from its strap on track 7 over the master, down to track 6 past
 # the mux node straps
 set s [m2 [cx nmos s1]]
-strap $s $yn $yp [list [y 3] h] [list [y 7] h]
 set jog [::ebbs::row::snap [expr {([x MXN4] + [x MXN5]) / 2.0}]]
 htrack 7 $jog $s
 m1 [expr {$jog - $half}] [y 6] [expr {$jog + $half}] [y 7]
@@ -89,15 +88,8 @@ stub pmos [cx pmos m2] [y 8]
 htrack 8 [x MKP1] [cx pmos m2] $half
 name m2 [x MKN1] [y 8]
 
-# SLAVE: s1 on track 3 to the NAND, s2 on track 7 to the feedback and output
-htrack 3 [m2 [cx nmos s1]] [x MLN2]
-name s1 [x MLN1] [y 3]
-
-set s [m2 [cx nmos s2]]
-strap $s $yn [list [y 7] h]
-stub pmos [cx pmos s2] [y 7]
-htrack 7 [x MBP1] [x MQP]
-name s2 [x MLN2] [y 7]
+# SLAVE: the s1 strap also lands the hold wire on track 7
+slave_wires {3 7}
 
 # OUTPUT: the drains joined by a strap under the clocks, the pin on track 5
 set s [m2 [cx nmos Q]]

@@ -67,35 +67,7 @@ htrack 6 $s [x MBP2]
 htrack 5 [x MXN5] [x MLN1]
 pin_bar RESET_B 5 [x MKN1]
 
-# MASTER: m1 on track 3 to the forward inverter, m2 on track 7 to the keeper
-set s [m2 [cx nmos m1]]
-strap $s $yn $yp [list [y 3] h]
-htrack 3 $s [x MFN]
-foreach c [list [cx pmos m1 0] [cx pmos m1 1]] {
-    stub pmos $c [y 8]
-}
-htrack 8 [cx pmos m1 0] [cx pmos m1 1] $half
-name m1 [x MKN2] [y 3]
-
-set s [m2 [cx nmos m2]]
-strap $s $yn $yp [list [y 7] h]
-htrack 7 [x MKP1] $s
-name m2 [x MKN1] [y 7]
-
-# SLAVE: s1 on track 3 to the NAND, s2 on track 7 to the feedback and output
-set s [m2 [cx nmos s1]]
-strap $s $yn $yp [list [y 3] h]
-htrack 3 $s [x MLN2]
-name s1 [x MLN1] [y 3]
-
-set s [m2 [cx nmos s2]]
-strap $s $yn [list [y 7] h]
-stub pmos [cx pmos s2] [y 7]
-htrack 7 [x MBP1] [x MQP]
-name s2 [x MLN2] [y 7]
-
-# OUTPUT: both drains joined past the output gate's contact
-set q [cx nmos Q]
-stub nmos $q [y 5]
-stub pmos $q [y 5]
-pin_span Q 5 [expr {$q - $half}] [expr {[m2 [expr {$q + $::ebbs::row::site_width / 2.0}]] + $::ebbs::row::via_pad_y}]
+# MASTER, SLAVE AND OUTPUT
+master_wires
+slave_wires
+output_wires

@@ -28,13 +28,13 @@ make
 make test
 ```
 
-`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, and the Liberty files, Verilog models with specify blocks and datasheets that follow from it, all into build/. The library stage, characterisation included, took under 3 minutes on 8 cores in the run that doc/budget.rst names. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
+`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, and the Liberty files, Verilog models with specify blocks and datasheets that follow from it, all into build/. The library stage, characterisation included, took about 6.5 minutes on 8 cores in the run that doc/budget.rst names. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
 
 After a cell changes, `make views` copies the built CDL, LEF, Verilog, Liberty files and datasheets over the committed ones. After a flip-flop's ports or function change, `tclsh tcl/contention.tcl CELL` rewrites its reset-contention deck (benches/reset_contention_CELL.sp), and tests/contention.test fails until it has. `make comparison` rewrites doc/kit_comparison.rst and reports/kit_comparison.csv, and should be run from a committed tree so that the page names its commit. `bash .ci/run` runs what CI runs.
 
 ## Characterisation
 
-The characteriser (tcl/charac.tcl, driven by tcl/characterise.tcl) runs our own ngspice decks on the netlists from `signoff extract`, with one thread per ngspice process, one run folder per deck under build/char and the workers counted from the cores (or `EBBS_JOBS`). Each deck holds several copies of a cell, each with its own supply, so that all loads of a slew or all offsets of a search share one transient.
+The characteriser (tcl/charac.tcl, driven by tcl/characterise.tcl) runs our own ngspice decks on the netlists from `signoff extract`, with one thread per ngspice process, one run folder per deck under build/char and the workers counted from the cores (or `EBBS_JOBS`). Each deck holds several copies of a cell, each with its own supply, so that all loads of a slew share one transient, and the tests of a constraint search run one after another on a single copy. Where several side states move Q (the data and select levels of SDFFR_X1 and EDFFR_X1), a short probe deck times each of them and the full tables are measured for the slowest.
 
 | view | contents |
 |---|---|
@@ -42,9 +42,9 @@ The characteriser (tcl/charac.tcl, driven by tcl/characterise.tcl) runs our own 
 | verilog/CELL.v | function from the topology file, specify values from the typical Liberty file |
 | doc/datasheets/CELL.rst | one page per cell from both Liberty files and the sizing |
 | doc/kit_comparison.rst | each flip-flop beside the nearest kit cell after extraction (SDFFR_X1 beside sg13g2_sdfrbpq_1, EDFFR_X1 beside sg13g2_dfrbpq_1 with sg13g2_mux2_1 in front), with the run that made it |
-| doc/design.rst | *Ebbs design note*: row, placement, flip-flop topology and sign-off |
+| doc/design.rst | *Ebbs design note*: row, placement, flip-flop topology, scan and enable flip-flops, and sign-off |
 
-Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. Setup, hold, recovery and pulse widths are the least offset at which the flip-flop still stores its value with at most 10% push-out of its clock-to-Q; removal is the least offset with no glitch on Q over a tenth of the supply. Internal energy is the supply energy of an edge less its standing current, and for a rising output less C VDD^2. Leakage states are held for 2 us, because the inner nodes of the series stacks take about a microsecond to settle.
+Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. Setup, hold, recovery and pulse widths are the least offset at which the flip-flop still stores its value with at most 10% push-out of its clock-to-Q; removal is the least offset with no glitch on Q over a tenth of the supply. Setup and hold of SCE and DE are searched in both select directions with the two data inputs different, and a test that stores the level Q already holds (DE low) passes when Q moves by no more than a tenth of the supply. Internal energy is the supply energy of an edge less its standing current, and for a rising output less C VDD^2. Leakage states are held for 2 us, because the inner nodes of the series stacks take about a microsecond to settle.
 
 ## Cells
 
