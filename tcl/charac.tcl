@@ -215,6 +215,12 @@ proc ::ebbs::charac::flop_pins {topo} {
             error "$name: flip-flop pin $pin is not an input"
         }
     }
+    # an input with no role would float in every deck
+    foreach port [dict get $topo ports] {
+        if {[dict get $topo directions $port] eq "input" && $port ni $names} {
+            error "$name: input $port has no role in the flip-flop"
+        }
+    }
     return $pins
 }
 
@@ -358,9 +364,9 @@ proc ::ebbs::charac::run {experiments} {
     return $facts
 }
 
-# Logs of TASKS. A deck that stops on a time step too small is run once
-# more with Gear integration: near a metastable capture the floating inner
-# node of a feedback stack can stall the trapezoidal rule. Every other
+# Logs of TASKS. A search deck that stops on a time step too small is run
+# once more with Gear integration: near a metastable capture the floating
+# inner node of a feedback stack can stall the trapezoidal rule. Every other
 # failure stands, and so does a second one.
 proc ::ebbs::charac::pool {tasks} {
     if {![catch {::ebbs::spice::pool $tasks} logs]} {
@@ -368,9 +374,11 @@ proc ::ebbs::charac::pool {tasks} {
     }
     set again {}
     foreach line [split $logs \n] {
-        if {![regexp {^ngspice failed on (\S+)\.sp: .*Timestep too small} $line -> deck]} {
+        if {![regexp {^ngspice failed on (\S+)\.sp: .*Timestep too small} $line -> deck] ||
+                ![string match search* [file tail $deck]]} {
             error $logs
         }
+        puts "characterise: [file tail $deck] stopped on its time step, run again with Gear integration"
         set file $deck.sp
         set text [::ebbs::slurp "deck" $file]
         if {![regsub -line {^\.options .*$} $text {& method=gear} text]} {
@@ -1386,7 +1394,7 @@ proc ::ebbs::charac::read_search {plan vdd log where} {
     foreach entry $plan {
         set key [dict get $entry key]
         set reference [dict get $entry reference]
-        set passes [lrepeat [llength [dict get $entry offsets]] 1]
+        set passes [lrepeat [llength [dict get $entry offsets]] ""]
         foreach test [dict get $entry tests] {
             lassign $test k n s tref level mode end
             set final [dict get $v v$k]
@@ -1414,7 +1422,12 @@ proc ::ebbs::charac::read_search {plan vdd log where} {
             }
             if {!$pass} {
                 lset passes $n 0
+            } elseif {[lindex $passes $n] eq ""} {
+                lset passes $n 1
             }
+        }
+        if {"" in $passes} {
+            error "$where: search $key has an offset that no test ran"
         }
         lappend facts [list search $key] [list [dict get $entry offsets] $passes $reference]
     }
@@ -1536,8 +1549,9 @@ proc ::ebbs::charac::flop_searches {pins} {
             [dict get $search ci] [dict get $search rj]]
         set range [search_range [dict get $search kind] [ramp [dict get $search cslew]]]
         set anchor ""
-        if {[dict get $search kind] in {setup hold recovery removal} && [dict get $search rj] != 1} {
-            set anchor [lreplace $key end end 1]
+        set middle [expr {[llength $constraint_slews] / 2}]
+        if {[dict get $search kind] in {setup hold recovery removal} && [dict get $search rj] != $middle} {
+            set anchor [lreplace $key end end $middle]
         }
         lappend list [dict merge $search [dict create key $key range $range lo [lindex $range 0] hi [lindex $range 1] \
             low 0 high 0 width 0 anchor $anchor waiting [expr {$anchor ne ""}] round 0 done 0 reference {}]]

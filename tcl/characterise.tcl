@@ -122,6 +122,11 @@ proc ::ebbs::charac::characterise {cornerName cells extracted work} {
             error "characterise $cornerName: searches still open after $::ebbs::charac::max_rounds rounds"
         }
     }
+    foreach search $searches {
+        if {![dict get $search done]} {
+            error "characterise $cornerName: search [dict get $search key] of [dict get $search cell] never finished"
+        }
+    }
 
     file mkdir $work
     set fh [open [file join $work $cornerName.facts.tcl] w]

@@ -125,15 +125,8 @@ dict for {name unit} $units {
     set flop [lindex [dict get $unit cells] end]
     set clockCell [dict create name $flop netlist [file join $netlistDir $flop.spice]]
 
-    # Leakage states with RESET_B high, the held pins at their levels
-    set states {}
-    foreach state [lrange [::ebbs::charac::flop_states {clock CLK data D clear RESET_B out Q}] 4 end] {
-        lassign $state when programs level
-        dict for {pin held} [dict get $unit held] {
-            dict set programs $pin [list $held {}]
-        }
-        lappend states [list $when $programs $level]
-    }
+    # Leakage states with RESET_B high, on the units with no held pins
+    set states [lrange [::ebbs::charac::flop_states {clock CLK data D clear RESET_B out Q}] 4 end]
     set net [dict create file [dict get $cell netlist] ports [join [dict get $cell ports]]]
 
     foreach cornerName $corners {
@@ -164,7 +157,7 @@ set logs [::ebbs::spice::pool $energyTasks $workers]
 foreach key $energyKeys log $logs task $energyTasks {
     lassign $key name cornerName variant deckCell
     set corner [::ebbs::spice::corner $cornerName]
-    set result [::ebbs::energy::energy_figures $log $corner [file join {*}$task].log $deckCell]
+    set result [::ebbs::energy::energy_figures $log $corner $deckCell [file join {*}$task].log]
     if {$variant eq "wired"} {
         dict set figures $name $cornerName [dict merge [dict get $figures $name $cornerName] $result]
     } else {

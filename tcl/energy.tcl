@@ -382,7 +382,7 @@ proc ::ebbs::energy::energy_deck {cell corner} {
 # ENERGY READER
 
 # Names of the charges and currents of the energy deck
-proc ::ebbs::energy::energy_names {{cell {}}} {
+proc ::ebbs::energy::energy_names {cell} {
     set plan [plan]
     set names {}
     dict for {copy spec} [copies $cell] {
@@ -400,7 +400,7 @@ proc ::ebbs::energy::energy_names {{cell {}}} {
 
 # Energy terms of each copy in fJ per cycle, without the functional check:
 # supply, inputs (per pin), load, leakage (W), energy
-proc ::ebbs::energy::terms {log corner {where "energy log"} {cell {}}} {
+proc ::ebbs::energy::terms {log corner cell {where "energy log"}} {
     variable cycles
     variable period
     variable load
@@ -453,7 +453,7 @@ proc ::ebbs::energy::terms {log corner {where "energy log"} {cell {}}} {
 
 # Q must follow D in every measured cycle, and keep its stored level in a
 # disabled copy
-proc ::ebbs::energy::check_function {log corner {where "energy log"} {cell {}}} {
+proc ::ebbs::energy::check_function {log corner cell {where "energy log"}} {
     variable cycles
     set vdd [dict get $corner vdd]
     set names {}
@@ -480,11 +480,11 @@ proc ::ebbs::energy::check_function {log corner {where "energy log"} {cell {}}} 
 # stops for the stack nodes to settle, so it is only subtracted from the
 # energies (under 0.1% of them) and not reported; tcl/compare.tcl takes
 # leakage from held states.
-proc ::ebbs::energy::energy_figures {log corner {where "energy log"} {cell {}}} {
+proc ::ebbs::energy::energy_figures {log corner cell {where "energy log"}} {
     variable ramp
     variable cycles
-    check_function $log $corner $where $cell
-    set terms [terms $log $corner $where $cell]
+    check_function $log $corner $cell $where
+    set terms [terms $log $corner $cell $where]
     set vdd [dict get $corner vdd]
 
     set clock [expr {([dict get $terms hold0 energy] + [dict get $terms hold1 energy]) / 2}]

@@ -341,6 +341,12 @@ proc ::ebbs::layout::get {name key} {
     return [dict get $dev($name) $key]
 }
 
+# Short names for the cell scripts: a gate's x, a track's y, the Metal2
+# track nearest to x
+proc ::ebbs::layout::x {device} {get $device x}
+proc ::ebbs::layout::y {t} {::ebbs::row::track $t}
+proc ::ebbs::layout::m2 {x} {::ebbs::row::m2_track $x}
+
 # Poly from an NMOS gate contact up to the PMOS gate above it
 proc ::ebbs::layout::poly_join {n p} {
     set x [get $n x]
@@ -548,19 +554,19 @@ proc ::ebbs::layout::pin_bar {name t x} {
 proc ::ebbs::layout::master_wires {} {
     set yn [band_via nmos]
     set yp [band_via pmos]
-    set s [::ebbs::row::m2_track [cx nmos m1]]
-    strap $s $yn $yp [list [::ebbs::row::track 3] h]
-    htrack 3 $s [get MFN x]
+    set s [m2 [cx nmos m1]]
+    strap $s $yn $yp [list [y 3] h]
+    htrack 3 $s [x MFN]
     foreach c [list [cx pmos m1 0] [cx pmos m1 1]] {
-        stub pmos $c [::ebbs::row::track 8]
+        stub pmos $c [y 8]
     }
     htrack 8 [cx pmos m1 0] [cx pmos m1 1] [expr {$::ebbs::row::rule(M1.a) / 2.0}]
-    name m1 [get MKN2 x] [::ebbs::row::track 3]
+    name m1 [x MKN2] [y 3]
 
-    set s [::ebbs::row::m2_track [cx nmos m2]]
-    strap $s $yn $yp [list [::ebbs::row::track 7] h]
-    htrack 7 [get MKP1 x] $s
-    name m2 [get MKN1 x] [::ebbs::row::track 7]
+    set s [m2 [cx nmos m2]]
+    strap $s $yn $yp [list [y 7] h]
+    htrack 7 [x MKP1] $s
+    name m2 [x MKN1] [y 7]
 }
 
 # s1 on track 3 to the slave NAND, s2 on track 7 to the feedback and the
@@ -570,25 +576,25 @@ proc ::ebbs::layout::slave_wires {{tracks 3}} {
     set yp [band_via pmos]
     set vias {}
     foreach t $tracks {
-        lappend vias [list [::ebbs::row::track $t] h]
+        lappend vias [list [y $t] h]
     }
-    set s [::ebbs::row::m2_track [cx nmos s1]]
+    set s [m2 [cx nmos s1]]
     strap $s $yn $yp {*}$vias
-    htrack 3 $s [get MLN2 x]
-    name s1 [get MLN1 x] [::ebbs::row::track 3]
+    htrack 3 $s [x MLN2]
+    name s1 [x MLN1] [y 3]
 
-    set s [::ebbs::row::m2_track [cx nmos s2]]
-    strap $s $yn [list [::ebbs::row::track 7] h]
-    stub pmos [cx pmos s2] [::ebbs::row::track 7]
-    htrack 7 [get MBP1 x] [get MQP x]
-    name s2 [get MLN2 x] [::ebbs::row::track 7]
+    set s [m2 [cx nmos s2]]
+    strap $s $yn [list [y 7] h]
+    stub pmos [cx pmos s2] [y 7]
+    htrack 7 [x MBP1] [x MQP]
+    name s2 [x MLN2] [y 7]
 }
 
 # Q drains joined past the output gate's contact, the pin on track 5
 proc ::ebbs::layout::output_wires {} {
     set q [cx nmos Q]
-    stub nmos $q [::ebbs::row::track 5]
-    stub pmos $q [::ebbs::row::track 5]
-    set right [::ebbs::row::m2_track [expr {$q + $::ebbs::row::site_width / 2.0}]]
+    stub nmos $q [y 5]
+    stub pmos $q [y 5]
+    set right [m2 [expr {$q + $::ebbs::row::site_width / 2.0}]]
     pin_span Q 5 [expr {$q - $::ebbs::row::rule(M1.a) / 2.0}] [expr {$right + $::ebbs::row::via_pad_y}]
 }

@@ -208,6 +208,11 @@ test charac-read-search-garbled {a garbled excursion fails the deck} -body {
     ::ebbs::charac::read_search [chainPlan] 1.2 [caseText chain_garbled.txt] chain_garbled.txt
 } -returnCodes error -result {chain_garbled.txt: m6 is '1.3e-O1', not a number}
 
+test charac-read-search-untested {an offset that no test ran fails the deck} -body {
+    set plan [list [dict create key {D hold 1 0 0} offsets {0.1 0.2} reference 0.3 tests {{3 0 0 70.0 1 pushout 80.0}}]]
+    ::ebbs::charac::read_search $plan 1.2 [caseText chain.txt] chain.txt
+} -returnCodes error -result {chain.txt: search D hold 1 0 0 has an offset that no test ran}
+
 test charac-read-search-missing {an excursion that is not printed fails the deck} -body {
     set plan [chainPlan]
     lset plan 1 [dict replace [lindex $plan 1] tests [concat [dict get [lindex $plan 1] tests] {{12 2 1 250.0 1 glitch 260.0}}]]
@@ -260,15 +265,22 @@ proc withPool {first body} {
 set gearDir [file join [file dirname $here] build test charac]
 file mkdir $gearDir
 
-test charac-pool-gear {a deck that stops on a time step too small runs again with Gear integration} -body {
-    set fh [open [file join $gearDir stall.sp] w]
+test charac-pool-gear {a search deck that stops on a time step too small runs again with Gear integration} -body {
+    set fh [open [file join $gearDir search_stall.sp] w]
     puts $fh "* stall\n.options reltol=1e-4 trtol=1\n.end"
     close $fh
-    withPool "ngspice failed on [file join $gearDir stall.sp]: doAnalyses: TRAN:  Timestep too small; time = 1.9e-07" {
-        set logs [::ebbs::charac::pool [list [list $gearDir fine] [list $gearDir stall]]]
+    withPool "ngspice failed on [file join $gearDir search_stall.sp]: doAnalyses: TRAN:  Timestep too small; time = 1.9e-07" {
+        set logs [::ebbs::charac::pool [list [list $gearDir fine] [list $gearDir search_stall]]]
     }
-    list $logs [lrange $::poolCalls 1 end] [lindex [split [::ebbs::slurp deck [file join $gearDir stall.sp]] \n] 1]
-} -result [list {{log of fine} {log of stall}} [list [list [list $gearDir stall]]] {.options reltol=1e-4 trtol=1 method=gear}]
+    list $logs [lrange $::poolCalls 1 end] [lindex [split [::ebbs::slurp deck [file join $gearDir search_stall.sp]] \n] 1]
+} -output "characterise: search_stall stopped on its time step, run again with Gear integration\n" \
+  -result [list {{log of fine} {log of search_stall}} [list [list [list $gearDir search_stall]]] {.options reltol=1e-4 trtol=1 method=gear}]
+
+test charac-pool-gear-arcs {an arc deck that stops on a time step too small fails without a second run} -body {
+    withPool "ngspice failed on [file join $gearDir clock0.sp]: doAnalyses: TRAN:  Timestep too small; time = 1.9e-07" {
+        ::ebbs::charac::pool [list [list $gearDir clock0]]
+    }
+} -returnCodes error -match glob -result {ngspice failed on *clock0.sp: *Timestep too small*}
 
 test charac-pool-other {any other ngspice failure stands without a second run} -body {
     withPool "ngspice failed on [file join $gearDir stall.sp]: Error: unknown subckt" {
@@ -355,6 +367,10 @@ test charac-flop-pins-scan {SDFFR_X1 names its scan pins} -body {
 test charac-flop-pins-half {a scan input without its enable is refused} -body {
     ::ebbs::charac::flop_pins [::ebbs::topology::load SCANHALF [file join $here cases scan_half.topology.tcl]]
 } -returnCodes error -result {SCANHALF: scan_in and scan_enable come together}
+
+test charac-flop-pins-unused {an input with no role in the flip-flop is refused} -body {
+    ::ebbs::charac::flop_pins [::ebbs::topology::load UNUSED [file join $here cases flop_unused_input.topology.tcl]]
+} -returnCodes error -result {UNUSED: input TE has no role in the flip-flop}
 
 test charac-flop-pins-unknown {a flip-flop key the characteriser does not know is refused} -body {
     ::ebbs::charac::flop_pins [::ebbs::topology::load SCANODD [file join $here cases scan_odd.topology.tcl]]

@@ -36,13 +36,13 @@ proc near {value expected tolerance} {
 }
 
 test energy-1.1 {CLK into 10 fF counts 14.4 fJ per cycle} -body {
-    set terms [::ebbs::energy::terms [capRun] $::tt]
+    set terms [::ebbs::energy::terms [capRun] $::tt {}]
     set clock [dict get $terms hold0 inputs CLK]
     list [near $clock 14.4 0.1] [format %.2f $clock]
 } -result {1 14.40}
 
 test energy-1.2 {toggling D into 10 fF counts 7.2 fJ per cycle} -body {
-    set terms [::ebbs::energy::terms [capRun] $::tt]
+    set terms [::ebbs::energy::terms [capRun] $::tt {}]
     set data [dict get $terms toggle inputs D]
     list [near $data 7.2 0.05] [format %.2f $data]
 } -result {1 7.20}
@@ -53,18 +53,18 @@ test energy-1.3 {the net CLK charge over whole cycles is near zero} -body {
 } -result 1
 
 test energy-1.4 {the reported clock-only energy is the rise charge, not the net} -body {
-    set terms [::ebbs::energy::terms [capRun] $::tt]
+    set terms [::ebbs::energy::terms [capRun] $::tt {}]
     set energy [dict get $terms hold0 energy]
     list [near $energy 14.4 0.1] [near [dict get $terms hold0 supply] 0 0.01]
 } -result {1 1}
 
 # READERS
 test energy-2.1 {a log cut off before its measures fails} -body {
-    ::ebbs::energy::energy_figures [caseLog energy_missing.txt] $tt
+    ::ebbs::energy::energy_figures [caseLog energy_missing.txt] $tt {}
 } -returnCodes error -result {energy log: no value for vq_hold0_1}
 
 test energy-2.2 {a garbled number in the energy log fails} -body {
-    ::ebbs::energy::energy_figures [caseLog energy_garbled.txt] $tt
+    ::ebbs::energy::energy_figures [caseLog energy_garbled.txt] $tt {}
 } -returnCodes error -result {energy log: vq_hold0_1 is '6.5x3438e-07', not a number}
 
 test energy-2.3 {a missing copy in a setup log fails} -body {
@@ -200,7 +200,7 @@ proc capDeRun {} {
 
 test energy-6.1 {a disabled copy counts only CLK into 10 fF, 14.4 fJ per cycle} -body {
     lassign [capDeRun] cell log
-    set terms [::ebbs::energy::terms $log $::tt energy $cell]
+    set terms [::ebbs::energy::terms $log $::tt $cell energy]
     lmap copy {off0 off1} {format %.2f [dict get $terms $copy energy]}
 } -result {14.40 14.40}
 
@@ -214,7 +214,7 @@ test energy-6.3 {a Q that follows D with DE low fails the disabled copies} -body
     file delete -force [file join $scratch follower]
     set cell [::ebbs::energy::cell FOLLOWER [file join $cases follower.spice] {DE 1} {DE 0}]
     set task [::ebbs::spice::task [file join $scratch follower] follower [::ebbs::energy::energy_deck $cell $tt]]
-    ::ebbs::energy::energy_figures [lindex [::ebbs::spice::pool [list $task] 1] 0] $tt energy $cell
+    ::ebbs::energy::energy_figures [lindex [::ebbs::spice::pool [list $task] 1] 0] $tt $cell energy
 } -returnCodes error -match glob -result {energy: Q of copy off0 is * V in cycle 1, not 0.0 V}
 
 test energy-6.4 {a held pin has its own unmeasured source in the energy deck} -body {
@@ -303,7 +303,7 @@ test energy-7.5 {the kit pair holds Q with DE low, and its clock-only energy bar
         [file join $scratch kit_pair.spice]]
     set cell [::ebbs::energy::cell kit_pair $file {DE 1} {DE 0}]
     set task [::ebbs::spice::task [file join $scratch kitpair] kitpair [::ebbs::energy::energy_deck $cell $tt]]
-    set figures [::ebbs::energy::energy_figures [lindex [::ebbs::spice::pool [list $task] 1] 0] $tt energy $cell]
+    set figures [::ebbs::energy::energy_figures [lindex [::ebbs::spice::pool [list $task] 1] 0] $tt $cell energy]
     set off [dict get $figures e_off_fj]
     set on [dict get $figures e_clock_fj]
     list [expr {abs($off - $on) <= 0.02 * $on}] \

@@ -17,9 +17,6 @@ chains {
     MSN 6 MSP 4 MBN2 4 MBP2 6 MBP1 7 MLN1 5 MLN2 3 MQP 7 MCN2 4 MCN1 5
 }]
 
-proc x {device} {get $device x}
-proc y {t} {::ebbs::row::track $t}
-proc m2 {x} {::ebbs::row::m2_track $x}
 set yn [band_via nmos]
 set yp [band_via pmos]
 set half [expr {$::ebbs::row::rule(M1.a) / 2.0}]
