@@ -1,20 +1,32 @@
 # Ebbs: `make` builds the library, `make test` runs every test and sign-off.
 
 SHELL := /bin/bash
-CELLS := INV_X1 TAP DFFR_X1 SDFFR_X1 EDFFR_X1
-FLOPS := DFFR_X1 SDFFR_X1 EDFFR_X1
-CORNERS := tt ss
 TCLSH ?= tclsh
 PYTHON ?= python3
 SIGNOFF ?= signoff
-PKG := $(wildcard tcl/*.tcl tcl/*.py) template/row.tcl signoff/ebbs.limits.toml
+CORNERS := tt ss
+PKG := $(wildcard tcl/*.tcl tcl/*.py) template/row.tcl signoff/ebbs.limits.toml signoff/ebbs.toml
 
-.PHONY: all library layout extract characterise views range tcltest pytest compare comparison signoff test pending clean
+# The cell list lives in signoff/ebbs.toml alone
+CELLS := $(shell $(TCLSH) tcl/cells.tcl)
+FLOPS := $(shell $(TCLSH) tcl/cells.tcl -flops)
+ifeq ($(strip $(CELLS)),)
+$(error tclsh tcl/cells.tcl gave no cells)
+endif
+ifeq ($(strip $(FLOPS)),)
+$(error tclsh tcl/cells.tcl -flops gave no flip-flops)
+endif
+
+# pytest and liberty-parser in a virtual environment, since Debian's
+# python3 refuses pip installs outside one
+VENV := build/venv
+
+.PHONY: all library layout extract characterise bench views range tcltest pytest compare comparison signoff test pending clean
 
 all: library
 
 # LIBRARY
-library: layout extract characterise build/views.done
+library: layout extract characterise bench build/views.done
 
 layout: $(foreach c,$(CELLS),build/gds/$(c).gds) build/lef/ebbs_site.lef
 
@@ -38,8 +50,17 @@ build/char/%.done: build/extracted.done $(foreach c,$(CELLS),cells/$(c)/topology
 	$(TCLSH) tcl/characterise.tcl $* -cells "$(CELLS)"
 	touch $@
 
+# Timing and energy benches of the flip-flops, as signoff runs them
+bench: build/bench.done
+
+build/bench.done: build/extracted.done $(foreach c,$(FLOPS),cells/$(c)/topology.tcl) $(PKG)
+	$(TCLSH) tcl/bench.tcl timing $(FLOPS) $(foreach k,$(CORNERS),-corner $(k))
+	$(TCLSH) tcl/bench.tcl energy $(FLOPS) $(foreach k,$(CORNERS),-corner $(k))
+	touch $@
+
 # Verilog with specify blocks and the datasheets, from the built Liberty
-build/views.done: $(foreach k,$(CORNERS),build/char/$(k).done) tcl/views.tcl tcl/datasheet.tcl
+# and the energy benches
+build/views.done: $(foreach k,$(CORNERS),build/char/$(k).done) build/bench.done tcl/views.tcl tcl/datasheet.tcl
 	$(TCLSH) tcl/views.tcl $(CELLS)
 	touch $@
 
@@ -61,20 +82,26 @@ range: layout
 tcltest:
 	$(TCLSH) tests/all.tcl
 
-pytest:
-	$(PYTHON) -m pytest -q tests/test_liberty.py
+$(VENV)/ready:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest liberty-parser
+	touch $@
+
+pytest: $(VENV)/ready
+	$(VENV)/bin/python -m pytest -q tests/test_liberty.py
 
 # Each flip-flop beside the kit's: `compare` into build/compare, as CI
-# runs it; `comparison` rewrites reports/ and doc/ from a clean tree
+# runs it, with the kit's figures from reports/kit_reference.csv;
+# `comparison` measures the kit again and rewrites reports/ and doc/, and
+# should run from a committed tree so that the page names its commit
 KIT_COMPARED := sg13g2_dfrbpq_1 sg13g2_sdfrbpq_1 sg13g2_mux2_1
 
-compare: extract
-	$(SIGNOFF) extract signoff/ebbs.toml $(KIT_COMPARED)
+compare: extract build/bench.done
 	$(TCLSH) tcl/compare.tcl -out build/compare -report build/compare -doc build/compare
 
-comparison: extract
+comparison: extract build/bench.done
 	$(SIGNOFF) extract signoff/ebbs.toml $(KIT_COMPARED)
-	$(TCLSH) tcl/compare.tcl -out build/compare
+	$(TCLSH) tcl/compare.tcl -renew 1 -out build/compare
 
 signoff: library
 	$(SIGNOFF) run signoff/ebbs.toml

@@ -47,7 +47,7 @@ Findings
        supply-current bench holds RESET_B or SET_B low at every CLK and D
        level and bounds the current at four times the worst leakage state
        (reference states as in case A below).
-     - The spec row ``dffr_reset_contention`` of ``signoff run
+     - The specification's row ``dffr_x1_contention`` of ``signoff run
        signoff/ebbs.toml`` (benches/reset_contention_DFFR_X1.sp) at tt and
        ss. tcl/contention.tcl writes that deck and those of SDFFR_X1 and
        EDFFR_X1 over every static level of their other inputs.
@@ -170,8 +170,8 @@ Each row gives the rule we adopt.
      - The reference leakage is taken only from states with RESET_B (and
        SET_B) high, at the same corner.
      - built for DFFR_X1, SDFFR_X1 and EDFFR_X1 (the
-       ``dffr_reset_contention``, ``sdffr_reset_contention`` and
-       ``edffr_reset_contention`` spec rows)
+       ``dffr_x1_contention``, ``sdffr_x1_contention`` and
+       ``edffr_x1_contention`` rows of the specification)
      - ``plan:reset-contention``
    * - B
      - Reset contention and write margin are tested only through D, never
@@ -182,7 +182,7 @@ Each row gives the rule we adopt.
      - gating after the mux built in SDFFR_X1 and EDFFR_X1; contention
        bench built over every static state, and the planted SDFFR_X1 with
        its gating in front of the mux is caught by the
-       ``sdffr_reset_contention`` row; write margin and function not built
+       ``sdffr_x1_contention`` row; write margin and function not built
        yet
      - ``plan:write-margin``, ``plan:functional-check``
    * - C
@@ -281,6 +281,87 @@ in *Ebbs design note*, section Placement.
        write. The reader marks skipped measures and tells them apart from
        missing ones.
      - Not built yet (``plan:loop``).
+
+Review of the locked specification
+----------------------------------
+
+The specification's bounds were locked as one set of rows for the five
+flip-flops, with the reference figures of the kit's cells, area as a goal,
+and a search that scores infeasible points by their total violation. Its
+review ran Magic builds and ngspice DC and transient runs on DFFR_X1's
+extracted netlist and reported the five findings below. The limits file
+(signoff/ebbs.limits.toml) is now the lock's copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 14 25 6 26 26
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Graded stacks put points that cannot be drawn inside the box
+     - With widths of W0 g^k and g = 0.5, a 0.15 um keeper_n gives a
+       0.075 um device, under the kit's minimum, and SDFFR_X1's three-high
+       mux stack gives 0.14 um. A build error then stops the loop on its first
+       step down in taper. With every width free, the single range ends grow
+       to about 210 builds.
+     - high
+     - A stack is its innermost width (at least 0.15 um) and its taper, and
+       the rail device is the widest. A point whose rail device no longer fits
+       its band is outside the region and never evaluated. CI builds the
+       all-minimum and all-maximum points and the ends of the acceptance
+       widths, and ``make sweep`` builds every single end before its loop.
+     - tests/stack.test covers the grading. The range-end builds in CI cover
+       today's free widths. The all-minimum and all-maximum builds and the
+       loop are not built yet (``plan:loop``, ``plan:sweep``).
+   * - F2
+     - A negative one-point write margin does not mean a failed write
+     - DFFR_X1 at its start widths with m2 held at its old level settles m1
+       0.051 VDD short of the forward trip point at ss, yet the closed-loop
+       write passes in 0.66 ns, because the keeper weakens as m2 moves.
+     - high
+     - The write margin comes from two open-loop transfer curves, as the
+       side of the largest square between them where the old state would
+       sit. The closed-loop functional check decides whether timing runs,
+       and failed writes rank by their margin shortfall.
+     - Not built yet. The write-margin rows of every flip-flop are pending
+       (``ebbs:spec:*_write_margin``, ``plan:write-margin``,
+       ``plan:write-margin-transient``).
+   * - F3
+     - A 5 uA hold bound never binds
+     - With 0.15 um keepers the master holds 18.2 uA at ss, 3.6 times that
+       bound, so the keeper would always end at its floor.
+     - medium
+     - The bound is the weakest latch of sg13g2_dfrbpq_1 at ss by the same
+       bench, 19.7 uA, in the ``CELL_hold_strength_ss`` rows.
+     - The rows are in the limits file. The bench is not built yet, so they
+       are pending (``ebbs:spec:*_hold_strength_ss``, ``plan:hold-strength``).
+   * - F4
+     - Area goals fail on landing and the loop cannot move them
+     - SDFFR_X1 is 29 sites (64.31 um2) against a goal of 63.50 um2, which
+       allows 28. DFFS_X1 and DFFRS_X1 do not exist yet.
+     - medium
+     - Each goal that is missed or not measured is pending with its value.
+       Removing a site from SDFFR_X1 is layout work of its own.
+     - The goals check of ``signoff run signoff/ebbs.toml``, with
+       ``ebbs:goals:SDFFR_X1.area_um2``, ``ebbs:goals:DFFS_X1.area_um2`` and
+       ``ebbs:goals:DFFRS_X1.area_um2`` in signoff/pending.
+   * - F5
+     - Setup over every level of the other data pins includes states in which
+       D is not selected
+     - EDFFR_X1 with DE low and SDFFR_X1 with SCE high never load D, so a
+       setup search finds no passing offset and the row fails on a missing
+       value.
+     - medium
+     - The timing rows measure D with the select pin choosing D (SCE low, DE
+       high) and the other data input at both levels.
+     - The ``CELL_timing`` benches (tcl/bench.tcl), whose side states
+       tests/bench.test checks (bench-2.2 and bench-2.3), and the timing rows
+       of ``signoff run signoff/ebbs.toml`` at tt and ss.
 
 Found while building
 --------------------

@@ -3,17 +3,17 @@
 
 namespace eval ::ebbs::charac {
     # TABLE INDEXES
-    variable slews {0.01 0.04 0.12 0.35 1.0}        ;# ns, 20% to 80%
-    variable loads {0.001 0.005 0.02 0.08 0.3}      ;# pF
+    variable slews {0.011 0.027 0.066 0.16 0.4 1.0}           ;# ns, 20% to 80%
+    variable loads {0.0013 0.0032 0.008 0.02 0.05 0.12 0.3}   ;# pF
     variable constraint_slews {0.01 0.15 1.0}       ;# ns
     variable max_capacitance 0.3                    ;# pF, the kit flip-flop's
 
     # RUN SETTINGS
     variable quick 0.02         ;# ns, slew of edges that only lead up to a measurement
-    variable settle 8.0         ;# ns given to every measured edge, at the heaviest load
+    variable settle {2.0 2.0 2.0 2.0 6.0 6.0 12.0}  ;# ns given to a measured arc edge at each load
     variable max_step 0.02      ;# ns; input-pin energies at 10 ps edges need it
     variable arc_step 0.05      ;# ns, clock and clear arcs: energies within 0.2% of a 4 ps step
-    variable probe_load 2       ;# index of the load of the side-state probes
+    variable probe_load 3       ;# index of the load of the side-state probes, 20 fF
     variable probe_settle 2.0   ;# ns after a probed edge
     variable search_step 0.1    ;# ns, within 1 ps of a 5 ps step on clock-to-Q
     variable pushout 1.10       ;# clock-to-Q that still counts as a clean capture
@@ -25,7 +25,7 @@ namespace eval ::ebbs::charac {
     variable observe 2.0        ;# ns after the last edge of a test
     variable steady 2.5         ;# ns that inputs stand before a clock edge that must take them
     variable window 0.1         ;# ns either side of the anchor's limit
-    variable pin_settle 3.0     ;# ns given to an edge of the pin-energy decks, at the lightest load
+    variable pin_settle 2.0     ;# ns given to an edge of the pin-energy decks, energies within 4% of 3 ns
     variable max_rounds 24
     variable margin 0.05        ;# ns between an energy window and the next edge
 }
@@ -45,6 +45,36 @@ proc ::ebbs::charac::netlist {cell dir} {
     return [dict create file $file ports [string trim $ports]]
 }
 
+# TABLE INDEXES
+
+# Widest ratio between neighbours of a rising index, which must not pass
+# LIMIT. With steps of 3 and 4, linear interpolation between the points
+# missed ngspice by up to 9% on INV_X1, and with 2.5 by up to 5.6%.
+proc ::ebbs::charac::index_step {name values {limit 2.5}} {
+    if {[llength $values] < 2} {
+        error "index $name: '$values' has fewer than two points"
+    }
+    foreach value $values {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "index $name: '$value' is not a positive number"
+        }
+    }
+    set widest 0.0
+    foreach a [lrange $values 0 end-1] b [lrange $values 1 end] {
+        if {$b <= $a} {
+            error "index $name: $b follows $a"
+        }
+        if {$b / $a > $widest} {
+            set widest [expr {$b / $a}]
+            set pair [list $a $b]
+        }
+    }
+    if {$widest > $limit * (1.0 + 1e-9)} {
+        error "index $name: [lindex $pair 1] is [format %.3f $widest] times [lindex $pair 0], over $limit"
+    }
+    return $widest
+}
+
 # WAVEFORMS
 
 # Full length of a straight ramp with SLEW between 20% and 80%
@@ -53,25 +83,44 @@ proc ::ebbs::charac::ramp {slew} {
 }
 
 # PWL text of a pin that starts at level INITIAL (0 or 1) and makes EDGES,
-# each {time-at-50% level slew}, in ns
+# each {time-at-50% level slew ?clipped?}, in ns. An edge marked clipped
+# may start before the one before it ends. The two ramps then meet at an
+# apex short of the rail, and their 50% points stay where they were given.
 proc ::ebbs::charac::pwl {initial edges vdd} {
     set points [list 0 [expr {$initial * $vdd}]]
     set level $initial
     set last 0.0
+    set before {}
     foreach edge [lsort -real -index 0 $edges] {
-        lassign $edge t new slew
+        lassign $edge t new slew shape
         if {$new == $level} {
             error "pwl: an edge at $t ns does not change the level $level"
         }
         set half [expr {[ramp $slew] / 2.0}]
         set start [expr {$t - $half}]
-        if {$start <= $last + 1e-6} {
-            error "pwl: the edge at $t ns overlaps the one before"
+        set end [expr {$t + $half}]
+        if {$start > $last + 1e-6} {
+            lappend points [format %.6fn $start] [expr {$level * $vdd}] \
+                [format %.6fn $end] [expr {$new * $vdd}]
+        } else {
+            if {$shape ne "clipped" || ![llength $before]} {
+                error "pwl: the edge at $t ns overlaps the one before"
+            }
+            lassign $before t0 half0
+            if {$t <= $t0 + 1e-6} {
+                error "pwl: the clipped pulse at $t0 ns has no width"
+            }
+
+            # Apex where the ramp before and this one cross
+            set s0 [expr {$t0 - $half0}]
+            set apex [expr {(2.0 * $half0 * $half + $s0 * $half + $start * $half0) / ($half0 + $half)}]
+            set peak [expr {$new + ($level - $new) * ($apex - $s0) / (2.0 * $half0)}]
+            set points [lreplace $points end-1 end [format %.6fn $apex] [format %.6f [expr {$peak * $vdd}]] \
+                [format %.6fn $end] [expr {$new * $vdd}]]
         }
-        lappend points [format %.6fn $start] [expr {$level * $vdd}] \
-            [format %.6fn [expr {$t + $half}]] [expr {$new * $vdd}]
+        set before [expr {$shape eq "clipped" ? {} : [list $t $half]}]
         set level $new
-        set last [expr {$t + $half}]
+        set last $end
     }
     return "pwl([join $points { }])"
 }
@@ -393,7 +442,8 @@ proc ::ebbs::charac::pool {tasks} {
     return [lmap task $tasks {::ebbs::spice::log $task 0}]
 }
 
-# GATE TIMING: one deck per input slew, one copy per load
+# GATE TIMING: one deck per input slew, one copy per load, all given the
+# settle time of the heaviest load
 proc ::ebbs::charac::gate_arcs {dir corner net cell pins} {
     variable slews
     variable loads
@@ -406,7 +456,7 @@ proc ::ebbs::charac::gate_arcs {dir corner net cell pins} {
     set experiments {}
     foreach slew $slews i [range [llength $slews]] {
         set r [ramp $slew]
-        set hold [expr {$r + $settle}]
+        set hold [expr {$r + [tcl::mathfunc::max {*}$settle]}]
         set t1 [expr {1.0 + $r / 2.0}]
         set t2 [expr {$t1 + $hold}]
         set stop [expr {$t2 + $hold}]
@@ -787,107 +837,145 @@ proc ::ebbs::charac::clear_sides {pins} {
 # make the clear deck of SDFFR_X1 eighty copies long. The states differ
 # ahead of the master write gate, by about 1% of the delay in DFFR_X1, so
 # the slowest at the probe load may trail another by that much elsewhere.
+# The probe runs at the slowest slew alone, where the states differ most.
+# In a run at tt with a probe at every slew, each slew of the three
+# flip-flops picked the state picked at the slowest, or one within 0.1 ps
+# of it.
+
+# Full arc decks by the settle time of their loads, as pairs of a settle
+# time and the indexes of the loads, so that light loads do not run through
+# the tail of the heaviest. At ss the arc energies of DFFR_X1 moved by at
+# most 1.3% when every load had 16 ns. After 8 ns the rising energy at
+# 0.3 pF was still 10% short, and that of INV_X1 24%.
+proc ::ebbs::charac::load_groups {loads settle} {
+    if {[llength $settle] != [llength $loads]} {
+        error "arc decks: [llength $settle] settle times for [llength $loads] loads"
+    }
+    set groups {}
+    foreach wait $settle j [range [llength $loads]] {
+        if {![string is double -strict $wait] || $wait <= 0} {
+            error "arc decks: settle time '$wait' at load $j is not a positive number"
+        }
+        dict lappend groups $wait $j
+    }
+    return $groups
+}
+
+# Settle times and loads of the decks of one arc, full or probe
+proc ::ebbs::charac::arc_groups {full} {
+    variable loads
+    variable settle
+    variable probe_settle
+    variable probe_load
+    if {$full} {
+        return [load_groups $loads $settle]
+    }
+    return [list $probe_settle $probe_load]
+}
 
 # Clock arcs: Q rises on the first measured clock edge and falls on the
 # second. SIDES are pairs of input states; MODE is full or probe.
 proc ::ebbs::charac::clock_deck {dir corner net cell pins i sides mode} {
     variable slews
-    variable settle
-    variable probe_settle
     variable quick
     variable margin
-    set vdd [dict get $corner vdd]
     set clock [dict get $pins clock]
     set out [dict get $pins out]
     set slew [lindex $slews $i]
     set r [ramp $slew]
     set full [expr {$mode eq "full"}]
-    set hold [expr {$r + ($full ? $settle : $probe_settle)}]
-    set t1 [expr {4.5 + $r / 2.0}]
-    set t2 [expr {$t1 + 2 * $hold}]
-    set stop [expr {$t2 + $hold}]
-    set change [expr {$t1 + $hold + $r / 2.0 + 0.5}]
-    set windows {}
-    foreach {edge t direction} [list a $t1 rise b $t2 fall] {
-        lappend windows [list $edge $t $direction [expr {$t - $r / 2.0 - $margin}] [expr {$t + $hold - $r / 2.0 - $margin}]]
-    }
-    set programs {}
-    foreach side $sides {
-        lassign $side rise fall
-        set inputs [raised $rise 2.0]
-        dict for {pin level} $fall {
-            if {$level != [dict get $rise $pin]} {
-                set edges [lindex [dict get $inputs $pin] 1]
-                dict set inputs $pin [list 0 [concat $edges [list [list $change $level $quick]]]]
-            }
+    set experiments {}
+    foreach {wait js} [arc_groups $full] {
+        set hold [expr {$r + $wait}]
+        set t1 [expr {4.5 + $r / 2.0}]
+        set t2 [expr {$t1 + 2 * $hold}]
+        set stop [expr {$t2 + $hold}]
+        set change [expr {$t1 + $hold + $r / 2.0 + 0.5}]
+        set windows {}
+        foreach {edge t direction} [list a $t1 rise b $t2 fall] {
+            lappend windows [list $edge $t $direction [expr {$t - $r / 2.0 - $margin}] [expr {$t + $hold - $r / 2.0 - $margin}]]
         }
-        dict set inputs [dict get $pins clear] [list 0 [list [list 0.5 1 $quick]]]
-        dict set inputs $clock [list 0 [list [list $t1 1 $slew] [list [expr {$t1 + $hold}] 0 $slew] [list $t2 1 $slew]]]
-        lappend programs $inputs
+        set programs {}
+        foreach side $sides {
+            lassign $side rise fall
+            set inputs [raised $rise 2.0]
+            dict for {pin level} $fall {
+                if {$level != [dict get $rise $pin]} {
+                    set edges [lindex [dict get $inputs $pin] 1]
+                    dict set inputs $pin [list 0 [concat $edges [list [list $change $level $quick]]]]
+                }
+            }
+            dict set inputs [dict get $pins clear] [list 0 [list [list 0.5 1 $quick]]]
+            dict set inputs $clock [list 0 [list [list $t1 1 $slew] [list [expr {$t1 + $hold}] 0 $slew] [list $t2 1 $slew]]]
+            lappend programs $inputs
+        }
+        lappend experiments [arc_experiment $dir $corner $net $cell clock $i $programs $out $windows $r $stop $js $full]
     }
-    return [arc_experiment $dir $corner $net $cell clock $i $programs $out $windows $r $stop $full]
+    return $experiments
 }
 
 # Clear arcs: Q holds a 1, the other inputs take the side state, then the
 # clear pin falls. SIDES are {clock-level input-state}.
 proc ::ebbs::charac::clear_deck {dir corner net cell pins i sides mode} {
     variable slews
-    variable settle
-    variable probe_settle
     variable quick
     variable margin
-    set vdd [dict get $corner vdd]
     set clock [dict get $pins clock]
     set clear [dict get $pins clear]
     set out [dict get $pins out]
     set slew [lindex $slews $i]
     set r [ramp $slew]
     set full [expr {$mode eq "full"}]
-    set hold [expr {$r + ($full ? $settle : $probe_settle)}]
-    set t1 [expr {7.0 + $r / 2.0}]
-    set stop [expr {$t1 + $hold}]
-    set windows [list [list a $t1 fall [expr {$t1 - $r / 2.0 - $margin}] [expr {$stop - $margin}]]]
-    set programs {}
-    foreach side $sides {
-        lassign $side clockLevel levels
-        set clockEdges [list [list 2.5 1 $quick] [list 4.0 0 $quick]]
-        if {$clockLevel} {
-            lappend clockEdges [list 5.0 1 $quick]
+    set experiments {}
+    foreach {wait js} [arc_groups $full] {
+        set hold [expr {$r + $wait}]
+        set t1 [expr {7.0 + $r / 2.0}]
+        set stop [expr {$t1 + $hold}]
+        set windows [list [list a $t1 fall [expr {$t1 - $r / 2.0 - $margin}] [expr {$stop - $margin}]]]
+        set programs {}
+        foreach side $sides {
+            lassign $side clockLevel levels
+            set clockEdges [list [list 2.5 1 $quick] [list 4.0 0 $quick]]
+            if {$clockLevel} {
+                lappend clockEdges [list 5.0 1 $quick]
+            }
+            set inputs [dict create $clear [list 0 [list [list 0.5 1 $quick] [list $t1 0 $slew]]] \
+                $clock [list 0 $clockEdges]]
+            dict for {pin level} [load_levels $pins 1] {
+                set final [dict get $levels $pin]
+                dict set inputs $pin [list $level [expr {$final != $level ? [list [list 6.0 $final $quick]] : {}}]]
+            }
+            lappend programs $inputs
         }
-        set inputs [dict create $clear [list 0 [list [list 0.5 1 $quick] [list $t1 0 $slew]]] \
-            $clock [list 0 $clockEdges]]
-        dict for {pin level} [load_levels $pins 1] {
-            set final [dict get $levels $pin]
-            dict set inputs $pin [list $level [expr {$final != $level ? [list [list 6.0 $final $quick]] : {}}]]
-        }
-        lappend programs $inputs
+        lappend experiments [arc_experiment $dir $corner $net $cell clear $i $programs $out $windows $r $stop $js $full]
     }
-    return [arc_experiment $dir $corner $net $cell clear $i $programs $out $windows $r $stop $full]
+    return $experiments
 }
 
-# One deck of arc copies, each PROGRAM at every load (full) or at the probe
-# load, read by the full or the probe reader
-proc ::ebbs::charac::arc_experiment {dir corner net cell arc i programs out windows r stop full} {
+# One deck of arc copies, each PROGRAM at the loads of indexes JS, read by
+# the full or the probe reader
+proc ::ebbs::charac::arc_experiment {dir corner net cell arc i programs out windows r stop js full} {
     variable slews
     variable loads
-    variable probe_load
     variable arc_step
     set vdd [dict get $corner vdd]
     set copies {}
     set measures {}
     foreach inputs $programs s [range [llength $programs]] {
-        foreach j [expr {$full ? [range [llength $loads]] : $probe_load}] {
+        foreach j $js {
             set tag ${s}_$j
             lappend copies [dict create tag $tag inputs $inputs loads [list $out [lindex $loads $j]]]
             lappend measures {*}[edge_lines $tag [string tolower $out]_$tag $windows $r $vdd $full]
         }
     }
     set slew [lindex $slews $i]
-    set text [deck "$cell $arc arcs at slew $slew ns[expr {$full ? {} : {, probe}}]" $corner $net $cell $copies $stop $measures $arc_step]
     set tags [range [llength $programs]]
     if {$full} {
-        return [experiment $dir $arc$i $text [list ::ebbs::charac::read_flop_edges $arc $i $windows $vdd $tags]]
+        set text [deck "$cell $arc arcs at slew $slew ns, loads [lmap j $js {lindex $loads $j}] pF" \
+            $corner $net $cell $copies $stop $measures $arc_step]
+        return [experiment $dir $arc${i}_[lindex $js 0] $text [list ::ebbs::charac::read_flop_edges $arc $i $windows $vdd $tags $js]]
     }
+    set text [deck "$cell $arc arcs at slew $slew ns, probe" $corner $net $cell $copies $stop $measures $arc_step]
     return [experiment $dir probe_$arc$i $text [list ::ebbs::charac::read_probe $arc $i $windows $vdd $tags]]
 }
 
@@ -944,17 +1032,22 @@ proc ::ebbs::charac::choose {facts arc count dir i} {
 }
 
 # First decks of the clock and clear arcs: in full where an arc has one
-# side state, else the probes
+# side state, else the probe at the slowest slew
 proc ::ebbs::charac::flop_arcs {dir corner net cell pins} {
     variable slews
-    set clockSides [clock_sides $pins]
-    set clearSides [clear_sides $pins]
+    variable loads
+    index_step slews $slews
+    index_step loads $loads
+    set last [expr {[llength $slews] - 1}]
     set experiments {}
-    foreach i [range [llength $slews]] {
-        set mode [expr {[llength $clockSides] > 1 ? "probe" : "full"}]
-        lappend experiments [clock_deck $dir $corner $net $cell $pins $i $clockSides $mode]
-        set mode [expr {[llength $clearSides] > 1 ? "probe" : "full"}]
-        lappend experiments [clear_deck $dir $corner $net $cell $pins $i $clearSides $mode]
+    foreach deck {clock_deck clear_deck} sides [list [clock_sides $pins] [clear_sides $pins]] {
+        foreach i [range [llength $slews]] {
+            if {[llength $sides] == 1} {
+                lappend experiments {*}[$deck $dir $corner $net $cell $pins $i $sides full]
+            } elseif {$i == $last} {
+                lappend experiments {*}[$deck $dir $corner $net $cell $pins $i $sides probe]
+            }
+        }
     }
     return $experiments
 }
@@ -963,31 +1056,35 @@ proc ::ebbs::charac::flop_arcs {dir corner net cell pins} {
 # probes are in FACTS
 proc ::ebbs::charac::flop_chosen {dir corner net cell pins facts} {
     variable slews
+    set last [expr {[llength $slews] - 1}]
     set clockSides [clock_sides $pins]
     set clearSides [clear_sides $pins]
     set experiments {}
-    foreach i [range [llength $slews]] {
-        if {[llength $clockSides] > 1} {
-            set rise [lindex $clockSides [choose $facts clock [llength $clockSides] rise $i] 0]
-            set fall [lindex $clockSides [choose $facts clock [llength $clockSides] fall $i] 1]
-            lappend experiments [clock_deck $dir $corner $net $cell $pins $i [list [list $rise $fall]] full]
+    if {[llength $clockSides] > 1} {
+        set rise [lindex $clockSides [choose $facts clock [llength $clockSides] rise $last] 0]
+        set fall [lindex $clockSides [choose $facts clock [llength $clockSides] fall $last] 1]
+        foreach i [range [llength $slews]] {
+            lappend experiments {*}[clock_deck $dir $corner $net $cell $pins $i [list [list $rise $fall]] full]
         }
-        if {[llength $clearSides] > 1} {
-            set side [lindex $clearSides [choose $facts clear [llength $clearSides] fall $i]]
-            lappend experiments [clear_deck $dir $corner $net $cell $pins $i [list $side] full]
+    }
+    if {[llength $clearSides] > 1} {
+        set side [lindex $clearSides [choose $facts clear [llength $clearSides] fall $last]]
+        foreach i [range [llength $slews]] {
+            lappend experiments {*}[clear_deck $dir $corner $net $cell $pins $i [list $side] full]
         }
     }
     return $experiments
 }
 
 # Delays, slews and energies of the measured edges of a clock or clear deck.
-# EDGES: {name time direction from to} each; SIDES: tag prefixes of side states
-proc ::ebbs::charac::read_flop_edges {arc i edges vdd sides log where} {
+# EDGES: {name time direction from to} each; SIDES: tag prefixes of side
+# states; JS: indexes of the deck's loads
+proc ::ebbs::charac::read_flop_edges {arc i edges vdd sides js log where} {
     variable loads
     set names {}
     foreach side $sides {
-        foreach j [range [llength $loads]] {
-            set tag [expr {$side eq "" ? $j : "${side}_$j"}]
+        foreach j $js {
+            set tag ${side}_$j
             foreach edge $edges {
                 set e [lindex $edge 0]
                 lappend names w$e$tag t$e$tag s$e${tag}lo s$e${tag}hi qe$e$tag ie$e$tag v$e$tag
@@ -997,8 +1094,9 @@ proc ::ebbs::charac::read_flop_edges {arc i edges vdd sides log where} {
     set v [::ebbs::spice::values $log $names $where]
     set facts {}
     foreach side $sides {
-        foreach load $loads j [range [llength $loads]] {
-            set tag [expr {$side eq "" ? $j : "${side}_$j"}]
+        foreach j $js {
+            set load [lindex $loads $j]
+            set tag ${side}_$j
             foreach edge $edges {
                 lassign $edge e t dir from to
                 set rising [expr {$dir eq "rise"}]
@@ -1144,7 +1242,7 @@ proc ::ebbs::charac::search_range {kind r} {
     switch -- $kind {
         setup - recovery {return {-1.0 3.0}}
         hold - removal {return {-2.0 2.0}}
-        clock_high - clock_low - clear_low {return [list [expr {$r + 0.005}] [expr {$r + 4.0}]]}
+        clock_high - clock_low - clear_low {return [list 0.01 [expr {$r + 1.0}]]}
     }
     error "search: unknown kind '$kind'"
 }
@@ -1192,6 +1290,14 @@ proc ::ebbs::charac::wave_levels {wavesVar levels t} {
     dict for {pin level} $levels {
         wave_to waves $pin $t $level $quick
     }
+}
+
+# The last edge of PIN ends a pulse that may be shorter than its ramps
+proc ::ebbs::charac::clip_last {wavesVar pin} {
+    upvar 1 $wavesVar waves
+    lassign [dict get $waves $pin] initial edges now
+    lset edges end 3 clipped
+    dict set waves $pin [list $initial $edges $now]
 }
 
 # One test at offset X from time START, appended to WAVES. Returns
@@ -1255,6 +1361,7 @@ proc ::ebbs::charac::test {wavesVar pins search side x start} {
             set tc [expr {$pulse + 1.5 + $steady + $rr / 2.0}]
             wave_to waves $clock $tc 1 $rs
             wave_to waves $clock [expr {$tc + $x}] 0 $rs
+            clip_last waves $clock
             set tref $tc
             set level 1
         }
@@ -1266,6 +1373,7 @@ proc ::ebbs::charac::test {wavesVar pins search side x start} {
             set tc [expr {$pulse + 1.0 + $steady + $rr / 2.0}]
             wave_to waves $clock $tc 0 $rs
             wave_to waves $clock [expr {$tc + $x}] 1 $rs
+            clip_last waves $clock
             set tref [expr {$tc + $x}]
             set level 1
         }
@@ -1279,6 +1387,7 @@ proc ::ebbs::charac::test {wavesVar pins search side x start} {
             set tc [expr {$pulse + 1.5 + $rr / 2.0}]
             wave_to waves $clear $tc 0 $rs
             wave_to waves $clear [expr {$tc + $x}] 1 $rs
+            clip_last waves $clear
             set tref $tc
             set level 0
         }
@@ -1322,6 +1431,16 @@ proc ::ebbs::charac::search_deck {dir corner net cell pins searches name} {
     variable loads
     variable search_step
     set vdd [dict get $corner vdd]
+    set load [lindex $loads 0]
+    set first [lindex $searches 0]
+    if {[dict exists $first load]} {
+        set load [dict get $first load]
+    }
+    foreach search $searches {
+        if {([dict exists $search load] ? [dict get $search load] : [lindex $loads 0]) != $load} {
+            error "search deck $name: searches with different loads share one copy"
+        }
+    }
     set out [dict get $pins out]
     set node [string tolower $out]_0
     set waves {}
@@ -1367,7 +1486,7 @@ proc ::ebbs::charac::search_deck {dir corner net cell pins searches name} {
         lappend plan [dict create key [dict get $search key] offsets $offsets reference $reference tests $entries]
     }
     set inputs [dict map {pin wave} $waves {lrange $wave 0 1}]
-    set copy [dict create tag 0 inputs $inputs loads [list $out [lindex $loads 0]]]
+    set copy [dict create tag 0 inputs $inputs loads [list $out $load]]
     set text [deck "$cell searches $name" $corner $net $cell [list $copy] [expr {$t + 0.1}] $measures $search_step]
     return [experiment $dir $name $text [list ::ebbs::charac::read_search $plan $vdd]]
 }
@@ -1438,8 +1557,8 @@ proc ::ebbs::charac::read_search {plan vdd log where} {
 # high say whether lo is known to fail and hi to pass. A pass below a
 # failure does not count. Where every offset fails, or every one passes, a
 # window moves on by its width within the kind's range, and a scan of the
-# whole range fails, but a pulse that works down to its own edges takes
-# the shortest. The step at which a search stops shrinks for limits near
+# whole range fails. That holds for pulses too, whose range starts near
+# zero width. The step at which a search stops shrinks for limits near
 # zero, so that 30% short of the limit still fails.
 proc ::ebbs::charac::narrow {search offsets passes} {
     variable resolution
@@ -1470,14 +1589,14 @@ proc ::ebbs::charac::narrow {search offsets passes} {
         if {$width > 0 && $first > $bottom} {
             return [dict create lo [expr {max($first - $width, $bottom)}] hi $first low 0 high 1 done 0]
         }
-        if {[dict get $search kind] in {clock_high clock_low clear_low}} {
-            return [dict create lo $first hi $first low 1 high 1 done 1]
-        }
         error "search $key: every offset down to $first ns stores the value"
     }
     set k [lindex $failures end]
     set lo [lindex $list $k]
     set hi [lindex $list $k+1]
+    if {[dict exists $search resolution]} {
+        set resolution [dict get $search resolution]
+    }
     set step [expr {min($resolution, max($fine, 0.2 * min(abs($lo), abs($hi))))}]
     return [dict create lo $lo hi $hi low 1 high 1 done [expr {$hi - $lo < $step}]]
 }
@@ -1506,6 +1625,100 @@ proc ::ebbs::charac::release {searches} {
         lappend list $search
     }
     return $list
+}
+
+# Searches after one round: each open one narrowed by its results in
+# FOUND, keyed {search KEY} under its cell's owner {search CELL}, with its
+# reference kept; then those whose anchor is done are released. Returns the
+# searches and the limits that this round settled, {CELL KEY} -> limit.
+proc ::ebbs::charac::advance {searches found} {
+    set next {}
+    set settled {}
+    foreach search $searches {
+        if {[dict get $search done] || [dict get $search waiting]} {
+            lappend next $search
+            continue
+        }
+        set owner [list search [dict get $search cell]]
+        set key [list search [dict get $search key]]
+        if {![dict exists $found $owner $key]} {
+            error "search [dict get $search key] of [dict get $search cell]: no result this round"
+        }
+        lassign [dict get $found $owner $key] offsets passes reference
+        set search [dict merge $search [narrow $search $offsets $passes]]
+        dict set search reference $reference
+        dict incr search round
+        if {[dict get $search done]} {
+            dict set settled [list [dict get $search cell] [dict get $search key]] [dict get $search hi]
+        }
+        lappend next $search
+    }
+    list [release $next] $settled
+}
+
+# Searches that still need a deck
+proc ::ebbs::charac::open_searches {searches} {
+    set list {}
+    foreach search $searches {
+        if {![dict get $search done] && ![dict get $search waiting]} {
+            lappend list $search
+        }
+    }
+    return $list
+}
+
+# Run the searches of JOBS to their limits, one deck a search and round,
+# every job's decks in one pool. A job is a dict of dir corner net cell
+# pins searches and a tag that tells apart two jobs of one cell; returns
+# the settled searches of each job in order.
+proc ::ebbs::charac::settle {jobs} {
+    variable max_rounds
+    set all {}
+    foreach job $jobs {
+        foreach search [dict get $job searches] {
+            lappend all [dict replace $search cell [dict get $job tag]]
+        }
+    }
+    for {set round 0} {[llength [open_searches $all]]} {incr round} {
+        if {$round >= $max_rounds} {
+            error "searches still open after $max_rounds rounds"
+        }
+        set experiments {}
+        foreach job $jobs {
+            set tag [dict get $job tag]
+            set k 0
+            foreach search [open_searches $all] {
+                if {[dict get $search cell] ne $tag} {
+                    continue
+                }
+                dict with job {
+                    set e [search_deck $dir $corner $net $cell $pins [list $search] search${k}_r$round]
+                }
+                lappend experiments [list {*}$e [list search $tag]]
+                incr k
+            }
+        }
+        lassign [advance $all [run $experiments]] all
+    }
+    lmap job $jobs {
+        set tag [dict get $job tag]
+        set list {}
+        foreach search $all {
+            if {[dict get $search cell] eq $tag} {
+                lappend list $search
+            }
+        }
+        set list
+    }
+}
+
+# A search that starts over its kind's whole range. FIELDS hold pin kind
+# edge cslew rslew sides and the indexes ci rj; an anchor keeps it waiting.
+proc ::ebbs::charac::new_search {fields {anchor ""}} {
+    set key [list {*}[lmap name {pin kind edge ci rj} {dict get $fields $name}]]
+    set range [search_range [dict get $fields kind] [ramp [dict get $fields cslew]]]
+    dict merge $fields [dict create key $key range $range lo [lindex $range 0] hi [lindex $range 1] \
+        low 0 high 0 width 0 anchor $anchor waiting [expr {$anchor ne ""}] round 0 done 0 reference {}]
 }
 
 # Every search of a flip-flop
@@ -1544,17 +1757,13 @@ proc ::ebbs::charac::flop_searches {pins} {
         }
     }
     set list {}
+    set middle [expr {[llength $constraint_slews] / 2}]
     foreach search $searches {
-        set key [list [dict get $search pin] [dict get $search kind] [dict get $search edge] \
-            [dict get $search ci] [dict get $search rj]]
-        set range [search_range [dict get $search kind] [ramp [dict get $search cslew]]]
         set anchor ""
-        set middle [expr {[llength $constraint_slews] / 2}]
         if {[dict get $search kind] in {setup hold recovery removal} && [dict get $search rj] != $middle} {
-            set anchor [lreplace $key end end $middle]
+            set anchor [list {*}[lmap name {pin kind edge ci} {dict get $search $name}] $middle]
         }
-        lappend list [dict merge $search [dict create key $key range $range lo [lindex $range 0] hi [lindex $range 1] \
-            low 0 high 0 width 0 anchor $anchor waiting [expr {$anchor ne ""}] round 0 done 0 reference {}]]
+        lappend list [new_search $search $anchor]
     }
     return $list
 }

@@ -69,10 +69,8 @@ proc ::ebbs::charac::characterise {cornerName cells extracted work} {
     set round 0
     while {[llength $experiments] || [llength $searches]} {
         set open {}
-        foreach search $searches {
-            if {![dict get $search done] && ![dict get $search waiting]} {
-                dict lappend open [dict get $search cell] $search
-            }
+        foreach search [::ebbs::charac::open_searches $searches] {
+            dict lappend open [dict get $search cell] $search
         }
         dict for {cell list} $open {
             set first [lindex $list 0]
@@ -100,23 +98,11 @@ proc ::ebbs::charac::characterise {cornerName cells extracted work} {
         }
         set followups {}
 
-        set next {}
-        foreach search $searches {
-            if {[dict get $search done] || [dict get $search waiting]} {
-                lappend next $search
-                continue
-            }
-            set owner [list search [dict get $search cell]]
-            lassign [dict get $found $owner [list search [dict get $search key]]] offsets passes reference
-            set search [dict merge $search [narrow $search $offsets $passes]]
-            dict set search reference $reference
-            dict incr search round
-            if {[dict get $search done]} {
-                dict set facts [dict get $search cell] [list constraint {*}[dict get $search key]] [dict get $search hi]
-            }
-            lappend next $search
+        lassign [advance $searches $found] searches settled
+        dict for {which limit} $settled {
+            lassign $which cell key
+            dict set facts $cell [list constraint {*}$key] $limit
         }
-        set searches [release $next]
         incr round
         if {$round > $::ebbs::charac::max_rounds} {
             error "characterise $cornerName: searches still open after $::ebbs::charac::max_rounds rounds"
@@ -148,7 +134,7 @@ proc ::ebbs::charac::characterise {cornerName cells extracted work} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {![llength $argv]} usage
     set corner [lindex $argv 0]
-    set cells {INV_X1 TAP DFFR_X1 SDFFR_X1 EDFFR_X1}
+    set cells [::ebbs::cells]
     set extracted build/extracted
     set work build/char
     set out build/lib

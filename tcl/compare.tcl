@@ -1,28 +1,32 @@
 #!/usr/bin/env tclsh
 # Ebbs flip-flops beside the kit's at tt and ss: kit_comparison.csv and kit_comparison.rst.
-#   tclsh tcl/compare.tcl ?-out DIR? ?-report DIR? ?-doc DIR? ?-netlists DIR? ?-lef DIR?
+#   tclsh tcl/compare.tcl ?-renew 1? ?-bench DIR? ?-kit FILE? ?-out DIR? ?-report DIR? ?-doc DIR? ?-netlists DIR? ?-lef DIR?
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require ebbs
+source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
 set root $::ebbs::root
 set options [dict create \
+    -renew 0 -bench [file join $root build bench] -kit [file join $root reports kit_reference.csv] \
     -out [file join $root build compare] -report [file join $root reports] -doc [file join $root doc] \
     -netlists [file join $root build extracted] -lef [file join $root lef]]
 foreach {option value} $argv {
     if {![dict exists $options $option] || $value eq ""} {
-        puts stderr "usage: tclsh tcl/compare.tcl ?-out DIR? ?-report DIR? ?-doc DIR? ?-netlists DIR? ?-lef DIR?"
+        puts stderr "usage: tclsh tcl/compare.tcl ?-renew 1? ?-bench DIR? ?-kit FILE? ?-out DIR? ?-report DIR? ?-doc DIR? ?-netlists DIR? ?-lef DIR?"
         exit 2
     }
     dict set options $option $value
 }
+set renew [dict get $options -renew]
+set benchDir [file normalize [dict get $options -bench]]
+set kitFile [file normalize [dict get $options -kit]]
 set out [file normalize [dict get $options -out]]
 set reportDir [file normalize [dict get $options -report]]
 set docDir [file normalize [dict get $options -doc]]
 set netlistDir [file normalize [dict get $options -netlists]]
 set lefDir [file normalize [dict get $options -lef]]
 set corners {tt ss}
-set workers [expr {min(8, [::ebbs::spice::workers])}]
 set command "tclsh tcl/compare.tcl"
 
 if {![info exists ::env(PDK_ROOT)]} {
@@ -33,9 +37,10 @@ set kitLef [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lef sg
 
 # UNITS AND PAIRS
 # A unit is one column: its cells (the flip-flop last, which holds the
-# clock nets), the pins held in the benches and, for an enable flop, the
-# level that disables it. Hold and leakage run on the DFFR_X1 pair only, to
-# keep the stage's CPU time down.
+# clock nets) and, for a kit unit, its flip-flop pins. Our flip-flops take
+# theirs from the topology files. Hold and leakage run on the DFFR_X1 pair
+# only, to keep the stage's CPU time down.
+set kitPins {clock CLK data D clear RESET_B out Q}
 set enableJoin {
     ports {CLK D DE RESET_B Q VDD VSS}
     nets {
@@ -43,20 +48,36 @@ set enableJoin {
         sg13g2_dfrbpq_1 {Q Q CLK CLK D dm RESET_B RESET_B VDD VDD VSS VSS}
     }
 }
-set units [dict create \
-    DFFR_X1 {cells DFFR_X1 clock {clkn clkp} held {} disable {} timing {setup hold} leakage 1} \
-    sg13g2_dfrbpq_1 {cells sg13g2_dfrbpq_1 clock {clkneg clkpos} held {} disable {} timing {setup hold} leakage 1} \
-    SDFFR_X1 {cells SDFFR_X1 clock {clkn clkp} held {SCE 0 SCD 0} disable {} timing setup leakage 0} \
-    sg13g2_sdfrbpq_1 {cells sg13g2_sdfrbpq_1 clock {clkneg clkpos} held {SCE 0 SCD 0} disable {} timing setup leakage 0} \
-    EDFFR_X1 {cells EDFFR_X1 clock {clkn clkp} held {DE 1} disable {DE 0} timing setup leakage 0} \
+set kitUnits [dict create \
+    sg13g2_dfrbpq_1 [list cells sg13g2_dfrbpq_1 clock {clkneg clkpos} pins $kitPins] \
+    sg13g2_sdfrbpq_1 [list cells sg13g2_sdfrbpq_1 clock {clkneg clkpos} \
+        pins [dict merge $kitPins {scan_in SCD scan_enable SCE}]] \
     sg13g2_mux2_1+sg13g2_dfrbpq_1 [list cells {sg13g2_mux2_1 sg13g2_dfrbpq_1} clock {clkneg clkpos} \
-        held {DE 1} disable {DE 0} timing setup leakage 0 join $enableJoin]]
-set pairs {
+        pins [dict merge $kitPins {enable DE}] join $enableJoin model 0]]
+set references {
     DFFR_X1 sg13g2_dfrbpq_1
     SDFFR_X1 sg13g2_sdfrbpq_1
     EDFFR_X1 sg13g2_mux2_1+sg13g2_dfrbpq_1
 }
-set extracted {DFFR_X1 SDFFR_X1 EDFFR_X1 sg13g2_dfrbpq_1 sg13g2_sdfrbpq_1 sg13g2_mux2_1}
+set detailed {DFFR_X1 sg13g2_dfrbpq_1}
+
+set units {}
+set pairs {}
+foreach flop [::ebbs::flops] {
+    if {![dict exists $references $flop]} {
+        puts stderr "compare: no kit reference for $flop"
+        exit 1
+    }
+    set kit [dict get $references $flop]
+    dict set units $flop [list cells $flop clock {clkn clkp} pins [::ebbs::bench::pins $flop] ours 1]
+    dict set units $kit [dict merge [dict get $kitUnits $kit] {ours 0}]
+    dict set pairs $flop $kit
+}
+set extracted {}
+dict for {name unit} $units {
+    lappend extracted {*}[dict get $unit cells]
+}
+set extracted [lsort -unique $extracted]
 
 # Width and height of MACRO in a LEF file, from its SIZE line
 proc lefSize {file macro} {
@@ -105,18 +126,137 @@ proc unitNetlist {name unit} {
     list $subckt [::ebbs::energy::compose $subckt [dict get $unit join ports] $parts [file join $out $name $subckt.spice]]
 }
 
-# RUNS
-set started [clock seconds]
-set energyTasks {}
-set energyKeys {}
-set timingJobs {}
-set leakageRuns {}
-set figures {}
-dict for {name unit} $units {
-    lassign [unitNetlist $name $unit] subckt netlist
-    set cell [::ebbs::energy::cell $subckt $netlist [dict get $unit held] [dict get $unit disable]]
+# Figures of one bench of our cells, as the library stage wrote them
+proc benchFigures {cell corner kind} {
+    set file [file join $::benchDir $cell $corner $kind.tcl]
+    set figures [::ebbs::slurp "$kind bench of $cell at $corner (make bench)" $file]
+    if {[catch {dict size $figures}]} {
+        error "compare: $file is not a dict of figures"
+    }
+    return $figures
+}
 
-    # Area of every cell of the unit; the height is the flip-flop's
+# The names that the table uses, from a timing and an energy bench
+proc tableFigures {timing energy} {
+    set figures {}
+    foreach {from to} {
+        clock_to_q_rise cq_rise_ps clock_to_q_fall cq_fall_ps clock_to_q cq_ps
+        setup_rise setup_rise_ps setup_fall setup_fall_ps setup setup_ps
+    } {
+        dict set figures $to [dict get $timing $from]
+    }
+    foreach {from to} {
+        energy e_activity_fj e_clock_fj e_clock_fj e_toggle_fj e_toggle_fj clk_cap_ff clk_cap_ff
+    } {
+        dict set figures $to [dict get $energy $from]
+    }
+    foreach {from to} {e_model e_model_fj e_model_ratio e_model_ratio e_off_fj e_off_fj} {
+        if {[dict exists $energy $from]} {
+            dict set figures $to [dict get $energy $from]
+        }
+    }
+    return $figures
+}
+
+# CSV
+set columns {
+    area_um2 height_um vdd cq_rise_ps cq_fall_ps cq_ps setup_rise_ps setup_fall_ps setup_ps
+    hold_rise_ps hold_fall_ps hold_ps e_clock_fj e_toggle_fj e_activity_fj activity_ratio
+    e_model_fj e_model_ratio leakage_nw clk_cap_ff e_clock_nowire_fj wiring_share_pct
+    wire_clkn_ff wire_clkp_ff e_off_fj
+}
+
+# Columns that a unit's benches measure; the others stay empty in its rows
+proc measured {name} {
+    set unit [dict get $::units $name]
+    set skipped {}
+    if {$name ni $::detailed} {
+        lappend skipped hold_rise_ps hold_fall_ps hold_ps leakage_nw
+    }
+    if {![dict exists $unit pins enable]} {
+        lappend skipped e_off_fj
+    }
+    if {[dict exists $unit model] && ![dict get $unit model]} {
+        lappend skipped e_model_fj e_model_ratio
+    }
+    lmap column $::columns {expr {$column in $skipped ? [continue] : $column}}
+}
+
+proc csvLines {names {columns ""}} {
+    if {$columns eq ""} {
+        set columns $::columns
+    }
+    set lines [list [join [concat cell corner $columns] ,]]
+    foreach name $names {
+        foreach corner $::corners {
+            set row [list $name $corner]
+            foreach column $columns {
+                if {$column in [measured $name]} {
+                    lappend row [format %.6g [dict get $::figures $name $corner $column]]
+                } else {
+                    lappend row ""
+                }
+            }
+            lappend lines [join $row ,]
+        }
+    }
+    return $lines
+}
+
+# Kit figures of a committed measurement: its run line and name -> corner -> figures
+proc readKit {file} {
+    set lines [split [string trim [::ebbs::slurp "kit figures (make comparison writes them)" $file]] \n]
+    set first [lindex $lines 0]
+    if {![regexp {^# generated by tcl/compare.tcl at commit (.+) on (\d{4}-\d\d-\d\d)$} $first -> run day]} {
+        error "compare: $file does not open with the run that wrote it"
+    }
+    set header [split [lindex $lines 1] ,]
+    if {[lrange $header 0 1] ne {cell corner}} {
+        error "compare: $file has no header line"
+    }
+    set figures {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} {
+            error "compare: a line of $file has [llength $fields] fields, the header [llength $header]"
+        }
+        lassign $fields name corner
+        foreach column [lrange $header 2 end] value [lrange $fields 2 end] {
+            if {$value eq ""} {
+                continue
+            }
+            if {![string is double -strict $value]} {
+                error "compare: $name $corner $column in $file is '$value'"
+            }
+            dict set figures $name $corner $column $value
+        }
+    }
+    list "$run on $day" $figures
+}
+
+# RUNS
+# Our cells' timing and energy come from the benches of the library stage,
+# the same that signoff runs. Everything else, and the kit units when they
+# are renewed, is measured here.
+set started [clock seconds]
+set workers [::ebbs::spice::workers]
+set figures {}
+set timingJobs {}
+set timingKeys {}
+set holdJobs {}
+set holdKeys {}
+set energyJobs {}
+set energyKeys {}
+set bareJobs {}
+set bareKeys {}
+set leakageRuns {}
+dict for {name unit} $units {
+    set ours [dict get $unit ours]
+    if {!$ours && !$renew} {
+        continue
+    }
+    lassign [unitNetlist $name $unit] subckt netlist
+
     set area 0.0
     foreach part [dict get $unit cells] {
         lassign [lefSize [lefOf $part] $part] width height
@@ -124,134 +264,128 @@ dict for {name unit} $units {
     }
     set flop [lindex [dict get $unit cells] end]
     set clockCell [dict create name $flop netlist [file join $netlistDir $flop.spice]]
+    set pins [dict get $unit pins]
+    lassign [::ebbs::bench::sides $pins] held disable
 
-    # Leakage states with RESET_B high, on the units with no held pins
-    set states [lrange [::ebbs::charac::flop_states {clock CLK data D clear RESET_B out Q}] 4 end]
-    set net [dict create file [dict get $cell netlist] ports [join [dict get $cell ports]]]
-
-    foreach cornerName $corners {
-        set corner [::ebbs::spice::corner $cornerName]
-        set dir [file join $out $name $cornerName]
+    foreach corner $corners {
+        set spiceCorner [::ebbs::spice::corner $corner]
+        set dir [file join $out $name $corner]
         file delete -force $dir
-        foreach job [::ebbs::energy::energy_tasks $cell $corner $dir] variant {wired bare} {
-            lassign $job task deckCell
-            lappend energyTasks $task
-            lappend energyKeys [list $name $cornerName $variant $deckCell]
+        set job [::ebbs::bench::job $subckt $spiceCorner $netlist $dir $pins]
+        dict set figures $name $corner [dict create area_um2 $area height_um $height vdd [dict get $spiceCorner vdd]]
+        foreach key {wire_clkn_ff wire_clkp_ff} clockNet [dict get $unit clock] {
+            dict set figures $name $corner $key [::ebbs::energy::wiring_cap $clockCell $clockNet]
         }
-        lappend timingJobs [list [list $name $cornerName] $cell $corner $dir [dict get $unit timing]]
-        if {[dict get $unit leakage]} {
-            foreach e [::ebbs::charac::leakage [file join $dir leakage] $corner $net $subckt $states Q] {
-                lappend leakageRuns [list {*}$e [list $name $cornerName]]
+        if {$ours} {
+            dict set figures $name $corner [dict merge [dict get $figures $name $corner] \
+                [tableFigures [benchFigures $name $corner timing] [benchFigures $name $corner energy]]]
+        } else {
+            lappend timingJobs [dict replace $job dir [file join $dir timing]]
+            lappend timingKeys [list $name $corner]
+            lappend energyJobs [dict replace $job dir [file join $dir energy] model \
+                [expr {[dict exists $unit model] ? [dict get $unit model] : 1}]]
+            lappend energyKeys [list $name $corner]
+        }
+
+        # Clock-only energy without the wiring capacitors, at the first side state
+        set cell [::ebbs::energy::cell $subckt $netlist [lindex $held 0]]
+        set bare [::ebbs::energy::strip_wiring $cell [file join $dir bare $subckt.nowire.spice]]
+        lappend bareJobs [list [list $bare] $spiceCorner [file join $dir bare]]
+        lappend bareKeys [list $name $corner]
+
+        if {$name in $detailed} {
+            lappend holdJobs [dict replace $job dir [file join $dir hold]]
+            lappend holdKeys [list $name $corner]
+            set states [lrange [::ebbs::charac::flop_states $pins] 4 end]
+            set net [dict get $job net]
+            foreach e [::ebbs::charac::leakage [file join $dir leakage] $spiceCorner $net $subckt $states [dict get $pins out]] {
+                lappend leakageRuns [list {*}$e [list $name $corner]]
             }
         }
-        dict set figures $name $cornerName area_um2 $area
-        foreach key {wire_clkn_ff wire_clkp_ff} clockNet [dict get $unit clock] {
-            dict set figures $name $cornerName $key [::ebbs::energy::wiring_cap $clockCell $clockNet]
-        }
-        dict set figures $name $cornerName height_um $height
-        dict set figures $name $cornerName vdd [dict get $corner vdd]
     }
 }
 
-set logs [::ebbs::spice::pool $energyTasks $workers]
-foreach key $energyKeys log $logs task $energyTasks {
-    lassign $key name cornerName variant deckCell
-    set corner [::ebbs::spice::corner $cornerName]
-    set result [::ebbs::energy::energy_figures $log $corner $deckCell [file join {*}$task].log]
-    if {$variant eq "wired"} {
-        dict set figures $name $cornerName [dict merge [dict get $figures $name $cornerName] $result]
-    } else {
-        dict set figures $name $cornerName e_clock_nowire_fj [dict get $result e_clock_fj]
+# Kit units' timing and energy, by the benches' own procedures
+if {[llength $timingJobs]} {
+    foreach key $timingKeys result [::ebbs::bench::timing $timingJobs] {
+        lassign $key name corner
+        dict set figures $name $corner timing $result
     }
+    foreach key $energyKeys result [::ebbs::bench::energy $energyJobs] {
+        lassign $key name corner
+        set row [dict get $figures $name $corner]
+        dict set figures $name $corner [dict merge [dict remove $row timing] [tableFigures [dict get $row timing] $result]]
+    }
+}
+
+foreach key $holdKeys result [::ebbs::bench::timing $holdJobs hold] {
+    lassign $key name corner
+    foreach edge {rise fall} {
+        dict set figures $name $corner hold_${edge}_ps [dict get $result hold_$edge]
+    }
+    dict set figures $name $corner hold_ps [dict get $result hold]
+}
+foreach key $bareKeys job $bareJobs {
+    lassign $key name corner
+    dict set figures $name $corner e_clock_nowire_fj [dict get [::ebbs::energy::measure {*}$job 0] e_clock_fj]
 }
 
 # Leakage from held states that settle for a microsecond, as in the
 # characterisation
 dict for {key found} [::ebbs::charac::run $leakageRuns] {
-    lassign $key name cornerName
-    set watts {}
-    dict for {fact value} $found {
-        lappend watts $value
-    }
-    dict set figures $name $cornerName leakage_nw [expr {[tcl::mathop::+ {*}$watts] / [llength $watts]}]
-}
-
-dict for {key limits} [::ebbs::energy::timing $timingJobs $workers] {
-    lassign $key name cornerName
-    dict set figures $name $cornerName [dict merge [dict get $figures $name $cornerName] $limits]
-}
-
-# Worst edges, wiring share, ratios to the kit unit of each pair
-dict for {name -} $units {
-    foreach cornerName $corners {
-        set row [::ebbs::energy::worsts [dict get $figures $name $cornerName]]
-        set clock [dict get $row e_clock_fj]
-        dict set row wiring_share_pct [expr {100.0 * ($clock - [dict get $row e_clock_nowire_fj]) / $clock}]
-        dict set figures $name $cornerName $row
-    }
-}
-dict for {ours kit} $pairs {
-    foreach name [list $ours $kit] {
-        foreach cornerName $corners {
-            set mine [dict get $figures $name $cornerName e_activity_fj]
-            set theirs [dict get $figures $kit $cornerName e_activity_fj]
-            dict set figures $name $cornerName activity_ratio [expr {$mine / $theirs}]
-        }
-    }
+    lassign $key name corner
+    set watts [dict values $found]
+    dict set figures $name $corner leakage_nw [expr {[tcl::mathop::+ {*}$watts] / [llength $watts]}]
 }
 set elapsed [expr {[clock seconds] - $started}]
 
-# RUN NAME
+# RUN NAMES
 set commit [git rev-parse --short HEAD]
 set dirty [expr {[string trim [git status --porcelain --untracked-files=no]] ne "" || [string trim [git status --porcelain -- tcl]] ne ""}]
 set date [clock format $started -format %Y-%m-%d]
 set revision [expr {$dirty ? "$commit with uncommitted changes" : $commit}]
 
-# CSV
-set columns {
-    area_um2 height_um vdd cq_rise_ps cq_fall_ps cq_ps setup_rise_ps setup_fall_ps setup_ps
-    hold_rise_ps hold_fall_ps hold_ps e_clock0_fj e_clock1_fj e_clock_fj e_toggle_fj
-    e_activity_fj activity_ratio leakage_nw clk_cap_ff e_clock_nowire_fj wiring_share_pct
-    wire_clkn_ff wire_clkp_ff e_off0_fj e_off1_fj e_off_fj
+# Wiring share of every unit measured here
+dict for {name byCorner} $figures {
+    dict for {corner row} $byCorner {
+        set clock [dict get $row e_clock_fj]
+        dict set figures $name $corner wiring_share_pct [expr {100.0 * ($clock - [dict get $row e_clock_nowire_fj]) / $clock}]
+    }
 }
 
-# Columns that a unit's benches measure; the others stay empty in its rows
-proc measured {name} {
-    set unit [dict get $::units $name]
-    set skipped {}
-    if {"hold" ni [dict get $unit timing]} {
-        lappend skipped hold_rise_ps hold_fall_ps hold_ps
-    }
-    if {![dict get $unit leakage]} {
-        lappend skipped leakage_nw
-    }
-    if {![dict size [dict get $unit disable]]} {
-        lappend skipped e_off0_fj e_off1_fj e_off_fj
-    }
-    set kept {}
-    foreach column $::columns {
-        if {$column ni $skipped} {
-            lappend kept $column
+# The kit's figures are kept without the ratios, which depend on our cells
+set kitNames [dict values $pairs]
+if {$renew} {
+    set lines [list "# generated by tcl/compare.tcl at commit $revision on $date"]
+    lappend lines {*}[csvLines $kitNames [lmap column $columns {expr {$column eq "activity_ratio" ? [continue] : $column}}]]
+    file mkdir [file dirname $kitFile]
+    set fh [open $kitFile w]
+    puts $fh [join $lines \n]
+    close $fh
+}
+lassign [readKit $kitFile] kitRun kitFigures
+foreach name $kitNames {
+    foreach corner $corners {
+        if {![dict exists $kitFigures $name $corner]} {
+            error "compare: [file tail $kitFile] has no row for $name at $corner"
         }
+        dict set figures $name $corner [dict get $kitFigures $name $corner]
     }
-    return $kept
 }
 
-set lines [list "# generated by tcl/compare.tcl at commit $revision on $date"]
-lappend lines [join [concat cell corner $columns] ,]
-dict for {name -} $units {
-    foreach cornerName $corners {
-        set row [list $name $cornerName]
-        foreach column $columns {
-            if {$column in [measured $name]} {
-                lappend row [format %.6g [dict get $figures $name $cornerName $column]]
-            } else {
-                lappend row ""
-            }
+# Ratio to the kit unit of each pair
+dict for {ours kit} $pairs {
+    foreach name [list $ours $kit] {
+        foreach corner $corners {
+            set row [dict get $figures $name $corner]
+            dict set row activity_ratio [expr {[dict get $row e_activity_fj] / [dict get $figures $kit $corner e_activity_fj]}]
+            dict set figures $name $corner $row
         }
-        lappend lines [join $row ,]
     }
 }
+
+set lines [list "# generated by tcl/compare.tcl at commit $revision on $date, kit units from the run at commit $kitRun"]
+lappend lines {*}[csvLines [dict keys $units]]
 file mkdir $reportDir
 set fh [open [file join $reportDir kit_comparison.csv] w]
 puts $fh [join $lines \n]
@@ -279,6 +413,8 @@ set rows {
     {"energy per cycle, clock only (fJ)" e_clock_fj %.2f}
     {"energy per cycle, D toggling (fJ)" e_toggle_fj %.2f}
     {"energy per cycle, 10% activity (fJ)" e_activity_fj %.2f}
+    {"E_model at 10% activity (fJ)" e_model_fj %.2f}
+    {"E_model over E_sim" e_model_ratio %.3f}
     {"energy per cycle, clock only, DE low (fJ)" e_off_fj %.2f}
     {"leakage (nW)" leakage_nw %.2f}
     {"CLK pin capacitance (fF)" clk_cap_ff %.2f}
@@ -299,13 +435,16 @@ proc table {ours kit corner} {
         if {$key ni [measured $ours]} {
             continue
         }
-        set mine [dict get $figures $ours $corner $key]
-        set theirs [dict get $figures $kit $corner $key]
+        set mine [format $format [dict get $figures $ours $corner $key]]
+        set theirs ""
         set ratio ""
-        if {$key ni {setup_rise_ps setup_fall_ps hold_rise_ps hold_fall_ps wiring_share_pct}} {
-            set ratio [format %.2f [expr {$mine / $theirs}]]
+        if {$key in [measured $kit]} {
+            set theirs [format $format [dict get $figures $kit $corner $key]]
+            if {$key ni {setup_rise_ps setup_fall_ps hold_rise_ps hold_fall_ps wiring_share_pct e_model_ratio}} {
+                set ratio [format %.2f [expr {[dict get $figures $ours $corner $key] / [dict get $figures $kit $corner $key]}]]
+            }
         }
-        lappend text "   * - $label" "     - [format $format $mine]" "     - [format $format $theirs]" "     - $ratio"
+        lappend text "   * - $label" "     - $mine" "     - $theirs" "     - $ratio"
     }
     return [join $text \n]
 }
@@ -314,25 +453,26 @@ proc ratio {ours kit corner key} {
     format %.2f [expr {[dict get $::figures $ours $corner $key] / [dict get $::figures $kit $corner $key]}]
 }
 
-# A sentence on whether a cell keeps a bound of the plan at each corner
-proc bound {ours kit key what} {
+# A sentence on whether a cell keeps a bound of the specification, the
+# kit unit's figure, at each corner
+proc bound {ours kit key what unit {format %.0f}} {
     global corners figures
     set over {}
     foreach corner $corners {
         set mine [dict get $figures $ours $corner $key]
         set theirs [dict get $figures $kit $corner $key]
         if {$mine > $theirs} {
-            lappend over "$corner ([format %.0f $mine] ps against [format %.0f $theirs] ps)"
+            lappend over "$corner ([format $format $mine] $unit against [format $format $theirs] $unit)"
         }
     }
     if {![llength $over]} {
-        return "The worst $what of $ours is not above the kit's at either corner."
+        return "The $what of $ours is not above the kit's at either corner."
     }
-    return "The worst $what of $ours is above the kit's at [join $over { and }],\n  so the bound is not met."
+    return "The $what of $ours is above the kit's at [join $over { and }],\n  so the bound is not met."
 }
 
-# Compact placement: clock-only energy at tt at most 0.65 of the kit cell's,
-# and a wiring share not above the kit cell's
+# Clock-only energy at tt against 0.65 of the kit cell's, with a wiring
+# share not above the kit cell's (plan:dffr-clock-energy)
 proc clockBound {ours kit} {
     global figures
     set mine [dict get $figures $ours tt e_clock_fj]
@@ -346,13 +486,14 @@ proc clockBound {ours kit} {
 # Energy at 10% activity of a pair at both corners, and its clock-only and
 # toggling ratios at tt
 proc headline {ours kit} {
-    global revision
     set kitName [called $kit]
-    set text "In the run at commit $revision, at 10% data activity $ours takes\n"
+    set text "At 10% data activity $ours takes\n"
     append text "[figure $ours tt e_activity_fj %.2f] fJ per clock cycle against [figure $kit tt e_activity_fj %.2f] fJ for $kitName\n"
     append text "at tt, a ratio of [figure $ours tt activity_ratio %.3f]. At ss the figures are [figure $ours ss e_activity_fj %.2f] fJ and\n"
     append text "[figure $kit ss e_activity_fj %.2f] fJ, a ratio of [figure $ours ss activity_ratio %.3f]. At tt the clock-only energy of\n"
-    append text "$ours is [ratio $ours $kit tt e_clock_fj] times the kit's and its toggling energy [ratio $ours $kit tt e_toggle_fj] times."
+    append text "$ours is [ratio $ours $kit tt e_clock_fj] times the kit's and its toggling energy [ratio $ours $kit tt e_toggle_fj] times.\n"
+    append text "Its activity-capacitance model gives [figure $ours tt e_model_fj %.2f] fJ at tt and [figure $ours ss e_model_fj %.2f] fJ at ss,\n"
+    append text "[figure $ours tt e_model_ratio %.3f] and [figure $ours ss e_model_ratio %.3f] times the simulated energy."
     return $text
 }
 
@@ -376,6 +517,15 @@ proc heading {text mark} {
     return "$text\n[string repeat $mark [string length $text]]"
 }
 
+# The specification's bounds on a pair
+proc bounds {ours kit} {
+    set row [string tolower $ours]
+    set lines [list "The specification bounds the worst clock-to-Q, the worst setup time and the\nenergy at 10% activity of $ours by the figures of [called $kit]\n(rows ${row}_clock_to_q_tt, ${row}_setup_tt, ${row}_energy_tt and their ss rows).\nThe kit's figures here come from the same benches." ""]
+    lappend lines "- [bound $ours $kit cq_ps {worst clock-to-Q} ps]" "- [bound $ours $kit setup_ps {worst setup time} ps]"
+    lappend lines "- [bound $ours $kit e_activity_fj {energy at 10% activity} fJ %.2f]"
+    return [join $lines \n]
+}
+
 # Section of a scan or enable pair
 proc pairSection {ours kit} {
     global units
@@ -389,23 +539,28 @@ proc pairSection {ours kit} {
     if {[llength [dict get $units $kit cells]] > 1} {
         lappend lines "The area of the kit pair is the sum of the LEF areas of its two cells." ""
     }
-    lappend lines [wiring $ours $kit] ""
-    lappend lines "The plan bounds the worst clock-to-Q and the worst setup time of $ours by\nthose of $kitName measured by the same bench, at both corners." ""
-    lappend lines "- [bound $ours $kit cq_ps clock-to-Q]" "- [bound $ours $kit setup_ps {setup time}]"
+    lappend lines [wiring $ours $kit] "" [bounds $ours $kit]
     return [join $lines \n]
 }
 
 set cycles $::ebbs::energy::cycles
-set coarseStep [dict get $::ebbs::energy::coarse setup step]
-if {$coarseStep != [dict get $::ebbs::energy::coarse hold step]} {
-    error "compare: the note assumes one coarse step for setup and hold"
-}
-set fineStep [format %g [expr {double($coarseStep) / $::ebbs::energy::fine_steps}]]
-set reference [format %g [expr {$::ebbs::energy::reference / 1000.0}]]
+set resolution [format %g [expr {$::ebbs::bench::resolution * 1e3}]]
 set ours DFFR_X1
-set kit sg13g2_dfrbpq_1
+set kit [dict get $pairs $ours]
+set pairRows {}
+dict for {flop kitName} $pairs {
+    lappend pairRows "   * - $flop" "     - [join [lreverse [dict get $units $kitName cells]] { behind }]"
+}
+set pairRows [join $pairRows \n]
+set others {}
+dict for {flop kitName} $pairs {
+    if {$flop ne $ours} {
+        lappend others [pairSection $flop $kitName]
+    }
+}
+set others [join $others \n\n]
 
-set doc [subst {.. Generated by tcl/compare.tcl from the run named below; edit the generator, not this file.
+set doc [subst {.. Generated by tcl/compare.tcl from the runs named below; edit the generator, not this file.
 
 Ebbs flip-flops against the kit
 ===============================
@@ -419,24 +574,20 @@ EDFFR_X1 is set beside sg13g2_dfrbpq_1 with sg13g2_mux2_1 in front of it.
 
    * - Ebbs cell
      - kit cells
-     - pins held in every bench
-   * - DFFR_X1
-     - sg13g2_dfrbpq_1
-     - none
-   * - SDFFR_X1
-     - sg13g2_sdfrbpq_1
-     - SCE and SCD low
-   * - EDFFR_X1
-     - sg13g2_mux2_1 in front of sg13g2_dfrbpq_1
-     - DE high
+$pairRows
 
 Every netlist comes from ``signoff extract signoff/ebbs.toml $extracted``
-and runs through the same benches (tcl/energy.tcl), so wiring capacitance is
-counted alike for every cell.
+and runs through the same benches, so wiring capacitance is counted alike
+for every cell.
 
-Every figure below comes from one run of ``$command`` at commit
-$revision on $date ($workers ngspice workers, $elapsed s wall). The same
-figures, with more digits, are in reports/kit_comparison.csv.
+The figures of the Ebbs cells come from the run of ``$command`` at commit
+$revision on $date ($workers ngspice workers, $elapsed s wall), whose
+timing and energy are those of the timing and energy benches of
+``make bench`` (tcl/bench.tcl), the same benches that ``signoff run
+signoff/ebbs.toml`` runs for the specification's rows. The kit's figures
+come from reports/kit_reference.csv, written by the run at commit $kitRun,
+which ``make comparison`` renews. All the figures, with more digits, are in
+reports/kit_comparison.csv.
 
 Benches
 -------
@@ -454,6 +605,11 @@ Q is checked against D in each of them.
   rising Q edge, with leakage subtracted.
 - The clock-only energy is the mean of the two held copies. The 10% activity
   figure is 0.9 times the clock-only energy plus 0.1 times the toggling energy.
+- E_model is the activity-capacitance model, the sum over the cell's nodes of
+  the rising transitions per cycle counted in the same transient times the
+  node's capacitance (extracted wiring and device capacitance at the
+  operating point) times VDD squared, weighted for 10% activity like the
+  simulated energy.
 - Leakage is the mean power drawn from the supply and the inputs over the
   eight static states with RESET_B high (CLK, D and Q at each level). Each
   state is held for 2 us, because the inner nodes of the series stacks take
@@ -467,23 +623,26 @@ Q is checked against D in each of them.
 - The wiring capacitance of a clock net is the sum of the Cw lines on it
   (clkn and clkp in the Ebbs cells, clkneg and clkpos in the kit flip-flops),
   to every other net and to the supplies.
-- Clock-to-Q is timed from CLK at 50% to Q at 50% on the toggling copy.
+- Clock-to-Q is timed from CLK at 50% to Q at 50%, in the tests of the setup
+  search whose D moved well ahead of the clock edge, worst over the side
+  states.
 - Setup is the smallest D-to-CLK time at which Q still takes the new D with a
-  clock-to-Q at most 10% above that of a copy whose D moved $reference ns away from the edge.
-  Hold is the smallest CLK-to-D time at which Q keeps the value D had at the
-  edge, under the same 10% rule. Each limit is found from copies of the cell
-  at several offsets in one transient, first $coarseStep ps apart and then $fineStep ps apart
-  between the last failing and the first passing offset. A negative hold
-  means D may change before the clock edge.
+  clock-to-Q at most 10% above that of those tests. Hold is the smallest
+  CLK-to-D time at which Q keeps the value D had at the edge, under the same
+  10% rule. A negative hold means D may change before the clock edge. Both
+  come from the search that also fills the Liberty constraint tables
+  (tcl/charac.tcl), here at 30 ps slews (20% to 80%) on D and CLK and 4 fF on
+  Q, narrowed until the failing and passing offsets lie under $resolution ps
+  apart. The passing offset is given.
 
 Hold and leakage are measured on the DFFR_X1 pair only, to keep the CPU time
-of the run down. The scan and enable pins are held at their levels in every
-bench, SCE and SCD low for the scan pair and DE high for the enable pair,
-which is the case in which the enable flip-flop loads D. In the kit's enable
-pair, D drives A1 of sg13g2_mux2_1, Q of sg13g2_dfrbpq_1 drives A0 (the hold
-path), DE drives S, and X drives D of the flip-flop. The pair is one unit in
-every bench, so its energy includes the mux, its setup includes the path
-through the mux, and its Q drives A0 as well as the 4 fF load.
+of the run down. The select pin chooses D in every bench (SCE low, DE high),
+and the other data input of the scan pair, SCD, takes both levels: each
+figure is the worse of the two. In the kit's enable pair, D drives A1 of
+sg13g2_mux2_1, Q of sg13g2_dfrbpq_1 drives A0 (the hold path), DE drives S,
+and X drives D of the flip-flop. The pair is one unit in every bench, so its
+energy includes the mux, its setup includes the path through the mux, and
+its Q drives A0 as well as the 4 fF load.
 
 The energy run of each enable unit holds two more copies, for the
 clock-only energy with DE low. Each stores D at the first edge with DE high,
@@ -492,9 +651,9 @@ high. Q must keep its value through every measured cycle. The figure is the
 mean of the copy with Q low and the copy with Q high.
 
 The ratio columns give the Ebbs cell over the kit. They are left empty for
-setup and hold, which may be negative, and for the wiring share. Areas come
-from the LEF SIZE of lef/CELL.lef and of the kit's sg13g2_stdcell.lef, so
-they include the row heights ([figure $ours tt height_um %.2f] um against [figure $kit tt height_um %.2f] um).
+setup and hold, which may be negative, for the wiring share and for the
+model's ratio. Areas come from the LEF SIZE of lef/CELL.lef and of the kit's
+sg13g2_stdcell.lef, so they include the row heights ([figure $ours tt height_um %.2f] um against [figure $kit tt height_um %.2f] um).
 
 [heading "$ours against $kit" -]
 
@@ -509,22 +668,18 @@ Wiring
 
 [wiring $ours $kit]
 
-Bounds of the plan
-~~~~~~~~~~~~~~~~~~
+Bounds
+~~~~~~
 
-The plan asks that the worst clock-to-Q and the worst setup time of DFFR_X1
-are not above those of sg13g2_dfrbpq_1 measured by the same bench, at both
-corners. For the compact placement it asks for a clock-only energy at tt, at
-the start widths, of at most 0.65 of the kit cell's, with a wiring share not
-above the kit cell's.
+[bounds $ours $kit]
+
+For the compact placement, the pending row ``plan:dffr-clock-energy`` bounds
+the clock-only energy at tt, at the start widths, at 0.65 of the kit cell's,
+with a wiring share not above the kit cell's.
 
 - [clockBound $ours $kit]
-- [bound $ours $kit cq_ps clock-to-Q]
-- [bound $ours $kit setup_ps {setup time}]
 
-[pairSection SDFFR_X1 sg13g2_sdfrbpq_1]
-
-[pairSection EDFFR_X1 sg13g2_mux2_1+sg13g2_dfrbpq_1]
+$others
 }]
 
 file mkdir $docDir
@@ -534,14 +689,15 @@ close $fh
 
 puts "wrote [file join $reportDir kit_comparison.csv] and [file join $docDir kit_comparison.rst] ($elapsed s)"
 dict for {name -} $units {
-    foreach cornerName $corners {
-        set row [dict get $figures $name $cornerName]
+    foreach corner $corners {
+        set row [dict get $figures $name $corner]
         set hold [expr {[dict exists $row hold_ps] ? [format %5.0f [dict get $row hold_ps]] : "    -"}]
         set leakage [expr {[dict exists $row leakage_nw] ? [format %.2f [dict get $row leakage_nw]] : "-"}]
         set off [expr {[dict exists $row e_off_fj] ? [format "  E_DE=0 %6.2f fJ" [dict get $row e_off_fj]] : ""}]
-        puts [format "%-30s %s  E_clock %6.2f fJ  E_toggle %6.2f fJ  E_10%% %6.2f fJ (x%.3f)  cq %3.0f/%3.0f ps  setup %4.0f ps  hold %s ps  leak %s nW  Cclk %.2f fF  wiring %2.0f%%%s" \
-            $name $cornerName [dict get $row e_clock_fj] [dict get $row e_toggle_fj] [dict get $row e_activity_fj] \
-            [dict get $row activity_ratio] [dict get $row cq_rise_ps] [dict get $row cq_fall_ps] [dict get $row setup_ps] \
-            $hold $leakage [dict get $row clk_cap_ff] [dict get $row wiring_share_pct] $off]
+        set model [expr {[dict exists $row e_model_ratio] ? [format %5.3f [dict get $row e_model_ratio]] : "    -"}]
+        puts [format "%-30s %s  E_clock %6.2f fJ  E_toggle %6.2f fJ  E_10%% %6.2f fJ (x%.3f)  E_model/E %s  cq %3.0f/%3.0f ps  setup %4.0f ps  hold %s ps  leak %s nW  Cclk %.2f fF  wiring %2.0f%%%s" \
+            $name $corner [dict get $row e_clock_fj] [dict get $row e_toggle_fj] [dict get $row e_activity_fj] \
+            [dict get $row activity_ratio] $model [dict get $row cq_rise_ps] [dict get $row cq_fall_ps] \
+            [dict get $row setup_ps] $hold $leakage [dict get $row clk_cap_ff] [dict get $row wiring_share_pct] $off]
     }
 }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-#   tclsh tcl/datasheet.tcl CELL -typ LIB -slow LIB ?-out FILE?
+#   tclsh tcl/datasheet.tcl CELL -typ LIB -slow LIB ?-out FILE? ?-bench DIR?
 
 lappend auto_path [file dirname [file normalize [info script]]]
 package require ebbs
@@ -11,7 +11,7 @@ namespace eval ::ebbs::datasheet {
 }
 
 proc ::ebbs::datasheet::usage {} {
-    puts stderr "usage: tclsh tcl/datasheet.tcl CELL -typ LIB -slow LIB ?-out FILE?"
+    puts stderr "usage: tclsh tcl/datasheet.tcl CELL -typ LIB -slow LIB ?-out FILE? ?-bench DIR?"
     exit 2
 }
 
@@ -95,6 +95,106 @@ proc ::ebbs::datasheet::function_text {topo} {
         }
     }
     return [join $sentences " "]
+}
+
+proc ::ebbs::datasheet::is_flop {topo} {
+    if {[dict get $topo kind] ne "logic"} {
+        return 0
+    }
+    dict for {output spec} [dict get $topo function] {
+        if {[lindex $spec 0] eq "-flop"} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# ENERGY
+
+# Files of a flip-flop's energy figures at tt and ss in a bench folder
+proc ::ebbs::datasheet::energy_files {bench cell} {
+    lmap corner {tt ss} {file join $bench $cell $corner energy.tcl}
+}
+
+# The dict that ::ebbs::energy::measure returned, as the bench wrote it.
+# Comment lines may open the file; every figure and every node of the
+# table must read as numbers.
+proc ::ebbs::datasheet::read_energy {file} {
+    set text [::ebbs::slurp "energy" $file]
+    set text [regsub {^(\s*#[^\n]*\n)*} $text ""]
+    if {[catch {dict size $text} size] || !$size} {
+        error "energy ($file): not a dict of figures"
+    }
+    foreach key {energy e_clock_fj e_toggle_fj e_model e_model_ratio} {
+        if {![dict exists $text $key] || ![number [dict get $text $key]]} {
+            error "energy ($file): $key is missing or not a number"
+        }
+    }
+    if {![dict exists $text nodes] || [catch {dict size [dict get $text nodes]} count] || !$count} {
+        error "energy ($file): no node table"
+    }
+    dict for {net node} [dict get $text nodes] {
+        foreach key {a c_ff share} {
+            if {[catch {dict get $node $key} value] || ![number $value]} {
+                error "energy ($file): node $net has no number for $key"
+            }
+        }
+    }
+    return $text
+}
+
+proc ::ebbs::datasheet::number {value} {
+    expr {[string is double -strict $value] && ![string match -nocase *nan* $value] && ![string match -nocase *inf* $value]}
+}
+
+# Section of the energy figures at both corners and the node table at tt
+proc ::ebbs::datasheet::energy_section {typical slowest} {
+    set lines [title "Energy per cycle" -]
+    lappend lines "Energy per cycle is the energy that VDD and the rising inputs deliver at 100 MHz with 40 ps\
+        edges and 4 fF on Q, less the energy into the load and the leakage. At 10% data activity it is\
+        0.9 times the clock-only energy, the mean of D held low and D held high, plus 0.1 times the\
+        toggle energy, with D changing every cycle. E_model is the activity-capacitance model, the sum\
+        over the nets of a_i C_i VDD^2, where a_i counts the rises of each net per cycle in the same\
+        runs and C_i is its wiring and device capacitance." ""
+    set rows {}
+    foreach {label key} {
+        "Energy per cycle at 10% data activity (fJ)" energy
+        "Clock-only energy per cycle (fJ)" e_clock_fj
+        "Toggle energy per cycle (fJ)" e_toggle_fj
+        "E_model (fJ)" e_model
+    } {
+        lappend rows [list $label [figure [dict get $typical $key] 1] [figure [dict get $slowest $key] 1]]
+    }
+    lappend rows [list "E_model over simulated energy" \
+        [format %.2f [dict get $typical e_model_ratio]] [format %.2f [dict get $slowest e_model_ratio]]]
+    set held {}
+    foreach figures [list $typical $slowest] {
+        set levels {}
+        if {[dict exists $figures held]} {
+            foreach {pin level} [dict get $figures held] {
+                lappend levels "$pin $level"
+            }
+        }
+        lappend held [join $levels ", "]
+    }
+    if {[join $held ""] ne ""} {
+        lappend lines "The other inputs are held at the levels that give the greater energy." ""
+        lappend rows [list "Held inputs" {*}$held]
+    }
+    lappend lines {*}[list_table {6 2 2} {Figure Typical Slow} $rows]
+
+    lappend lines "The table below gives the nets at the typical corner, largest share of E_model first." ""
+    set nodes {}
+    dict for {net node} [dict get $typical nodes] {
+        lappend nodes [list $net [dict get $node a] [dict get $node c_ff] [dict get $node share]]
+    }
+    set rows {}
+    foreach node [lsort -real -decreasing -index 3 [lsort -dictionary -index 0 $nodes]] {
+        lassign $node net a c share
+        lappend rows [list $net [format %.3f $a] [figure $c 1] [format %.1f [expr {$share * 100}]]]
+    }
+    lappend lines {*}[list_table {3 2 2 3} {Net "Rises per cycle" "C (fF)" "Share of E_model (%)"} $rows]
+    return $lines
 }
 
 # TABLE POINTS
@@ -256,11 +356,18 @@ proc ::ebbs::datasheet::value {cell spec} {
 
 # PAGE
 
-proc ::ebbs::datasheet::text {cell typ slow {lef ""}} {
+# ENERGY holds the tt and ss energy files of a flip-flop; other cells take none
+proc ::ebbs::datasheet::text {cell typ slow {lef ""} {energy {}}} {
     if {$lef eq ""} {
         set lef [file join $::ebbs::root lef $cell.lef]
     }
     set topo [::ebbs::topology::load $cell]
+    if {[is_flop $topo] && [llength $energy] != 2} {
+        error "cell $cell: a flip-flop needs its tt and ss energy files"
+    }
+    if {![is_flop $topo] && [llength $energy]} {
+        error "cell $cell: only flip-flops take energy files"
+    }
     set sizing [::ebbs::sizing::load $cell]
     set widths [::ebbs::sizing::widths $topo $sizing]
     lassign [lmap size [lef_size $lef] {string trimright [string trimright $size 0] .}] width height
@@ -273,8 +380,10 @@ proc ::ebbs::datasheet::text {cell typ slow {lef ""}} {
     }
     lassign $cells typical slowest
 
-    set lines [list ".. Generated by tcl/datasheet.tcl from [project_path $typ], [project_path $slow],\
-        [project_path $lef] and cells/$cell/sizing.tcl; do not edit." ""]
+    set energies [lmap file $energy {read_energy $file}]
+
+    set sources [lmap file [list $typ $slow {*}$energy $lef] {project_path $file}]
+    set lines [list ".. Generated by tcl/datasheet.tcl from [join $sources {, }] and cells/$cell/sizing.tcl; do not edit." ""]
     lappend lines {*}[title $cell =]
     lappend lines [function_text $topo] ""
 
@@ -358,11 +467,15 @@ proc ::ebbs::datasheet::text {cell typ slow {lef ""}} {
         lappend rows [list $label [figure [value $typical $spec] $scale] [figure [value $slowest $spec] $scale]]
     }
     lappend lines {*}[list_table {6 2 2} {Figure Typical Slow} $rows]
+
+    if {[llength $energies]} {
+        lappend lines {*}[energy_section {*}$energies]
+    }
     return [join [lrange $lines 0 end-1] \n]\n
 }
 
-proc ::ebbs::datasheet::write {cell typ slow file {lef ""}} {
-    set text [text $cell $typ $slow $lef]
+proc ::ebbs::datasheet::write {cell typ slow file {lef ""} {energy {}}} {
+    set text [text $cell $typ $slow $lef $energy]
     file mkdir [file dirname $file]
     set fh [open $file w]
     puts -nonewline $fh $text
@@ -374,12 +487,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         ::ebbs::datasheet::usage
     }
     set cell [lindex $argv 0]
-    set options [dict create -out [file join $::ebbs::root doc datasheets $cell.rst] -lef ""]
+    set options [dict create -out [file join $::ebbs::root doc datasheets $cell.rst] -lef "" \
+        -bench [file join $::ebbs::root build bench]]
     if {[llength $argv] % 2 != 1} {
         ::ebbs::datasheet::usage
     }
     foreach {key value} [lrange $argv 1 end] {
-        if {$key ni {-typ -slow -out -lef}} {
+        if {$key ni {-typ -slow -out -lef -bench}} {
             ::ebbs::datasheet::usage
         }
         dict set options $key $value
@@ -387,8 +501,14 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {![dict exists $options -typ] || ![dict exists $options -slow]} {
         ::ebbs::datasheet::usage
     }
-    if {[catch {::ebbs::datasheet::write $cell [dict get $options -typ] [dict get $options -slow] \
-            [dict get $options -out] [dict get $options -lef]} message]} {
+    if {[catch {
+        set energy {}
+        if {[::ebbs::datasheet::is_flop [::ebbs::topology::load $cell]]} {
+            set energy [::ebbs::datasheet::energy_files [dict get $options -bench] $cell]
+        }
+        ::ebbs::datasheet::write $cell [dict get $options -typ] [dict get $options -slow] \
+            [dict get $options -out] [dict get $options -lef] $energy
+    } message]} {
         puts stderr "datasheet $cell: $message"
         exit 1
     }

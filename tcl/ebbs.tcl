@@ -16,6 +16,51 @@ proc ::ebbs::slurp {what file} {
     return $text
 }
 
+# The library's cells, from the [library] table of signoff/ebbs.toml, which
+# is the one place that lists them
+proc ::ebbs::cells {{file ""}} {
+    if {$file eq ""} {
+        set file [file join $::ebbs::root signoff ebbs.toml]
+    }
+    set section ""
+    foreach line [split [slurp "cell list" $file] \n] {
+        set line [string trim $line]
+        if {[regexp {^\[+([^\]]+)\]+$} $line -> section]} {
+            continue
+        }
+        if {$section eq "library" && [regexp {^cells\s*=\s*\[(.*)\]$} $line -> list]} {
+            set cells {}
+            foreach item [split $list ,] {
+                set item [string trim $item]
+                if {![regexp {^"([A-Za-z][A-Za-z0-9_]*)"$} $item -> cell]} {
+                    error "cell list ($file): '$item' is not a quoted cell name"
+                }
+                lappend cells $cell
+            }
+            if {![llength $cells]} {
+                error "cell list ($file): the list is empty"
+            }
+            return $cells
+        }
+    }
+    error "cell list ($file): no cells = \[...\] line in \[library\]"
+}
+
+# The flip-flops among them
+proc ::ebbs::flops {{file ""}} {
+    set flops {}
+    foreach cell [cells $file] {
+        set function [dict get [::ebbs::topology::load $cell] function]
+        dict for {out spec} $function {
+            if {[lindex $spec 0] eq "-flop"} {
+                lappend flops $cell
+                break
+            }
+        }
+    }
+    return $flops
+}
+
 source [file join $::ebbs::root template row.tcl]
 foreach part {placement topology sizing cdl verilog liberty spice energy charac} {
     source [file join $::ebbs::root tcl $part.tcl]

@@ -6,10 +6,9 @@ namespace eval ::ebbs::energy {
     variable first_edge 5.0     ;# ns
     variable reset_edge 1.0     ;# ns
 
-    # Largest time steps (ns), below the project's 0.2 ns. At 0.2 ns the CLK
-    # pin charge comes out 2% low, and near the setup limit a pushed-out
-    # clock-to-Q comes out 85 ps short of a 5 ps run (0.02 ns is within 2 ps).
-    variable max_step {energy 0.05 timing 0.02}
+    # Largest time step (ns). At the project's 0.2 ns the CLK pin charge
+    # comes out 2% low.
+    variable max_step {energy 0.05}
     variable pins {CLK D RESET_B Q VDD VSS}
 
     # Energy copies: D level at the start and whether D toggles
@@ -25,15 +24,6 @@ namespace eval ::ebbs::energy {
         off0 {d 0 toggle 0 disable 1}
         off1 {d 1 toggle 0 disable 1}
     }
-
-    # Offset ranges (ps) of the coarse setup and hold runs
-    variable coarse {
-        setup {from -200 to 1400 step 100}
-        hold  {from -1400 to 400 step 100}
-    }
-    variable fine_steps 25
-    variable push_out 0.10      ;# allowed clock-to-Q push-out
-    variable reference 2000     ;# ps, offset of the copy that times the unpushed clock-to-Q
 }
 
 # CELLS
@@ -322,7 +312,18 @@ proc ::ebbs::energy::expected_q {spec k} {
     return [dict get $spec d]
 }
 
-proc ::ebbs::energy::energy_deck {cell corner} {
+# Pin to net of one copy
+proc ::ebbs::energy::copy_nets {cell copy spec plan} {
+    set nets [dict create VDD vdd_$copy VSS 0 Q q_$copy]
+    foreach {pin net - -} [concat [sources $copy $spec $plan] [held_sources $cell $copy $spec $plan]] {
+        dict set nets $pin $net
+    }
+    return $nets
+}
+
+# With MODEL set, the deck also carries the lines of the activity-capacitance
+# model, its waveform files named after MODEL
+proc ::ebbs::energy::energy_deck {cell corner {model ""}} {
     variable max_step
     variable period
     variable cycles
@@ -339,12 +340,10 @@ proc ::ebbs::energy::energy_deck {cell corner} {
     dict for {copy spec} [copies $cell] {
         lappend lines "" "* [string toupper $copy]"
         lappend lines "Vdd_$copy vdd_$copy 0 $vdd"
-        set nets [dict create VDD vdd_$copy VSS 0 Q q_$copy]
         foreach {pin net initial edges} [concat [sources $copy $spec $plan] [held_sources $cell $copy $spec $plan]] {
-            dict set nets $pin $net
             lappend lines [pwl V$net $net [wave $initial $edges $vdd]]
         }
-        lappend lines [instance $cell $copy $nets]
+        lappend lines [instance $cell $copy [copy_nets $cell $copy $spec $plan]]
         lappend lines "Cl_$copy q_$copy 0 $load"
 
         lappend lines ".meas tran qdd_$copy INTEG i(Vdd_$copy) FROM=$start TO=$stop"
@@ -375,6 +374,9 @@ proc ::ebbs::energy::energy_deck {cell corner} {
         lappend lines ".meas tran tq_[string tolower $direction] WHEN v(q_toggle)=$half $direction=1 FROM=[ns $time] TO=[ns $to]"
     }
 
+    if {$model ne ""} {
+        lappend lines "" {*}[model_lines $cell $model]
+    }
     lappend lines "" ".tran 10p [ns [dict get $plan end]] 0 [ns [dict get $max_step energy]]" ".end" ""
     return [join $lines \n]
 }
@@ -521,272 +523,445 @@ proc ::ebbs::energy::energy_figures {log corner cell {where "energy log"}} {
     return $figures
 }
 
-# TIMING DECKS
+# ENERGY MODEL
 
-# Setup and hold runs share one clock: a first edge that loads the old Q,
-# then the test edge. Times in ns.
-proc ::ebbs::energy::timing_plan {} {
-    dict create reset 0.2 first 2.0 fall 3.0 test 6.5 end 9.0 early 2.5
+namespace eval ::ebbs::energy {
+    variable kit_devices {sg13_lv_nmos sg13_lv_pmos}
+    variable model_copies {hold0 hold1 toggle}
+
+    # PSP103 gives cgg, cdd and css without the overlap and outer fringe,
+    # which it reports as cgsol and cgdol, and the junctions as cjs and cjd.
+    # All of them follow the device's own source and drain, which are the
+    # netlist's drain and source swapped where sdint is -1.
+    variable op_vars {cgg cdd css cgsol cgdol cjs cjd sdint}
+
+    # A rise is counted when a node passes rise_mark VDD after it was last
+    # below rise_arm VDD, so that a node resting near VDD/2 is not counted
+    # on every wiggle
+    variable rise_arm 0.4
+    variable rise_mark 0.5
 }
 
-# D edges of one copy and the Q edge it should give. KIND setup: D takes
-# the new value OFFSET ps before the clock. KIND hold: D has the new value
-# well before the clock and leaves it OFFSET ps after. EDGE is the edge of
-# the D change that is timed.
-proc ::ebbs::energy::timing_copy {kind edge offset} {
-    set plan [timing_plan]
-    set test [dict get $plan test]
-    set early [expr {$test - [dict get $plan early]}]
-    set shift [expr {$offset / 1000.0}]
-    switch -- $kind/$edge {
-        setup/rise {return [list 0 [list [expr {$test - $shift}]] rise]}
-        setup/fall {return [list 1 [list [expr {$test - $shift}]] fall]}
-        hold/rise  {return [list 1 [list $early [expr {$test + $shift}]] fall]}
-        hold/fall  {return [list 0 [list $early [expr {$test + $shift}]] rise]}
-    }
-    error "timing: no run '$kind' with a D edge '$edge'"
-}
-
-proc ::ebbs::energy::timing_deck {cell corner kind edge offsets} {
-    variable max_step
-    variable load
-    variable reference
-    set plan [timing_plan]
-    set vdd [dict get $corner vdd]
-    set half [expr {$vdd / 2}]
-    set test [dict get $plan test]
-    set first [dict get $plan first]
-
-    # An AT measure must sit before the end of the run
-    set settled [expr {[dict get $plan end] - 0.1}]
-
-    set lines [list "* [string totitle $kind] of [dict get $cell name], D $edge, at [dict get $corner name]"]
-    lappend lines [string trimright [::ebbs::spice::header $corner]]
-    lappend lines ".include [dict get $cell netlist]"
-    lappend lines "Vdd vdd 0 $vdd"
-    lappend lines [pwl Vclk clk [wave 0 [list $first [dict get $plan fall] $test] $vdd]]
-    lappend lines [pwl Vrb rb [wave 0 [list [dict get $plan reset]] $vdd]]
-    set i 0
-    foreach offset [concat $reference $offsets] {
-        lassign [timing_copy $kind $edge $offset] initial edges qedge
-        set name [expr {$i ? $i : "ref"}]
-        lappend lines "" "* [expr {$i ? "offset $offset ps" : "reference"}]"
-        lappend lines [pwl Vd_$name d_$name [wave $initial $edges $vdd]]
-        set nets [dict create CLK clk D d_$name RESET_B rb Q q_$name VDD vdd VSS 0]
-        dict for {pin level} [dict get $cell held] {
-            dict set nets $pin [expr {$level ? "vdd" : 0}]
-        }
-        lappend lines [instance $cell $name $nets]
-        lappend lines "Cl_$name q_$name 0 $load"
-        lappend lines ".meas tran vq_$name FIND v(q_$name) AT=[ns $settled]"
-        lappend lines ".meas tran tq_$name WHEN v(q_$name)=$half [string toupper $qedge]=LAST FROM=[ns $test] TO=[ns $settled]"
-        incr i
-    }
-    lappend lines "" ".tran 10p [ns [dict get $plan end]] 0 [ns [dict get $max_step timing]]" ".end" ""
-    return [join $lines \n]
-}
-
-# TIMING READER
-
-# Pass (1) or fail (0) of each offset: Q ends at the new value with a
-# clock-to-Q no more than push_out above the reference copy's. Returns a
-# dict with the offsets, passes, delays (ps, empty where Q missed) and the
-# reference delay.
-proc ::ebbs::energy::timing_result {log corner kind edge offsets {where "timing log"}} {
-    variable push_out
-    variable ramp
-    set vdd [dict get $corner vdd]
-    set plan [timing_plan]
-    set clock [expr {[dict get $plan test] + $ramp / 2}]
-    lassign [timing_copy $kind $edge 0] - - qedge
-    set want [expr {$qedge eq "rise" ? $vdd : 0.0}]
-
-    set names [list vq_ref]
-    for {set i 1} {$i <= [llength $offsets]} {incr i} {
-        lappend names vq_$i
-    }
-    set values [::ebbs::spice::values $log $names $where]
-    if {abs([dict get $values vq_ref] - $want) > 0.1 * $vdd} {
-        error "$where: the reference copy does not capture D (Q ends at [dict get $values vq_ref] V)"
-    }
-    set delay [dict get [::ebbs::spice::values $log tq_ref $where] tq_ref]
-    set reference [expr {($delay * 1e9 - $clock) * 1e3}]
-    if {$reference <= 0} {
-        error "$where: reference clock-to-Q is $reference ps"
-    }
-
-    # Delays are read only where Q ended at the new value
-    set passes {}
-    set delays {}
-    set i 1
-    foreach offset $offsets {
-        if {abs([dict get $values vq_$i] - $want) > 0.1 * $vdd} {
-            lappend passes 0
-            lappend delays ""
-        } else {
-            set delay [dict get [::ebbs::spice::values $log [list tq_$i] $where] tq_$i]
-            set delay [expr {($delay * 1e9 - $clock) * 1e3}]
-            lappend passes [expr {$delay <= (1 + $push_out) * $reference}]
-            lappend delays $delay
-        }
-        incr i
-    }
-    dict create offsets $offsets passes $passes delays $delays reference $reference
-}
-
-# Last failing and first passing offset. Every offset above the boundary
-# must pass and every one below it fail; a range that never fails or never
-# passes has no boundary in it, and its end must not be taken for one.
-proc ::ebbs::energy::boundary {offsets passes {what "search"}} {
-    if {[llength $offsets] != [llength $passes] || [llength $offsets] < 2} {
-        error "$what: [llength $offsets] offsets and [llength $passes] results"
-    }
-    if {[lsort -real $offsets] ne $offsets} {
-        error "$what: offsets are not in rising order"
-    }
-    set range "[lindex $offsets 0] ps to [lindex $offsets end] ps"
-    if {1 ni $passes} {
-        error "$what: no offset from $range captures D"
-    }
-    if {0 ni $passes} {
-        error "$what: every offset from $range captures D, so the limit is below the range"
-    }
-    set first [lsearch -exact $passes 1]
-    set last [lsearch -exact -all $passes 0]
-    set last [lindex $last end]
-    if {$last > $first} {
-        set bad [lindex $offsets $last]
-        error "$what: D is missed at $bad ps after it was captured at [lindex $offsets $first] ps"
-    }
-    list [lindex $offsets $last] [lindex $offsets $first]
-}
-
-# Boundary of one timing run
-proc ::ebbs::energy::bracket {log corner kind edge offsets {where "timing log"}} {
-    set result [timing_result $log $corner $kind $edge $offsets $where]
-    boundary $offsets [dict get $result passes] "$where ($kind, D $edge)"
-}
-
-# Boundary of a fine run between a coarse miss and a coarse capture. The
-# ends repeat offsets that the coarse run has already decided, and a limit
-# that lies on a coarse offset can read either way there within the
-# simulator's noise, so the coarse results stand at the ends.
-proc ::ebbs::energy::fine_boundary {offsets passes {what "search"}} {
-    if {[llength $passes] >= 2} {
-        set passes [lreplace $passes 0 0 0]
-        set passes [lreplace $passes end end 1]
-    }
-    boundary $offsets $passes $what
-}
-
-# Offsets of the coarse run and of the fine run between LOW and HIGH
-proc ::ebbs::energy::coarse_offsets {kind} {
-    variable coarse
-    dict with coarse $kind {
-        set offsets {}
-        for {set offset $from} {$offset <= $to} {incr offset $step} {
-            lappend offsets $offset
+# Lines of subcircuit NAME between .subckt and .ends, continuations joined,
+# each as its words
+proc ::ebbs::energy::subckt_lines {cell} {
+    set file [dict get $cell netlist]
+    set text [regsub -all {\n\+} [::ebbs::slurp "netlist of [dict get $cell name]" $file] " "]
+    set inside 0
+    set found 0
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq [dict get $cell name]} {
+            set inside 1
+            set found 1
+        } elseif {$inside && $first eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [llength $words] && [string index $first 0] ne "*"} {
+            lappend lines $words
         }
     }
-    return $offsets
-}
-
-proc ::ebbs::energy::fine_offsets {low high} {
-    variable fine_steps
-    set offsets {}
-    for {set i 0} {$i <= $fine_steps} {incr i} {
-        lappend offsets [expr {$low + ($high - $low) * double($i) / $fine_steps}]
+    if {!$found} {
+        error "$file has no .subckt [dict get $cell name]"
     }
-    return $offsets
+    return $lines
 }
 
-# WORST CASES
-
-# Worst clock-to-Q, setup and hold of per-edge figures (ps)
-proc ::ebbs::energy::worsts {figures} {
-    foreach {figure parts} {
-        cq_ps {cq_rise_ps cq_fall_ps}
-        setup_ps {setup_rise_ps setup_fall_ps}
-        hold_ps {hold_rise_ps hold_fall_ps}
-    } {
-        set values {}
-        foreach part $parts {
-            if {[dict exists $figures $part]} {
-                dict set values $part [dict get $figures $part]
-            }
-        }
-        if {[dict size $values] == 0} {
+# Kit devices of a cell: name -> {d g s b model}. Any element other than a
+# kit device or a wiring capacitor fails, because the model would leave it out.
+proc ::ebbs::energy::devices {cell} {
+    variable kit_devices
+    set devices {}
+    foreach words [subckt_lines $cell] {
+        set name [lindex $words 0]
+        if {[string match -nocase cw* $name]} {
             continue
         }
-        if {[dict size $values] != [llength $parts]} {
-            error "worst $figure: only [dict keys $values] of $parts"
+        set model [lindex $words 5]
+        if {![string match -nocase x* $name] || $model ni $kit_devices} {
+            error "[dict get $cell netlist]: the energy model has no place for '[join $words]'"
         }
-        dict set figures $figure [lindex [::ebbs::spice::worst $values max] 1]
+        lassign $words - d g s b
+        if {$b ni {VDD VSS}} {
+            error "[dict get $cell netlist]: $name has its bulk on $b, not a rail"
+        }
+        dict set devices $name [list $d $g $s $b $model]
     }
-    return $figures
+    return $devices
 }
 
-# RUNS
-
-# Energy tasks of one cell and corner, each {task cell}: the extracted
-# netlist and its copy without wiring capacitors, in folders under DIR. The
-# copy is only read for its clock-only energy, so it runs no disabled copies.
-proc ::ebbs::energy::energy_tasks {cell corner dir} {
-    set bare [strip_wiring $cell [file join $dir energy_nowire [dict get $cell name].nowire.spice]]
-    dict set bare disable {}
-    list \
-        [list [::ebbs::spice::task [file join $dir energy] energy [energy_deck $cell $corner]] $cell] \
-        [list [::ebbs::spice::task [file join $dir energy_nowire] energy_nowire [energy_deck $bare $corner]] $bare]
-}
-
-# Setup and hold of several cells and corners, coarse then fine. JOBS is
-# a list of {key cell corner dir ?kinds?}, where kinds defaults to setup
-# and hold; returns key -> per-edge figures (ps).
-proc ::ebbs::energy::timing {jobs {workers 0}} {
-    set runs {}
-    foreach job $jobs {
-        lassign $job key cell corner dir kinds
-        if {$kinds eq ""} {
-            set kinds {setup hold}
+# Every net of the cell but the rails: ports first, then inner nets as met
+proc ::ebbs::energy::nets {cell} {
+    set found [dict get $cell ports]
+    foreach words [subckt_lines $cell] {
+        if {[string match -nocase cw* [lindex $words 0]]} {
+            lappend found {*}[lrange $words 1 2]
+        } else {
+            lappend found {*}[lrange $words 1 4]
         }
-        foreach kind $kinds {
-            foreach edge {rise fall} {
-                lappend runs [list $key $cell $corner $dir $kind $edge]
+    }
+    set nets {}
+    foreach net $found {
+        if {$net ni {VDD VSS} && $net ni $nets} {
+            lappend nets $net
+        }
+    }
+    return $nets
+}
+
+# ngspice vectors of a net and of a device's operating-point variable in one copy
+proc ::ebbs::energy::node_vector {cell copy net} {
+    set plan [plan]
+    set nets [copy_nets $cell $copy [dict get [copies $cell] $copy] $plan]
+    if {[dict exists $nets $net]} {
+        return [string tolower "v([dict get $nets $net])"]
+    }
+    return [string tolower "v(x$copy.$net)"]
+}
+
+proc ::ebbs::energy::op_vector {copy device model var} {
+    string tolower "@n.x$copy.$device.n$model\[$var\]"
+}
+
+proc ::ebbs::energy::op_name {copy device var state} {
+    string tolower "op_${copy}_${device}_${var}_$state"
+}
+
+# Static states at which the device capacitances are read: copy, state, time (ns)
+proc ::ebbs::energy::op_states {} {
+    set plan [plan]
+    set states {}
+    foreach copy {hold0 hold1} {
+        foreach state {high low} {
+            lassign [dict get $plan $state] from to
+            lappend states $copy $state [expr {$from + 0.75 * ($to - $from)}]
+        }
+    }
+    return $states
+}
+
+# Deck lines of the model: the device capacitances at the static states as
+# measures, and the node waveforms of each counted copy in NAME_COPY.waves
+proc ::ebbs::energy::model_lines {cell name} {
+    variable op_vars
+    variable model_copies
+    set devices [devices $cell]
+    set probes {}
+    set measures {}
+    foreach {copy state time} [op_states] {
+        dict for {device terms} $devices {
+            set model [lindex $terms 4]
+            foreach var $op_vars {
+                set vector [op_vector $copy $device $model $var]
+                if {$vector ni $probes} {
+                    lappend probes $vector
+                }
+                lappend measures ".meas tran [op_name $copy $device $var $state] FIND $vector AT=[ns $time]"
             }
         }
     }
-
-    # Coarse
-    set tasks {}
-    foreach run $runs {
-        lassign $run key cell corner dir kind edge
-        set name ${kind}_${edge}_coarse
-        lappend tasks [::ebbs::spice::task [file join $dir $name] $name [timing_deck $cell $corner $kind $edge [coarse_offsets $kind]]]
+    set lines [list ".save all"]
+    for {set i 0} {$i < [llength $probes]} {incr i 8} {
+        lappend lines ".save [join [lrange $probes $i $i+7]]"
     }
-    set logs [::ebbs::spice::pool $tasks $workers]
-    set brackets {}
-    foreach run $runs log $logs task $tasks {
-        lassign $run key cell corner dir kind edge
-        set where [file join {*}$task].log
-        lappend brackets [bracket $log $corner $kind $edge [coarse_offsets $kind] $where]
+    lappend lines {*}$measures
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "run"
+    foreach copy $model_copies {
+        set vectors [lmap net [nets $cell] {node_vector $cell $copy $net}]
+        lappend lines "wrdata ${name}_$copy.waves [join $vectors]"
     }
 
-    # Fine
+    # In batch mode ngspice runs the transient once more after the control
+    # section unless it quits there
+    lappend lines "quit" ".endc"
+    return $lines
+}
+
+# Columns of a file that ngspice's wrdata wrote with one time scale and a
+# header of names. A short row or a word that is not a number fails.
+proc ::ebbs::energy::read_waves {file} {
+    set text [::ebbs::slurp "waveforms" $file]
+    set lines [split [string trim $text] \n]
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        error "waveforms ($file): the first line is not a header of time and vectors"
+    }
+    set columns [lmap name $names {list}]
+    set lineno 1
+    foreach line [lrange $lines 1 end] {
+        incr lineno
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $names]} {
+            error "waveforms ($file): line $lineno has [llength $words] values, not [llength $names]"
+        }
+        set i 0
+        foreach word $words {
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "waveforms ($file): line $lineno has '$word', not a number"
+            }
+            lset columns $i end+1 $word
+            incr i
+        }
+    }
+    if {$lineno < 3} {
+        error "waveforms ($file): fewer than two points"
+    }
+    set waves {}
+    foreach name $names column $columns {
+        dict set waves $name $column
+    }
+    return $waves
+}
+
+# Rising transitions of one waveform between FROM and TO (s)
+proc ::ebbs::energy::count_rises {times values from to vdd {where "waveform"}} {
+    variable rise_arm
+    variable rise_mark
+    if {[lindex $times 0] > $from || [lindex $times end] < $to} {
+        error "$where: the waveform runs from [lindex $times 0] s to [lindex $times end] s, not over $from s to $to s"
+    }
+    set arm [expr {$rise_arm * $vdd}]
+    set mark [expr {$rise_mark * $vdd}]
+    set armed ""
+    set count 0
+    set last ""
+    foreach time $times value $values {
+        if {$last ne "" && $time < $last} {
+            error "$where: time runs back at $time s"
+        }
+        set last $time
+        if {$time < $from} {
+            continue
+        }
+        if {$time > $to} {
+            break
+        }
+        if {$armed eq ""} {
+            set armed [expr {$value < $arm}]
+        } elseif {$armed && $value >= $mark} {
+            incr count
+            set armed 0
+        } elseif {!$armed && $value < $arm} {
+            set armed 1
+        }
+    }
+    return $count
+}
+
+# Rising transitions per cycle of every net in the counted copies of one
+# run, weighted as the energy is: net -> {hold0 hold1 toggle a}
+proc ::ebbs::energy::activity {cell corner dir name} {
+    variable model_copies
+    variable cycles
+    set plan [plan]
+    set vdd [dict get $corner vdd]
+    set from [expr {[dict get $plan start] * 1e-9}]
+    set to [expr {[dict get $plan stop] * 1e-9}]
+    set rates {}
+    foreach copy $model_copies {
+        set file [file join $dir ${name}_$copy.waves]
+        set waves [read_waves $file]
+        foreach net [nets $cell] {
+            set vector [node_vector $cell $copy $net]
+            if {![dict exists $waves $vector]} {
+                error "waveforms ($file): no $vector"
+            }
+            set count [count_rises [dict get $waves time] [dict get $waves $vector] $from $to $vdd "$file, $vector"]
+            dict set rates $net $copy [expr {double($count) / $cycles}]
+        }
+    }
+    dict for {net rate} $rates {
+        dict with rate {
+            set a [expr {0.9 * ($hold0 + $hold1) / 2 + 0.1 * $toggle}]
+        }
+        dict set rates $net a $a
+    }
+    return $rates
+}
+
+# Gate, drain and source capacitances of each device in fF, the mean over
+# the static states of the hold0 and hold1 copies: device -> {d g s}
+proc ::ebbs::energy::device_caps {log cell {where "energy log"}} {
+    variable op_vars
+    set devices [devices $cell]
+    set names {}
+    foreach {copy state -} [op_states] {
+        dict for {device -} $devices {
+            foreach var $op_vars {
+                lappend names [op_name $copy $device $var $state]
+            }
+        }
+    }
+    set values [::ebbs::spice::values $log $names $where]
+    set caps {}
+    dict for {device -} $devices {
+        set sum {d 0.0 g 0.0 s 0.0}
+        set count 0
+        foreach {copy state -} [op_states] {
+            foreach var $op_vars {
+                set $var [dict get $values [op_name $copy $device $var $state]]
+            }
+            if {abs($sdint) > 1 + 1e-6} {
+                error "$where: $device of copy $copy has sdint $sdint, outside -1 to 1"
+            }
+
+            # A device with no drain voltage can flip its orientation from
+            # one time step to the next, and the measure then reads a value
+            # of sdint between -1 and 1; it weights the two orientations.
+            set gate [expr {$cgg + $cgsol + $cgdol}]
+            set inner [expr {$cdd + $cgdol + $cjd}]
+            set outer [expr {$css + $cgsol + $cjs}]
+            set weight [expr {(1 + $sdint) / 2}]
+            set drain [expr {$weight * $inner + (1 - $weight) * $outer}]
+            set source [expr {$weight * $outer + (1 - $weight) * $inner}]
+            foreach terminal {d g s} value [list $drain $gate $source] {
+                if {$value < 0} {
+                    error "$where: $device of copy $copy has a $terminal capacitance of $value F with the clock $state"
+                }
+                dict set sum $terminal [expr {[dict get $sum $terminal] + $value}]
+            }
+            incr count
+        }
+        dict set caps $device [dict map {terminal value} $sum {expr {$value / $count * 1e15}}]
+    }
+    return $caps
+}
+
+# Capacitance of every net in fF: its wiring plus the device terminals on it
+proc ::ebbs::energy::node_caps {cell device_caps} {
+    set caps {}
+    foreach net [nets $cell] {
+        dict set caps $net [dict create wire_ff [wiring_cap $cell $net] device_ff 0.0]
+    }
+    dict for {device terms} [devices $cell] {
+        if {![dict exists $device_caps $device]} {
+            error "no capacitances of $device"
+        }
+        foreach terminal {d g s} net [lrange $terms 0 2] {
+            if {[dict exists $caps $net]} {
+                dict set caps $net device_ff [expr {[dict get $caps $net device_ff] + [dict get $device_caps $device $terminal]}]
+            }
+        }
+    }
+    dict map {net cap} $caps {
+        dict set cap c_ff [expr {[dict get $cap wire_ff] + [dict get $cap device_ff]}]
+    }
+}
+
+# E_model, the sum of a_i C_i VDD^2 in fJ, from ACTIVITY (net -> a) and
+# CAPS (net -> fF), with each net's a, C, energy and share
+proc ::ebbs::energy::e_model {activity caps vdd} {
+    if {[lsort [dict keys $activity]] ne [lsort [dict keys $caps]]} {
+        error "e_model: activity of [dict keys $activity] but capacitance of [dict keys $caps]"
+    }
+    set total 0.0
+    set nodes {}
+    dict for {net a} $activity {
+        set c [dict get $caps $net]
+        if {![string is double -strict $a] || ![string is double -strict $c] || $a < 0 || $c < 0} {
+            error "e_model: $net has activity '$a' and capacitance '$c'"
+        }
+        set energy [expr {$a * $c * $vdd * $vdd}]
+        dict set nodes $net [dict create a $a c_ff $c e_fj $energy]
+        set total [expr {$total + $energy}]
+    }
+    if {$total <= 0} {
+        error "e_model: no net switches"
+    }
+    dict for {net node} $nodes {
+        dict set nodes $net share [expr {[dict get $node e_fj] / $total}]
+    }
+    dict create total $total nodes $nodes
+}
+
+# Model of one run: E_model in fJ, the node table and the device capacitances
+proc ::ebbs::energy::model {log corner cell dir name {where "energy log"}} {
+    set device_caps [device_caps $log $cell $where]
+    set caps [node_caps $cell $device_caps]
+    set activity [activity $cell $corner $dir $name]
+    set result [e_model [dict map {net rate} $activity {dict get $rate a}] \
+        [dict map {net cap} $caps {dict get $cap c_ff}] [dict get $corner vdd]]
+    set nodes [dict get $result nodes]
+    dict for {net node} $nodes {
+        dict set nodes $net [dict merge $node [dict get $caps $net] [dict remove [dict get $activity $net] a]]
+    }
+    dict create e_model [dict get $result total] nodes $nodes devices $device_caps
+}
+
+# Index of the side with the greatest energy at 10% activity
+proc ::ebbs::energy::worst_side {sides} {
+    set energies {}
+    set i 0
+    foreach side $sides {
+        dict set energies $i [dict get $side energy]
+        incr i
+    }
+    lindex [::ebbs::spice::worst $energies max] 0
+}
+
+# Run folder of a side, named by its held levels
+proc ::ebbs::energy::side_folder {cell} {
+    set held [dict get $cell held]
+    if {![dict size $held]} {
+        return plain
+    }
+    join [lmap {pin level} $held {string cat $pin $level}] _
+}
+
+# Energy and model of a flip-flop at one corner. CELLS holds one cell per
+# level of the other data input; their decks run together, and the side
+# with the greatest energy at 10% activity is returned. WITHMODEL 0 leaves
+# the model out, for a netlist of subcircuits such as a composed kit unit.
+proc ::ebbs::energy::measure {cells corner dir {withModel 1}} {
+    if {![llength $cells]} {
+        error "measure: no cells"
+    }
     set tasks {}
-    foreach run $runs bounds $brackets {
-        lassign $run key cell corner dir kind edge
-        set name ${kind}_${edge}_fine
-        lappend tasks [::ebbs::spice::task [file join $dir $name] $name [timing_deck $cell $corner $kind $edge [fine_offsets {*}$bounds]]]
+    set folders {}
+    foreach cell $cells {
+        set folder [side_folder $cell]
+        if {$folder in $folders} {
+            error "measure: two sides hold [dict get $cell held]"
+        }
+        lappend folders $folder
+        file delete -force [file join $dir $folder]
+        lappend tasks [::ebbs::spice::task [file join $dir $folder] energy \
+            [energy_deck $cell $corner [expr {$withModel ? "energy" : ""}]]]
     }
-    set logs [::ebbs::spice::pool $tasks $workers]
-    set results {}
-    foreach run $runs bounds $brackets log $logs task $tasks {
-        lassign $run key cell corner dir kind edge
+    set logs [::ebbs::spice::pool $tasks]
+
+    set sides {}
+    foreach cell $cells log $logs task $tasks {
         set where [file join {*}$task].log
-        set offsets [fine_offsets {*}$bounds]
-        set result [timing_result $log $corner $kind $edge $offsets $where]
-        lassign [fine_boundary $offsets [dict get $result passes] "$where ($kind, D $edge)"] - limit
-        dict set results $key ${kind}_${edge}_ps $limit
+        set figures [energy_figures $log $corner $cell $where]
+        set model {}
+        if {$withModel} {
+            set model [model $log $corner $cell [lindex $task 0] energy $where]
+        }
+        lappend sides [dict create held [dict get $cell held] energy [dict get $figures e_activity_fj] \
+            figures $figures model $model]
     }
-    return $results
+
+    set worst [lindex $sides [worst_side $sides]]
+    set figures [dict get $worst figures]
+    set energy [dict get $worst energy]
+    set result [dict create energy $energy held [dict get $worst held]]
+    if {$withModel} {
+        set e_model [dict get $worst model e_model]
+        dict set result e_model $e_model
+        dict set result e_model_ratio [expr {$e_model / $energy}]
+    }
+    foreach key {e_clock_fj e_toggle_fj clk_cap_ff cq_rise_ps cq_fall_ps e_off_fj} {
+        if {[dict exists $figures $key]} {
+            dict set result $key [dict get $figures $key]
+        }
+    }
+    dict set result sides [lmap side $sides {list [dict get $side held] [dict get $side energy]}]
+    if {$withModel} {
+        dict set result nodes [dict map {net node} [dict get $worst model nodes] {
+            dict filter $node key a c_ff share
+        }]
+    }
+    return $result
 }

@@ -91,9 +91,13 @@ proc ::ebbs::spice::library_name {corner} {
 
 # DECKS
 
-# Models, temperature, supply and options of a corner
+# Models, temperature, supply and options of a corner. A corner that
+# carries a header file (signoff's, in a bench) takes its models from there.
 proc ::ebbs::spice::header {corner} {
     variable options
+    if {[dict exists $corner header]} {
+        return ".include [dict get $corner header]\n.options $options\n"
+    }
     set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set lines {}
     lappend lines ".lib [file join $models cornerMOSlv.lib] mos_[dict get $corner process]"

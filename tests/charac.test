@@ -27,6 +27,93 @@ test charac-pwl-still {an edge to the level already held is refused} -body {
     ::ebbs::charac::pwl 1 {{1.0 1 0.06}} 1.2
 } -returnCodes error -result {pwl: an edge at 1.0 ns does not change the level 1}
 
+# CLIPPED PULSES
+# A 60 ps slew is a 100 ps ramp. A 60 ps pulse starts at 0.95 ns, the ramps
+# cross at 1.03 ns, (60 + 100) / 200 of the way up, 0.96 V of 1.2 V, and
+# it ends at 1.11 ns.
+test charac-pwl-clipped {a pulse shorter than its ramps is a clipped triangle} -body {
+    ::ebbs::charac::pwl 0 {{1.0 1 0.06} {1.06 0 0.06 clipped}} 1.2
+} -result {pwl(0 0.0 0.950000n 0.0 1.030000n 0.960000 1.110000n 0.0)}
+
+test charac-pwl-clipped-low {a low pulse dips to the same depth} -body {
+    ::ebbs::charac::pwl 1 {{1.0 0 0.06} {1.06 1 0.06 clipped}} 1.2
+} -result {pwl(0 1.2 0.950000n 1.2 1.030000n 0.240000 1.110000n 1.2)}
+
+# A 100 ps rise from 0.95 ns and a 200 ps fall from 0.96 ns meet at 1.02 ns,
+# 70% of the way up
+test charac-pwl-clipped-uneven {ramps of two slews meet where their lines cross} -body {
+    ::ebbs::charac::pwl 0 {{1.0 1 0.06} {1.06 0 0.12 clipped}} 1.2
+} -result {pwl(0 0.0 0.950000n 0.0 1.020000n 0.840000 1.160000n 0.0)}
+
+test charac-pwl-clipped-narrow {a 1 ps pulse peaks just over half the supply} -body {
+    ::ebbs::charac::pwl 0 {{1.0 1 0.06} {1.001 0 0.06 clipped}} 1.2
+} -result {pwl(0 0.0 0.950000n 0.0 1.000500n 0.606000 1.051000n 0.0)}
+
+test charac-pwl-clipped-none {a pulse of no width is refused} -body {
+    ::ebbs::charac::pwl 0 {{1.0 1 0.06} {1.0 0 0.06 clipped}} 1.2
+} -returnCodes error -result {pwl: the clipped pulse at 1.0 ns has no width}
+
+test charac-pwl-clipped-ramp {a pulse as long as its ramp reaches the rail} -body {
+    ::ebbs::charac::pwl 0 {{1.0 1 0.06} {1.1 0 0.06 clipped}} 1.2
+} -result {pwl(0 0.0 0.950000n 0.0 1.050000n 1.200000 1.150000n 0.0)}
+
+test charac-pwl-clipped-longer {a pulse just longer than its ramp keeps its flat top} -body {
+    ::ebbs::charac::pwl 0 {{1.0 1 0.06} {1.101 0 0.06 clipped}} 1.2
+} -result {pwl(0 0.0 0.950000n 0.0 1.050000n 1.2 1.051000n 1.2 1.151000n 0.0)}
+
+test charac-pwl-clipped-third {an edge into a clipped pulse is refused} -body {
+    ::ebbs::charac::pwl 0 {{1.0 1 0.06} {1.06 0 0.06 clipped} {1.1 1 0.06 clipped}} 1.2
+} -returnCodes error -result {pwl: the edge at 1.1 ns overlaps the one before}
+
+test charac-pwl-clipped-first {a clipped first edge has nothing to meet and is refused} -body {
+    ::ebbs::charac::pwl 0 {{0.01 1 0.06 clipped}} 1.2
+} -returnCodes error -result {pwl: the edge at 0.01 ns overlaps the one before}
+
+# TABLE INDEXES
+test charac-index-tables {the delay, transition and energy indexes step by at most 2.5} -body {
+    list [expr {[::ebbs::charac::index_step slews $::ebbs::charac::slews] <= 2.5}] \
+        [expr {[::ebbs::charac::index_step loads $::ebbs::charac::loads] <= 2.5}]
+} -result {1 1}
+
+test charac-index-reach {the tables span 10 ps to 1 ns and up to the output's max_capacitance} -body {
+    set slews $::ebbs::charac::slews
+    set loads $::ebbs::charac::loads
+    list [expr {[lindex $slews 0] <= 0.011 && [lindex $slews end] == 1.0}] \
+        [expr {[lindex $loads 0] <= 0.0013 && [lindex $loads end] == $::ebbs::charac::max_capacitance}]
+} -result {1 1}
+
+test charac-index-limit {a step of exactly 2.5 passes} -body {
+    ::ebbs::charac::index_step loads {0.008 0.02 0.05}
+} -result 2.5
+
+test charac-index-past {a step just past 2.5 is refused} -body {
+    ::ebbs::charac::index_step loads {0.008 0.02 0.0502}
+} -returnCodes error -result {index loads: 0.0502 is 2.510 times 0.02, over 2.5}
+
+test charac-index-widest-first {the widest of two steps past the limit is named, widest first} -body {
+    ::ebbs::charac::index_step slews {1.0 2.7 7.0}
+} -returnCodes error -result {index slews: 2.7 is 2.700 times 1.0, over 2.5}
+
+test charac-index-widest-last {the widest of two steps past the limit is named, widest last} -body {
+    ::ebbs::charac::index_step slews {1.0 2.6 7.0}
+} -returnCodes error -result {index slews: 7.0 is 2.692 times 2.6, over 2.5}
+
+test charac-index-garbled {an index point that is not a number fails} -body {
+    ::ebbs::charac::index_step slews {0.01 0.02x 0.04}
+} -returnCodes error -result {index slews: '0.02x' is not a positive number}
+
+test charac-index-short {an index of one point fails} -body {
+    ::ebbs::charac::index_step slews {0.01}
+} -returnCodes error -result {index slews: '0.01' has fewer than two points}
+
+test charac-index-order {an index that does not rise fails} -body {
+    ::ebbs::charac::index_step loads {0.001 0.002 0.002}
+} -returnCodes error -result {index loads: 0.002 follows 0.002}
+
+test charac-index-zero {a zero load cannot be a ratio step and fails} -body {
+    ::ebbs::charac::index_step loads {0 0.002}
+} -returnCodes error -result {index loads: '0' is not a positive number}
+
 # ENERGY OF A WINDOW
 # 10 fF charged to 1.2 V draws 12 fC from the supply, 14.4 fJ; a standing
 # 1 uA over 10 ns is 10 fC more that is not switching
@@ -108,9 +195,9 @@ test charac-narrow-all {a scan in which every offset passes fails} -body {
     ::ebbs::charac::narrow [search 0] {-1.0 0.0 3.0} {1 1 1}
 } -returnCodes error -result {search D setup 1 0 0: every offset down to -1.0 ns stores the value}
 
-test charac-narrow-pulse {a pulse that works down to its own edges takes the shortest} -body {
-    bounds [::ebbs::charac::narrow [search 0 clock_high] {0.02 0.1 0.2 0.3} {1 1 1 1}]
-} -result {0.02 0.02 1 1 1}
+test charac-narrow-pulse {a pulse scan in which every width passes fails like any other} -body {
+    ::ebbs::charac::narrow [search 0 clock_high] {0.02 0.1 0.2 0.3} {1 1 1 1}
+} -returnCodes error -result {search D clock_high 1 0 0: every offset down to 0.02 ns stores the value}
 
 test charac-narrow-later-pass {a later offset that passes becomes the passing end} -body {
     bounds [::ebbs::charac::narrow [search 1 setup 0.1 0.2] {0.15} {1}]
@@ -151,11 +238,11 @@ test charac-narrow-window-top {a window that fails at the top of the range fails
     ::ebbs::charac::narrow $state {3.0} {0}
 } -returnCodes error -result {search D setup 1 0 0: no offset up to 3.0 ns stores the value}
 
-test charac-narrow-window-pulse {a pulse window that passes down to the pulse's own edges takes the shortest} -body {
+test charac-narrow-window-pulse {a pulse window that passes down to the bottom of its range fails} -body {
     set state [search 1 clock_high "" 0.1 0.2]
     dict set state lo 0.02
-    bounds [::ebbs::charac::narrow $state {0.02} {1}]
-} -result {0.02 0.02 1 1 1}
+    ::ebbs::charac::narrow $state {0.02} {1}
+} -returnCodes error -result {search D clock_high 1 0 0: every offset down to 0.02 ns stores the value}
 
 test charac-release {a search starts around its anchor's limit once the anchor is done} -body {
     set anchor [dict create cell C key {D setup 1 0 1} done 1 hi 0.35 waiting 0 anchor {}]
@@ -235,6 +322,23 @@ test charac-test-hold {a hold test moves its pin after the clock edge, by the of
     list [format %.3f $tref] $level $direction $mode [format %.3f $end] \
         [lmap edge [lindex [dict get $waves D] 1] {format %.3f [lindex $edge 0]}]
 } -result {7.750 0 fall pushout 10.000 {1.200 5.200 7.950}}
+
+# A 1 ns slew is a 1.667 ns ramp, so a 0.1 ns clock pulse rises from 6.7 ns
+# and turns at 7.583 ns, (0.1 + 1.667) / 3.333 of the way up
+test charac-test-pulse-clipped {a clock pulse shorter than its ramp is drawn as a clipped triangle} -body {
+    set pins {clock CLK data D clear RESET_B out Q}
+    set waves {CLK {0 {} 0} D {0 {} 0} RESET_B {0 {} 0}}
+    set search {kind clock_high pin CLK edge 1 cslew 1.0 rslew 1.0}
+    lassign [::ebbs::charac::test waves $pins $search {} 0.1 0.0] tref
+    lassign [dict get $waves CLK] initial edges
+    list [format %.4f $tref] [lrange [split [::ebbs::charac::pwl $initial $edges 1.2] " )"] end-6 end-1]
+} -result {7.5333 {6.700000n 0.0 7.583333n 0.636000 8.466667n 0.0}}
+
+test charac-search-range-pulse {pulse searches start near zero width whatever the ramp} -body {
+    lmap kind {clock_high clock_low clear_low} {
+        lindex [::ebbs::charac::search_range $kind [::ebbs::charac::ramp 1.0]] 0
+    }
+} -result {0.01 0.01 0.01}
 
 # GEAR RETRY
 # The pool and the log reader are stood in for, so that a first run can
@@ -444,10 +548,70 @@ test charac-choose-missing {a side state the probe did not time fails} -body {
     ::ebbs::charac::choose [probeFacts {0 0.193 1 0.194}] clear 3 fall 2
 } -returnCodes error -result {key "probe clear 2 fall 2" not known in dictionary}
 
+test charac-load-groups {loads of one settle time share a deck} -body {
+    ::ebbs::charac::load_groups $::ebbs::charac::loads $::ebbs::charac::settle
+} -result {2.0 {0 1 2 3} 6.0 {4 5} 12.0 6}
+
+test charac-load-groups-order {loads group by settle time in any order} -body {
+    ::ebbs::charac::load_groups {0.001 0.3 0.002} {2.0 12.0 2.0}
+} -result {2.0 {0 2} 12.0 1}
+
+test charac-load-groups-count {a settle time short of the loads fails} -body {
+    ::ebbs::charac::load_groups {0.001 0.002 0.3} {2.0 12.0}
+} -returnCodes error -result {arc decks: 2 settle times for 3 loads}
+
+test charac-load-groups-garbled {a settle time that is not a number fails} -body {
+    ::ebbs::charac::load_groups {0.001 0.3} {2.0 12,0}
+} -returnCodes error -result {arc decks: settle time '12,0' at load 1 is not a positive number}
+
+test charac-flop-arcs-probe {full arc decks by load group, and probes at the slowest slew alone} -body {
+    set net [dict create file [file join $here cases charac wrong_name.spice] ports {CLK D SCD SCE RESET_B Q VDD VSS}]
+    set dir [file join [file dirname $here] build test charac arcs]
+    set names {}
+    foreach cell {DFFR_X1 SDFFR_X1} {
+        set experiments [::ebbs::charac::flop_arcs $dir [::ebbs::spice::corner tt] $net $cell [pinsOf $cell]]
+        lappend names [lmap e $experiments {lindex $e 0 1}]
+    }
+    list [llength [lindex $names 0]] [lrange [lindex $names 0] 0 2] [lindex $names 0 end] [lindex $names 1]
+} -result {19 {clock0_0 clock0_4 clock0_6} probe_clear5 {probe_clock5 probe_clear5}}
+
+# DFFR_X1 clear sides: clock low with D 0 and 1, then clock high with D 0
+# and 1. A side with the clock high raises it again at 5.0 ns.
+proc chosenClock {delays} {
+    set net [dict create file [file join $::here cases charac wrong_name.spice] ports {CLK D RESET_B Q VDD VSS}]
+    set dir [file join [file dirname $::here] build test charac chosen]
+    set last [expr {[llength $::ebbs::charac::slews] - 1}]
+    set facts {}
+    foreach {side delay} $delays {
+        dict set facts [list probe clear $side fall $last] $delay
+    }
+    set experiments [::ebbs::charac::flop_chosen $dir [::ebbs::spice::corner tt] $net DFFR_X1 [pinsOf DFFR_X1] $facts]
+    set highs {}
+    foreach e $experiments {
+        lassign [lindex $e 0] folder name
+        set text [::ebbs::slurp deck [file join $folder $name.sp]]
+        lappend highs [regexp -line {^vclk_0_\d+ .* 4\.983333n 0\.0 5\.016667n 1\.2\)$} $text]
+    }
+    list [llength $experiments] [lsort -unique $highs]
+}
+
+test charac-chosen-last-side {every slew takes the side state probed slowest at the last slew, here the last side} -body {
+    chosenClock {3 0.203 0 0.201 1 0.200 2 0.202}
+} -result {18 1}
+
+test charac-chosen-first-side {every slew takes the side state probed slowest at the last slew, here the first side} -body {
+    chosenClock {3 0.201 2 0.202 1 0.200 0 0.203}
+} -result {18 0}
+
+test charac-chosen-missing {a side state the probe did not time fails the full decks} -body {
+    chosenClock {0 0.203 1 0.200 2 0.202}
+} -returnCodes error -result "key \"probe clear 3 fall [expr {[llength $::ebbs::charac::slews] - 1}]\" not known in dictionary"
+
 test charac-read-probe-level {a probed copy that does not move Q fails its deck} -body {
-    set log "wa0_2 = 1.2\nta0_2 = 7.2e-09\nva0_2 = 0.9\nwa1_2 = 1.2\nta1_2 = 7.21e-09\nva1_2 = 1.0e-06\n"
+    set log [string map [list @ $::ebbs::charac::probe_load] \
+        "wa0_@ = 1.2\nta0_@ = 7.2e-09\nva0_@ = 0.9\nwa1_@ = 1.2\nta1_@ = 7.21e-09\nva1_@ = 1.0e-06\n"]
     ::ebbs::charac::read_probe clear 0 {{a 7.0 fall 6.9 15.0}} 1.2 {0 1} $log probe.log
-} -returnCodes error -result {probe.log, copy 0_2 after its edge: the output is at 0.9 V where it must be low}
+} -returnCodes error -result "probe.log, copy 0_$::ebbs::charac::probe_load after its edge: the output is at 0.9 V where it must be low"
 
 test charac-expected-select {a select pin's tests store a new level over the old one on both sides} -body {
     set pins [pinsOf SDFFR_X1]
@@ -507,5 +671,115 @@ test charac-leakage-dffr {DFFR_X1 keeps its twelve states, reset states first} -
 test charac-pin-copies-enable {DE is moved with D against Q at both levels, clock low and high} -body {
     lmap copy [lsearch -all -inline -index 0 [::ebbs::charac::flop_pin_copies [pinsOf EDFFR_X1]] DE] {lrange $copy 1 2}
 } -result {{!CLK&RESET_B&D&!Q 0} {CLK&RESET_B&D&!Q 0} {!CLK&RESET_B&!D&Q 1} {CLK&RESET_B&!D&Q 1} {!RESET_B 0}}
+
+# NGSPICE ON THE EXTRACTED NETLISTS
+set root [file dirname $here]
+set runs [file join $root build test charac]
+
+proc extracted {cell} {
+    set dir [file join $::root build extracted]
+    if {![file exists [file join $dir $cell.spice]]} {
+        error "no build/extracted/$cell.spice; make library extracts it"
+    }
+    ::ebbs::charac::netlist $cell $dir
+}
+
+# Limits of the pulse searches of CELL at the last constraint slew, by kind
+proc pulseLimits {cell} {
+    set net [extracted $cell]
+    set pins [pinsOf $cell]
+    set last [expr {[llength $::ebbs::charac::constraint_slews] - 1}]
+    set searches {}
+    foreach search [::ebbs::charac::flop_searches $pins] {
+        if {[dict get $search kind] in {clock_high clock_low clear_low} && [dict get $search rj] == $last} {
+            lappend searches $search
+        }
+    }
+    set job [dict create dir [file join $::runs pulse] corner [::ebbs::spice::corner tt] net $net \
+        cell $cell pins $pins searches $searches tag pulse]
+    set limits {}
+    foreach search [lindex [::ebbs::charac::settle [list $job]] 0] {
+        dict set limits [dict get $search kind] [dict get $search hi]
+    }
+    return $limits
+}
+
+test charac-pulse-below-ramp {DFFR_X1 at a 1 ns slew takes clock and clear pulses shorter than the 1.667 ns ramp} -body {
+    set ramp [::ebbs::charac::ramp [lindex $::ebbs::charac::constraint_slews end]]
+    set limits [pulseLimits DFFR_X1]
+    list [lsort [dict keys $limits]] [lsort -unique [lmap {kind limit} $limits {expr {$limit > 0.05 && $limit < $ramp}}]]
+} -result {{clear_low clock_high clock_low} 1}
+
+test charac-pulse-no-netlist {a run on a cell that was not extracted fails and says so} -body {
+    extracted NOCELL
+} -returnCodes error -result {no build/extracted/NOCELL.spice; make library extracts it}
+
+# INTERPOLATION
+# INV_X1 from the typical Liberty file against ngspice at slew 235 ps and
+# 12.5 fF, between the index points of both tables. A factor of 2.5
+# between index points leaves up to 5.6% at the middle of a table cell.
+set interpolationShare 0.06
+
+proc within {value reference share} {
+    foreach number [list $value $reference] {
+        if {![string is double -strict $number]} {
+            error "'$number' is not a number"
+        }
+    }
+    expr {abs($value - $reference) <= $share * abs($reference)}
+}
+
+# Tables of INV_X1 at one slew and load, from ngspice and from FILE
+proc inverterPoint {file slew load} {
+    if {![file exists $file]} {
+        error "no [file tail $file] in [file dirname $file]; make library writes it"
+    }
+    set net [extracted INV_X1]
+    set topo [::ebbs::topology::load INV_X1]
+    set saved [list $::ebbs::charac::slews $::ebbs::charac::loads]
+    set ::ebbs::charac::slews [list $slew]
+    set ::ebbs::charac::loads [list $load]
+    set code [catch {
+        set experiments [::ebbs::charac::gate_arcs [file join $::runs inverter] [::ebbs::spice::corner tt] \
+            $net INV_X1 [::ebbs::charac::gate_pins $topo]]
+        ::ebbs::charac::run [lmap e $experiments {list {*}$e INV_X1}]
+    } facts]
+    lassign $saved ::ebbs::charac::slews ::ebbs::charac::loads
+    if {$code} {
+        return -code error $facts
+    }
+    set arc [lindex [::ebbs::liberty::timing [::ebbs::liberty::pin \
+        [::ebbs::liberty::cell [::ebbs::liberty::read $file] INV_X1] Y] -related A] 0]
+    set points {}
+    foreach table {cell_rise rise_transition cell_fall fall_transition} {
+        lappend points $table [list [::ebbs::liberty::lookup [::ebbs::liberty::table $arc $table] $slew $load] \
+            [dict get $facts INV_X1 [list $table 0 0]]]
+    }
+    return $points
+}
+
+test charac-within-limit {a value just inside 6% off its reference, over or under, is within 6%} -body {
+    list [within 1.0599 1.0 0.06] [within 0.9401 1.0 0.06]
+} -result {1 1}
+
+test charac-within-past {a value just past 6% off, over or under, is not} -body {
+    list [within 1.0601 1.0 0.06] [within 0.9399 1.0 0.06]
+} -result {0 0}
+
+test charac-within-garbled {a reference that is not a number fails} -body {
+    within 1.0 n/a 0.06
+} -returnCodes error -result {'n/a' is not a number}
+
+test charac-interpolation-inverter {INV_X1 tables at 235 ps and 12.5 fF lie within 6% of ngspice} -body {
+    set points [inverterPoint [file join $root build lib ebbs_typ_1p20V_25C.lib] 0.235 0.0125]
+    set misses {}
+    dict for {table pair} $points {
+        lassign $pair liberty simulated
+        if {![within $liberty $simulated $interpolationShare]} {
+            lappend misses $table [format "%.1f ps against %.1f ps" [expr {$liberty * 1000}] [expr {$simulated * 1000}]]
+        }
+    }
+    list [dict size $points] $misses
+} -result {4 {}}
 
 cleanupTests

@@ -13,16 +13,16 @@ module EDFFR_X1 (CLK, D, DE, RESET_B, Q);
     else state <= DE ? D : state;
   assign Q = state;
   specify
-    (posedge CLK => (Q +: ((DE&D)|(!DE&Q)))) = (0.306, 0.291);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.124, 0.124);
+    (posedge CLK => (Q +: ((DE&D)|(!DE&Q)))) = (0.294, 0.28);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.112, 0.112);
     $setuphold(posedge CLK, posedge D, 0.292, -0.271);
     $setuphold(posedge CLK, negedge D, 0.677, -0.219);
     $setuphold(posedge CLK, posedge DE, 0.729, -0.271);
     $setuphold(posedge CLK, negedge DE, 0.635, -0.354);
     $recrem(posedge RESET_B, posedge CLK, 0.292, -0.271);
-    $width(posedge CLK, 0.255);
-    $width(negedge CLK, 0.286);
-    $width(negedge RESET_B, 0.255);
+    $width(posedge CLK, 0.217);
+    $width(negedge CLK, 0.294);
+    $width(negedge RESET_B, 0.230);
   endspecify
 endmodule
 `endcelldefine

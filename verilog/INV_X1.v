@@ -6,7 +6,7 @@ module INV_X1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.041, 0.037);
+    (A => Y) = (0.03, 0.027);
   endspecify
 endmodule
 `endcelldefine

@@ -14,18 +14,18 @@ module SDFFR_X1 (CLK, D, SCD, SCE, RESET_B, Q);
     else state <= SCE ? SCD : D;
   assign Q = state;
   specify
-    (posedge CLK => (Q +: ((SCE&SCD)|(!SCE&D)))) = (0.241, 0.25);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.117, 0.117);
+    (posedge CLK => (Q +: ((SCE&SCD)|(!SCE&D)))) = (0.229, 0.239);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.105, 0.105);
     $setuphold(posedge CLK, posedge D, 0.375, -0.333);
     $setuphold(posedge CLK, negedge D, 0.802, -0.292);
     $setuphold(posedge CLK, posedge SCD, 0.396, -0.354);
     $setuphold(posedge CLK, negedge SCD, 0.812, -0.302);
     $setuphold(posedge CLK, posedge SCE, 0.844, -0.333);
-    $setuphold(posedge CLK, negedge SCE, 0.792, -0.385);
+    $setuphold(posedge CLK, negedge SCE, 0.781, -0.385);
     $recrem(posedge RESET_B, posedge CLK, 0.354, -0.333);
-    $width(posedge CLK, 0.255);
-    $width(negedge CLK, 0.265);
-    $width(negedge RESET_B, 0.255);
+    $width(posedge CLK, 0.204);
+    $width(negedge CLK, 0.268);
+    $width(negedge RESET_B, 0.217);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,222 @@
+#!/usr/bin/env tclsh
+# Timing and energy benches of the flip-flops, as the specification's rows read them.
+#   tclsh tcl/bench.tcl KIND CELL                      inside a signoff [[bench]], from its SIGNOFF_ variables
+#   tclsh tcl/bench.tcl KIND CELL ?CELL ...? -corner NAME ?-corner NAME? ?-extracted DIR? ?-out DIR?
+
+lappend auto_path [file dirname [file normalize [info script]]]
+package require ebbs
+
+namespace eval ::ebbs::bench {
+    variable kinds {timing energy}
+    variable resolution 0.005   ;# ns, step at which a bench's setup search stops
+}
+
+# CONDITIONS
+# The rows' 40 ps edges (10% to 90%) are 30 ps between 20% and 80%
+
+proc ::ebbs::bench::slew {} {
+    expr {0.6 * $::ebbs::energy::ramp}
+}
+
+proc ::ebbs::bench::load {} {
+    expr {$::ebbs::energy::load * 1e12}
+}
+
+# Flip-flop pins of CELL, from its topology
+proc ::ebbs::bench::pins {cell} {
+    ::ebbs::charac::flop_pins [::ebbs::topology::load $cell]
+}
+
+# Held levels of the other synchronous inputs with the select pin choosing
+# D, one dict for each level of the other data input; and the level that
+# disables an enable flip-flop
+proc ::ebbs::bench::sides {pins} {
+    if {[dict exists $pins scan_enable]} {
+        set select [dict get $pins scan_enable]
+        set scan [dict get $pins scan_in]
+        return [list [list [dict create $select 0 $scan 0] [dict create $select 0 $scan 1]] {}]
+    }
+    if {[dict exists $pins enable]} {
+        set enable [dict get $pins enable]
+        return [list [list [dict create $enable 1]] [dict create $enable 0]]
+    }
+    return [list [list {}] {}]
+}
+
+# A job: one cell at one corner, on NETLIST, in DIR. A kit cell, which has
+# no topology here, gives its flip-flop PINS.
+proc ::ebbs::bench::job {cell corner netlist dir {pins ""}} {
+    if {$pins eq ""} {
+        set pins [pins $cell]
+    }
+    set text [::ebbs::slurp "netlist of $cell" $netlist]
+    set ports [::ebbs::energy::ports_of $text $cell $netlist]
+    dict create cell $cell corner $corner dir [file normalize $dir] \
+        net [dict create file [file normalize $netlist] ports [join $ports]] \
+        tag [list $cell [dict get $corner name]] pins $pins
+}
+
+# TIMING
+
+# Setup or hold searches of D, both edges, at the bench's slews and load
+proc ::ebbs::bench::searches {kind pins} {
+    variable resolution
+    set pin [dict get $pins data]
+    set sides [::ebbs::charac::search_sides $pins $pin]
+    lmap edge {1 0} {
+        ::ebbs::charac::new_search [dict create pin $pin kind $kind edge $edge cslew [slew] rslew [slew] \
+            ci 0 rj 0 sides $sides load [load] resolution $resolution]
+    }
+}
+
+# Figures (ps) of the settled searches of one job: each edge's limit, and
+# for setup the clock-to-Q of its tests far from the limit, worst over the
+# side states; then the worst edge of each
+proc ::ebbs::bench::timing_figures {searches} {
+    set figures {}
+    set names {}
+    foreach search $searches {
+        if {![dict get $search done]} {
+            error "[dict get $search kind] search [dict get $search key] did not finish"
+        }
+        set kind [dict get $search kind]
+        set edge [expr {[dict get $search edge] ? "rise" : "fall"}]
+        dict set figures ${kind}_${edge} [expr {[dict get $search hi] * 1e3}]
+        lappend names $kind
+        if {$kind ne "setup"} {
+            continue
+        }
+        set delays [dict get $search reference]
+        if {![llength $delays] || "" in $delays} {
+            error "setup search [dict get $search key] has no clock-to-Q of its far tests"
+        }
+        dict set figures clock_to_q_${edge} [expr {[tcl::mathfunc::max {*}$delays] * 1e3}]
+        lappend names clock_to_q
+    }
+    foreach name [lsort -unique $names] {
+        if {![dict exists $figures ${name}_rise] || ![dict exists $figures ${name}_fall]} {
+            error "timing: $name is missing an edge ([dict keys $figures])"
+        }
+        dict set figures $name [lindex [::ebbs::spice::worst \
+            [dict create rise [dict get $figures ${name}_rise] fall [dict get $figures ${name}_fall]] max] 1]
+    }
+    return $figures
+}
+
+# Figures of every job, in order, from searches of KINDS
+proc ::ebbs::bench::timing {jobs {kinds setup}} {
+    set list {}
+    foreach job $jobs {
+        set all {}
+        foreach kind $kinds {
+            lappend all {*}[searches $kind [dict get $job pins]]
+        }
+        lappend list [dict merge $job [dict create searches $all]]
+    }
+    lmap searches [::ebbs::charac::settle $list] {timing_figures $searches}
+}
+
+# ENERGY
+
+proc ::ebbs::bench::energy {jobs} {
+    lmap job $jobs {
+        lassign [sides [dict get $job pins]] held disable
+        set cells [lmap levels $held {
+            ::ebbs::energy::cell [dict get $job cell] [dict get $job net file] $levels $disable
+        }]
+        set model [expr {[dict exists $job model] ? [dict get $job model] : 1}]
+        ::ebbs::energy::measure $cells [dict get $job corner] [dict get $job dir] $model
+    }
+}
+
+# REPORT
+
+# Lines 'name = value' of the figures that are numbers
+proc ::ebbs::bench::lines {figures} {
+    set lines {}
+    dict for {name value} $figures {
+        if {[string is double -strict $value]} {
+            lappend lines [format "%s = %.6g" $name $value]
+        }
+    }
+    return $lines
+}
+
+proc ::ebbs::bench::save {figures file} {
+    file mkdir [file dirname $file]
+    set fh [open $file w]
+    puts $fh $figures
+    close $fh
+}
+
+# COMMAND LINE
+
+proc ::ebbs::bench::usage {} {
+    puts stderr "usage: tclsh tcl/bench.tcl timing|energy CELL ?CELL ...? ?-corner NAME ...? ?-extracted DIR? ?-out DIR?"
+    exit 2
+}
+
+# Inside signoff: its corner, header, netlist and folder
+proc ::ebbs::bench::signoff_job {cell} {
+    foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "$name is not set; outside signoff give -corner"
+        }
+    }
+    set corner [dict create name $::env(SIGNOFF_CORNER) process $::env(SIGNOFF_PROCESS) \
+        vdd $::env(SIGNOFF_VDD) temp $::env(SIGNOFF_TEMP) header $::env(SIGNOFF_HEADER)]
+    job $cell $corner $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR)
+}
+
+proc ::ebbs::bench::main {argv} {
+    variable kinds
+    set kind [lindex $argv 0]
+    if {$kind ni $kinds} usage
+    set cells {}
+    set corners {}
+    set extracted build/extracted
+    set out build/bench
+    for {set i 1} {$i < [llength $argv]} {incr i} {
+        set word [lindex $argv $i]
+        switch -- $word {
+            -corner {lappend corners [lindex $argv [incr i]]}
+            -extracted {set extracted [lindex $argv [incr i]]}
+            -out {set out [lindex $argv [incr i]]}
+            default {
+                if {[string index $word 0] eq "-"} usage
+                lappend cells $word
+            }
+        }
+    }
+    if {![llength $cells]} usage
+
+    if {![llength $corners]} {
+        if {[llength $cells] != 1} usage
+        set jobs [list [signoff_job [lindex $cells 0]]]
+        set files [list [file join $::env(SIGNOFF_DIR) $kind.tcl]]
+    } else {
+        set jobs {}
+        set files {}
+        foreach cell $cells {
+            foreach name $corners {
+                set dir [file join $out $cell $name]
+                file delete -force [file join $dir $kind]
+                lappend jobs [job $cell [::ebbs::spice::corner $name] [file join $extracted $cell.spice] [file join $dir $kind]]
+                lappend files [file join $dir $kind.tcl]
+            }
+        }
+    }
+
+    foreach job $jobs figures [$kind $jobs] file $files {
+        save $figures $file
+        puts "[join [dict get $job tag]]:"
+        puts [join [lines $figures] \n]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::ebbs::bench::main $argv} message]} {
+        puts stderr "bench: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,2 @@
+[library]
+cells = ["INV_X1", TAP]

@@ -1,0 +1,5 @@
+[library]
+layout = "build/gds/{cell}.gds"
+
+[[cell]]
+name = "TAP"

@@ -1,0 +1,2 @@
+# DFFR_X1 at tt as ::ebbs::energy::measure returns it, nets out of order, for the datasheet tests
+energy 26.87 e_model 21.85 e_model_ratio 0.8132 held {} e_clock_fj 23.12 e_toggle_fj 60.69 clk_cap_ff 2.342 cq_rise_ps 232.3 cq_fall_ps 244.2 sides {{{} 26.87}} nodes {D {a 0.05 c_ff 1.69 share 0.0056} clkp {a 1.0 c_ff 5.063 share 0.334} CLK {a 1.0 c_ff 1.762 share 0.116} clkn {a 1.0 c_ff 6.666 share 0.439} RESET_B {a 0.0 c_ff 5.525 share 0.0}}

@@ -12,7 +12,7 @@ The build and the tests use these tools from the machine:
 - netgen
 - tclsh 8.6 with tcltest
 - Icarus Verilog, OpenSTA (`sta`) and Yosys, which the Liberty and Verilog tests run
-- Python 3 with pytest and liberty-parser for tests/test_liberty.py (`python3 -m pip install pytest liberty-parser`)
+- Python 3 with its venv module; `make test` installs pytest and liberty-parser for tests/test_liberty.py into build/venv
 - GNU make
 - `signoff`, the project's sign-off tool, which must be on `PATH`
 - the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`
@@ -28,9 +28,9 @@ make
 make test
 ```
 
-`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, and the Liberty files, Verilog models with specify blocks and datasheets that follow from it, all into build/. The library stage, characterisation included, took about 6.5 minutes on 8 cores in the run that doc/budget.rst names. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
+`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, the flip-flops' timing and energy benches (`make bench`), and the Liberty files, Verilog models with specify blocks and datasheets that follow from them, all into build/. The cells are those of the `[library]` table of signoff/ebbs.toml, the one list that the Makefile, the characteriser and the kit comparison read (`tclsh tcl/cells.tcl`). The library stage, characterisation included, took about 6.5 minutes on 8 cores in the run that doc/budget.rst names. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
 
-After a cell changes, `make views` copies the built CDL, LEF, Verilog, Liberty files and datasheets over the committed ones. After a flip-flop's ports or function change, `tclsh tcl/contention.tcl CELL` rewrites its reset-contention deck (benches/reset_contention_CELL.sp), and tests/contention.test fails until it has. `make comparison` rewrites doc/kit_comparison.rst and reports/kit_comparison.csv, and should be run from a committed tree so that the page names its commit. `bash .ci/run` runs what CI runs.
+After a cell changes, `make views` copies the built CDL, LEF, Verilog, Liberty files and datasheets over the committed ones. After a flip-flop's ports or function change, `tclsh tcl/contention.tcl CELL` rewrites its reset-contention deck (benches/reset_contention_CELL.sp), and tests/contention.test fails until it has. `make compare`, which `make test` runs, sets our flip-flops beside the kit's in build/compare, with the kit cells' figures read from reports/kit_reference.csv. `make comparison` measures the kit cells again and rewrites reports/kit_reference.csv, reports/kit_comparison.csv and doc/kit_comparison.rst, and should be run from a committed tree so that the page names its commit. `bash .ci/run` runs what CI runs.
 
 ## Characterisation
 
@@ -38,13 +38,25 @@ The characteriser (tcl/charac.tcl, driven by tcl/characterise.tcl) runs our own 
 
 | view | contents |
 |---|---|
-| lib/ebbs_typ_1p20V_25C.lib, lib/ebbs_slow_1p08V_125C.lib | 5 by 5 delay, transition and internal energy tables, setup and hold on 3 by 3 slews, recovery and removal, minimum pulse widths, leakage per state, pin capacitances |
+| lib/ebbs_typ_1p20V_25C.lib, lib/ebbs_slow_1p08V_125C.lib | delay, transition and internal energy tables on 6 slews (0.011 to 1.0 ns) by 7 loads (1.3 fF to 0.3 pF), neighbours at most 2.5 times apart; setup and hold on 3 by 3 slews, recovery and removal, minimum pulse widths, leakage per state, pin capacitances |
 | verilog/CELL.v | function from the topology file, specify values from the typical Liberty file |
 | doc/datasheets/CELL.rst | one page per cell from both Liberty files and the sizing |
 | doc/kit_comparison.rst | each flip-flop beside the nearest kit cell after extraction (SDFFR_X1 beside sg13g2_sdfrbpq_1, EDFFR_X1 beside sg13g2_dfrbpq_1 with sg13g2_mux2_1 in front), with the run that made it |
 | doc/design.rst | *Ebbs design note*: row, placement, flip-flop topology, scan and enable flip-flops, and sign-off |
 
-Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. Setup, hold, recovery and pulse widths are the least offset at which the flip-flop still stores its value with at most 10% push-out of its clock-to-Q; removal is the least offset with no glitch on Q over a tenth of the supply. Setup and hold of SCE and DE are searched in both select directions with the two data inputs different, and a test that stores the level Q already holds (DE low) passes when Q moves by no more than a tenth of the supply. Internal energy is the supply energy of an edge less its standing current, and for a rising output less C VDD^2. Leakage states are held for 2 us, because the inner nodes of the series stacks take about a microsecond to settle.
+Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. Setup, hold, recovery and pulse widths are the least offset at which the flip-flop still stores its value with at most 10% push-out of its clock-to-Q, and a pulse shorter than its input ramp is drawn as the two ramps meeting short of the rail; removal is the least offset with no glitch on Q over a tenth of the supply. Setup and hold of SCE and DE are searched in both select directions with the two data inputs different, and a test that stores the level Q already holds (DE low) passes when Q moves by no more than a tenth of the supply. Internal energy is the supply energy of an edge less its standing current, and for a rising output less C VDD^2. Leakage states are held for 2 us, because the inner nodes of the series stacks take about a microsecond to settle.
+
+## Benches
+
+Each flip-flop has three benches that `signoff run signoff/ebbs.toml` runs once per corner for the specification's rows (signoff/ebbs.limits.toml, the locked copy), named by the cell in lower case:
+
+| bench | figures | what runs |
+|---|---|---|
+| `CELL_timing` | `clock_to_q`, `setup` (ps) | `tclsh tcl/bench.tcl timing CELL`: the characteriser's setup search on D at 30 ps slews (20% to 80%) and 4 fF, both D edges, with the select pin choosing D and the other data input at both levels, narrowed to 5 ps |
+| `CELL_energy` | `energy` (fJ), `e_model_ratio` | `tclsh tcl/bench.tcl energy CELL`: energy per cycle at 10% data activity, 100 MHz and 40 ps edges, worst over the levels of the other data input, and the activity-capacitance model over it |
+| `CELL_contention` | `ratio` | benches/reset_contention_CELL.sp |
+
+`make bench` runs the same timing and energy benches into build/bench, where the datasheets and the kit comparison read them. tests/crosscheck.test checks DFFR_X1's figures at tt against a second deck written in the test (setup 5% either side, clock-to-Q and energy within 5%) and its clock-to-Q against the typical Liberty file.
 
 ## Cells
 
