@@ -305,8 +305,9 @@ tests/emodel.test holds the model against a hand sum on a one-inverter case
 and the capacitance of DFFR_X1's D net against a charge-over-swing run.
 
 The model reads 0.81 to 0.86 of the simulated energy on the three
-flip-flops at both corners (``make bench``, run of RUN). In development runs made while the model was
-written and not kept, nearly all of the shortfall of DFFR_X1 at tt (about
+flip-flops at both corners, in the run at commit 3b2e6a0 that *Ebbs
+flip-flops against the kit* names. In development runs made while the model
+was written and not kept, nearly all of the shortfall of DFFR_X1 at tt (about
 4.7 of 5.0 fJ) lay in the clock nets: the Miller charge of the clock
 inverter's gate on CLK, short-circuit current in the clock inverters (about
 1.3 fJ), and coupling between CLK, clkn and clkp, which switch in opposite

@@ -520,7 +520,7 @@ proc heading {text mark} {
 # The specification's bounds on a pair
 proc bounds {ours kit} {
     set row [string tolower $ours]
-    set lines [list "The specification bounds the worst clock-to-Q, the worst setup time and the\nenergy at 10% activity of $ours by the figures of [called $kit]\n(rows ${row}_clock_to_q_tt, ${row}_setup_tt, ${row}_energy_tt and their ss rows).\nThe kit's figures here come from the same benches." ""]
+    set lines [list "The specification bounds the worst clock-to-Q, the worst setup time and the\nenergy at 10% activity of $ours by the figures of [called $kit]\n(rows ${row}_clock_to_q_tt, ${row}_setup_tt, ${row}_energy_tt and their ss rows).\nThose bounds were measured on the kit cells by benches of their own, and the\nkit's figures here by ours, so a cell near a bound is judged by signoff's rows,\nnot by this page." ""]
     lappend lines "- [bound $ours $kit cq_ps {worst clock-to-Q} ps]" "- [bound $ours $kit setup_ps {worst setup time} ps]"
     lappend lines "- [bound $ours $kit e_activity_fj {energy at 10% activity} fJ %.2f]"
     return [join $lines \n]
