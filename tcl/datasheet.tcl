@@ -97,18 +97,6 @@ proc ::ebbs::datasheet::function_text {topo} {
     return [join $sentences " "]
 }
 
-proc ::ebbs::datasheet::is_flop {topo} {
-    if {[dict get $topo kind] ne "logic"} {
-        return 0
-    }
-    dict for {output spec} [dict get $topo function] {
-        if {[lindex $spec 0] eq "-flop"} {
-            return 1
-        }
-    }
-    return 0
-}
-
 # ENERGY
 
 # Files of a flip-flop's energy figures at tt and ss in a bench folder
@@ -362,10 +350,10 @@ proc ::ebbs::datasheet::text {cell typ slow {lef ""} {energy {}}} {
         set lef [file join $::ebbs::root lef $cell.lef]
     }
     set topo [::ebbs::topology::load $cell]
-    if {[is_flop $topo] && [llength $energy] != 2} {
+    if {[::ebbs::topology::is_flop $topo] && [llength $energy] != 2} {
         error "cell $cell: a flip-flop needs its tt and ss energy files"
     }
-    if {![is_flop $topo] && [llength $energy]} {
+    if {![::ebbs::topology::is_flop $topo] && [llength $energy]} {
         error "cell $cell: only flip-flops take energy files"
     }
     set sizing [::ebbs::sizing::load $cell]
@@ -503,7 +491,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     if {[catch {
         set energy {}
-        if {[::ebbs::datasheet::is_flop [::ebbs::topology::load $cell]]} {
+        if {[::ebbs::topology::is_flop [::ebbs::topology::load $cell]]} {
             set energy [::ebbs::datasheet::energy_files [dict get $options -bench] $cell]
         }
         ::ebbs::datasheet::write $cell [dict get $options -typ] [dict get $options -slow] \

@@ -50,12 +50,8 @@ proc ::ebbs::cells {{file ""}} {
 proc ::ebbs::flops {{file ""}} {
     set flops {}
     foreach cell [cells $file] {
-        set function [dict get [::ebbs::topology::load $cell] function]
-        dict for {out spec} $function {
-            if {[lindex $spec 0] eq "-flop"} {
-                lappend flops $cell
-                break
-            }
+        if {[::ebbs::topology::is_flop [::ebbs::topology::load $cell]]} {
+            lappend flops $cell
         }
     }
     return $flops

@@ -227,3 +227,13 @@ proc ::ebbs::topology::internal_nets {topo} {
     }
     return $nets
 }
+
+# Whether a loaded cell has a flip-flop output
+proc ::ebbs::topology::is_flop {topo} {
+    dict for {output spec} [dict get $topo function] {
+        if {[lindex $spec 0] eq "-flop"} {
+            return 1
+        }
+    }
+    return 0
+}

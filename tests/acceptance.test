@@ -201,9 +201,10 @@ test acceptance-2.2 {the integral with the load energy left in is rejected} -bod
     dict get [compareEnergy [dict get $m energy] $wrong] verdict
 } -result differ
 
-# A known miss: at this grid point the falling-edge energy lies within 5% of
-# the rising one, so a table read at the wrong edge would still agree
-test acceptance-2.5 {the fall_power value is rejected against the rise integral} -constraints knownMiss -body {
+# Only just past the tolerance: at this grid point (27 ps, 3.2 fF) the
+# falling-edge energy at tt lies 6.5% above the rising one. With the tables
+# of 5 slews and loads it lay 4.6% apart, and this case was a listed miss.
+test acceptance-2.5 {the fall_power value is rejected against the rise integral} -body {
     set m [measure tt]
     set library [::ebbs::liberty::read [file join $root build lib ebbs_typ_1p20V_25C.lib]]
     set pin [::ebbs::liberty::pin [::ebbs::liberty::cell $library $cell] Q]

@@ -18,10 +18,10 @@ test bench-1.1 {the cell list is read from the library table, not from another t
     ::ebbs::cells [file join $cases cells_elsewhere.toml]
 } -result {INV_X1 TAP DFFR_X1}
 
-test bench-1.2 {the project's list names the flip-flops among its cells} -body {
+test bench-1.2 {the flip-flops are the listed cells with a flip-flop output} -body {
     set flops [::ebbs::flops]
-    list [expr {[llength $flops] > 0}] [expr {[llength [lmap f $flops {expr {$f in [::ebbs::cells] ? $f : [continue]}}]] == [llength $flops]}] [expr {"INV_X1" in $flops}]
-} -result {1 1 0}
+    list [lmap cell {DFFR_X1 INV_X1 TAP} {expr {$cell in $flops}}] [expr {[llength $flops] < [llength [::ebbs::cells]]}]
+} -result {{1 0 0} 1}
 
 test bench-1.3 {an unquoted name in the cell list fails} -body {
     ::ebbs::cells [file join $cases cells_garbled.toml]
