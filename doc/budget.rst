@@ -56,7 +56,11 @@ stage and all its children.
      - 4388
 
 The whole run used about 73 CPU-minutes against the budget of about 100, so
-a 2-core runner would need roughly 37 minutes.
+a 2-core runner would need roughly 37 minutes. The next fresh-clone run, of
+commit 1fa0a80 on the same machine with the same benches, took 1301 s wall
+and about 84 CPU-minutes, 3722 CPU-seconds of them in the library stage
+(924 s wall), so the stage's CPU time moves by about 20% from run to run
+here and the margin to the budget is smaller than the first run shows.
 
 The library stage took 1.8 times its CPU time in the CI run of d844371
 (1669 s) with the same three flip-flops. The characterisation code of that
