@@ -27,20 +27,16 @@ proc ::ebbs::bench::pins {cell} {
     ::ebbs::charac::flop_pins [::ebbs::topology::load $cell]
 }
 
-# Held levels of the other synchronous inputs with the select pin choosing
-# D, one dict for each level of the other data input; and the level that
-# disables an enable flip-flop
+# Held levels of the other synchronous inputs, the side states of D's setup
+# search (the select pin choosing D, the other data input at both levels);
+# and the level that disables an enable flip-flop
 proc ::ebbs::bench::sides {pins} {
-    if {[dict exists $pins scan_enable]} {
-        set select [dict get $pins scan_enable]
-        set scan [dict get $pins scan_in]
-        return [list [list [dict create $select 0 $scan 0] [dict create $select 0 $scan 1]] {}]
-    }
+    set held [::ebbs::charac::search_sides $pins [dict get $pins data]]
+    set disable {}
     if {[dict exists $pins enable]} {
-        set enable [dict get $pins enable]
-        return [list [list [dict create $enable 1]] [dict create $enable 0]]
+        set disable [dict create [dict get $pins enable] 0]
     }
-    return [list [list {}] {}]
+    list $held $disable
 }
 
 # A job: one cell at one corner, on NETLIST, in DIR. A kit cell, which has
@@ -113,7 +109,7 @@ proc ::ebbs::bench::timing {jobs {kinds setup}} {
         }
         lappend list [dict merge $job [dict create searches $all]]
     }
-    lmap searches [::ebbs::charac::settle $list] {timing_figures $searches}
+    lmap searches [::ebbs::charac::run_searches $list] {timing_figures $searches}
 }
 
 # ENERGY

@@ -1671,7 +1671,7 @@ proc ::ebbs::charac::open_searches {searches} {
 # every job's decks in one pool. A job is a dict of dir corner net cell
 # pins searches and a tag that tells apart two jobs of one cell; returns
 # the settled searches of each job in order.
-proc ::ebbs::charac::settle {jobs} {
+proc ::ebbs::charac::run_searches {jobs} {
     variable max_rounds
     set all {}
     foreach job $jobs {

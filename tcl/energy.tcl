@@ -24,6 +24,22 @@ namespace eval ::ebbs::energy {
         off0 {d 0 toggle 0 disable 1}
         off1 {d 1 toggle 0 disable 1}
     }
+
+    # ENERGY MODEL
+    variable kit_devices {sg13_lv_nmos sg13_lv_pmos}
+    variable model_copies {hold0 hold1 toggle}
+
+    # PSP103 gives cgg, cdd and css without the overlap and outer fringe,
+    # which it reports as cgsol and cgdol, and the junctions as cjs and cjd.
+    # All of them follow the device's own source and drain, which are the
+    # netlist's drain and source swapped where sdint is -1.
+    variable op_vars {cgg cdd css cgsol cgdol cjs cjd sdint}
+
+    # A rise is counted when a node passes rise_mark VDD after it was last
+    # below rise_arm VDD, so that a node resting near VDD/2 is not counted
+    # on every wiggle
+    variable rise_arm 0.4
+    variable rise_mark 0.5
 }
 
 # CELLS
@@ -524,23 +540,6 @@ proc ::ebbs::energy::energy_figures {log corner cell {where "energy log"}} {
 }
 
 # ENERGY MODEL
-
-namespace eval ::ebbs::energy {
-    variable kit_devices {sg13_lv_nmos sg13_lv_pmos}
-    variable model_copies {hold0 hold1 toggle}
-
-    # PSP103 gives cgg, cdd and css without the overlap and outer fringe,
-    # which it reports as cgsol and cgdol, and the junctions as cjs and cjd.
-    # All of them follow the device's own source and drain, which are the
-    # netlist's drain and source swapped where sdint is -1.
-    variable op_vars {cgg cdd css cgsol cgdol cjs cjd sdint}
-
-    # A rise is counted when a node passes rise_mark VDD after it was last
-    # below rise_arm VDD, so that a node resting near VDD/2 is not counted
-    # on every wiggle
-    variable rise_arm 0.4
-    variable rise_mark 0.5
-}
 
 # Lines of subcircuit NAME between .subckt and .ends, continuations joined,
 # each as its words

@@ -42,7 +42,7 @@ test bench-2.1 {the bench drives 30 ps slews (40 ps from 10% to 90%) into 4 fF} 
 
 test bench-2.2 {side states: the other data input at both levels, or the enable high with low as its disable} -body {
     lmap cell {DFFR_X1 SDFFR_X1 EDFFR_X1} {::ebbs::bench::sides [::ebbs::bench::pins $cell]}
-} -result {{{{}} {}} {{{SCE 0 SCD 0} {SCE 0 SCD 1}} {}} {{{DE 1}} {DE 0}}}
+} -result {{{{}} {}} {{{SCD 0 SCE 0} {SCD 1 SCE 0}} {}} {{{DE 1}} {DE 0}}}
 
 test bench-2.3 {setup searches: both D edges at the bench's slews and load, every side state} -body {
     set list [::ebbs::bench::searches setup [::ebbs::bench::pins SDFFR_X1]]

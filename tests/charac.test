@@ -698,7 +698,7 @@ proc pulseLimits {cell} {
     set job [dict create dir [file join $::runs pulse] corner [::ebbs::spice::corner tt] net $net \
         cell $cell pins $pins searches $searches tag pulse]
     set limits {}
-    foreach search [lindex [::ebbs::charac::settle [list $job]] 0] {
+    foreach search [lindex [::ebbs::charac::run_searches [list $job]] 0] {
         dict set limits [dict get $search kind] [dict get $search hi]
     }
     return $limits
