@@ -21,7 +21,7 @@ endif
 # python3 refuses pip installs outside one
 VENV := build/venv
 
-.PHONY: all library layout extract characterise bench views range tcltest pytest compare comparison signoff test pending clean
+.PHONY: all library layout extract characterise bench views range corners feedback-sweep tcltest pytest compare comparison signoff test pending clean
 
 all: library
 
@@ -79,6 +79,20 @@ views: layout
 range: layout
 	$(TCLSH) tcl/range_ends.tcl $(FLOPS)
 
+# Write margin and hold strength at the fast and skewed corners, from the
+# library's extraction
+SKEWED := ff sf fs
+
+corners: extract
+	$(TCLSH) tcl/bench.tcl margins $(FLOPS) $(foreach k,$(SKEWED),-corner $(k)) -out build/corners
+
+# Feedback sweep of each latch loop into reports/sweep and doc/, every
+# corner; not run in CI (doc/budget.rst gives its time)
+SWEPT := DFFR_X1 SDFFR_X1
+
+feedback-sweep:
+	for cell in $(SWEPT); do $(TCLSH) tcl/sweep.tcl $$cell -plot doc/sweep_$$cell.svg || exit 1; done
+
 tcltest:
 	$(TCLSH) tests/all.tcl
 
@@ -111,7 +125,7 @@ pending:
 	@cat signoff/pending
 
 # Every stage prints its wall and CPU time; a failed stage stops the run
-STAGES := library tcltest pytest range compare signoff
+STAGES := library tcltest pytest range corners compare signoff
 test:
 	@passed=0; for stage in $(STAGES); do \
 	    TIMEFORMAT="stage $$stage: wall %R s, cpu %U s user + %S s sys"; \

@@ -82,5 +82,12 @@ come from the library stage's benches. The signoff stage grew from 290 to
 883 CPU-seconds with the timing and energy benches of the three flip-flops,
 which signoff runs on its own netlists at both corners.
 
+The feedback sweep (``make feedback-sweep``) is not run in CI. Its runs of
+2026-12-23 on 8 cores, named in *Ebbs design note* (section Write margin
+and hold strength), took 156 s wall and 1130 CPU-seconds for DFFR_X1 (51
+points, 45 builds) and 283 s wall and 2168 CPU-seconds for SDFFR_X1 (53
+points, 48 builds), each point a build, an extraction and the margins bench
+at four corners, one ngspice run at a time.
+
 The grid, the loop and the fault reruns of the loop are not built yet, and
 their budget rows have not been measured.

@@ -155,7 +155,19 @@ width           devices                                range (um)
 ``write``       MWN (MWP at 1.5 times)                 0.15 to 0.74
 ``keeper_n``    MKN1, MKN2 (series stack)              0.15 to 0.42
 ``keeper_p``    MKP1, MKP2                             0.15 to 0.42
+``back_n``      MBN1, MBN2 (series stack)              0.30 to 0.42
+``back_p``      MBP1, MBP2 (series stack)              0.15 to 0.42
 ==============  =====================================  ============
+
+``back_n`` starts at 0.30 um because a narrower slave feedback NMOS takes a
+dogbone pad, which moves the NMOS s1 contact off the Metal2 track that also
+reaches the PMOS s1 contact. With ``back_p`` at 0.30 um (the start width of
+SDFFR_X1 and EDFFR_X1, and of DFFR_X1 before the feedback sweep), the s1
+strap's Via1 then lands 0.48 um from the PMOS contact, and Magic counts 3
+DRC errors in DFFR_X1 and 2 in SDFFR_X1 and EDFFR_X1 (builds at 0.15 and
+0.27 um while the feedback sweep was written). In DFFR_X1 both widths
+together at 0.15 to 0.27 um drew cleanly in a first run of the sweep. A jog of the s1 strap would open the rest of
+the range (``plan:slave-strap``).
 
 The columns run left to right through the clkp inverter, the clkn inverter,
 the data NAND, the master write gate, the keeper, the master forward inverter,
@@ -214,15 +226,16 @@ A mux writes the master through three NMOS or two PMOS in series, where the
 data NAND of DFFR_X1 uses two NMOS or one PMOS. In schematic transients of
 SDFFR_X1 run while the cells were drawn (that bench is not kept, and the
 functional check that will replace it is ``plan:functional-check``), with
-the DFFR_X1 keeper (0.30 um), a mux NMOS width of 0.42 um did
+the keeper that DFFR_X1 then had (0.30 um), a mux NMOS width of 0.42 um did
 not write a 1 at tt, and 0.55 um did not write a 1 at sf. Both cells
 therefore start with ``mux_n`` at 0.55 um and the keeper at 0.20 um. At
 those widths a 0 and a 1 were written through D and through SCD at tt, ss,
 sf and fs, and EDFFR_X1 wrote through D and held through DE low at the same
 corners. Writes through D also succeeded for keepers of 0.18 to 0.22 um
 (NMOS) and 0.18 to 0.25 um (PMOS), and a 0 was not written with 0.15 um
-keeper devices at tt and fs. The write-margin bench that will bound this is not
-built yet. The free widths and their ranges are those of DFFR_X1.
+keeper devices at tt and fs. The feedback sweep explains that last case
+(section Write margin and hold strength). The free widths and their ranges
+are those of DFFR_X1.
 
 A falling D is slowed when the other mux data input is 1 (SCD for
 SDFFR_X1, and s1 for EDFFR_X1, which is always 1 when Q falls), because the
@@ -275,6 +288,163 @@ Track 8 runs over the PMOS diffusion of the mux, and in EDFFR_X1 over the
 keeper and the master forward inverter too, so it holds only while those
 devices are at most 0.68 um wide. The mux and forward inverter widths are
 not free widths yet, and the keeper's range ends at 0.42 um.
+
+Write margin and hold strength
+------------------------------
+
+An unclocked keeper saves clock energy only while every write still
+overpowers it, and a latch must still hold its node when the keeper is
+small. Each flip-flop's ``CELL_margins`` bench (``tclsh tcl/bench.tcl
+margins CELL``, tcl/margins.tcl) measures both on the extracted netlist. It
+finds the latch loops from the topology file's ``latch`` lines: the storage
+node, the forward gate's output (the keeper's input) and the write gate.
+Switch-level settling from the pins then gives every write: each
+combination of the nets in the write gate's input cone (the data pins, the
+select pin, and the other latch's storage node where the mux reads it, as
+EDFFR_X1's hold branch reads s1), with the level that the write path
+drives.
+
+**Write margin.** The loop is opened by a voltage source on one of its
+nodes, in two copies of the cell per write, both at the write phase's clock
+level. In the first the storage node is swept and the forward output read
+(the forward curve). In the second the keeper's input is swept while the
+write path drives the new value, and the storage node is read (the write
+curve). The margin is the side of the largest square that fits between the
+two curves on the old state's side of the diagonal, as a fraction of VDD:
+positive when the old state is gone, and minus the largest lobe when it
+survives. A single point with the keeper's input held at its old level
+would be too pessimistic, because in the closed loop the keeper's input
+gives way as soon as the storage node moves past the forward gate's trip
+point. Every loop, write path and data
+value is measured, and the bench prints the least with a line naming the
+loop, path and value.
+
+**Hold strength.** With the latch opaque, a current into the storage node
+is swept from 200 uA, which forces the stored level, through zero to
+-200 uA in steps of 0.1 uA, until the node crosses VDD/2. Each loop and
+stored level has a deck of its own, because a point that fails to converge
+restarts ngspice's operating point, which would flip every other latch in
+a shared circuit. The bench prints the least current with the loop and level.
+
+tests/margins.test holds the readers and pickers to hand cases (the
+square's side on known curves, a margin just past 0.1 VDD and a current
+just past 19.7 uA on either side, the least in both orders, missing and
+garbled curves). tests/writecheck.test compares the master's hold strength
+of DFFR_X1 at ss with a hand estimate: until the pulled node reaches the
+forward gate's trip point, about VDD/2, the keeper is fully on, so it can
+hold about its saturation current at \|VDS\| = VDD/2, which one ``.op`` of
+the keeper devices alone at the committed widths gives. In a run of
+tests/writecheck.test on 2026-12-23, on the tree that brought the bench,
+the master held a 1 with 20.4 uA against 22.9 uA of the keeper PMOS MKP1,
+and a 0 with 20.4 uA against 22.0 uA of the keeper's NMOS stack, 0.89 and
+0.93 of the estimate; the test requires a factor within 1.5 and fails an
+estimate of twice or half the current.
+
+Feedback sweep
+~~~~~~~~~~~~~~
+
+``make feedback-sweep`` (tcl/sweep.tcl) sweeps the feedback of each latch
+loop as Kuo and Lou's *Low-Voltage CMOS VLSI Circuits* sweeps the domino
+keeper (Section 4.2) and the DCVS cross-coupled load (Section 3.3.3): the
+master keeper's ``keeper_n`` and ``keeper_p`` and the slave feedback's
+``back_n`` and ``back_p``, in steps of 0.03 um over their free ranges, both
+together over the part of their ranges they share and each alone with the
+other at its committed width. Every point is built, extracted through
+``signoff extract`` in its own folder, and measured by the margins bench at
+tt, ss, sf and fs, one ngspice run per worker. reports/sweep/CELL.csv keeps
+every figure of every point, reports/sweep/CELL.txt says per loop and mode
+which widths meet both bounds and where each figure crosses its bound, and
+doc/sweep_CELL.svg draws write margin against hold strength for each loop
+and mode, one curve per corner, with the committed widths ringed. The
+sweep asks for both bounds at all four corners, although the
+specification's rows hold the write margin at tt and ss and the hold
+strength at ss only.
+
+The sweep of DFFR_X1 in reports/sweep/DFFR_X1.csv (2026-12-23, on b146d10
+with the uncommitted changes that brought the sweep, 51 points, 156 s wall
+and 1130 CPU-seconds on 8 cores) gives:
+
+- Master loop: with both keeper widths together the write margin reaches
+  0.1 VDD at 0.268 um at tt, 0.260 um at ss, 0.203 um at sf and 0.221 um at
+  fs, and zero at 0.358, 0.333, 0.305 and 0.328 um. The hold strength at ss
+  reaches 19.7 uA at 0.210 um. No keeper width meets both bounds at all
+  four corners: at sf the write of D=1 (m1 from 1 to 0) against the keeper
+  PMOS needs ``keeper_p`` at most 0.203 um, and the hold of a 1 at ss needs
+  it at least 0.210 um. At tt and ss alone, 0.21 to 0.24 um meet both, with
+  both widths together or with ``keeper_p`` alone.
+- Slave loop: its feedback is clocked and off while the slave is written,
+  so the write margin does not move with it (0.49 VDD at ss). Only the hold
+  moves: the hold of a 1 at ss reaches 19.7 uA at ``back_p`` = 0.418 um,
+  and meets the bound only at the top of the range, 0.42 um (19.81 uA).
+  ``back_n`` holds a 0 with 26.7 uA or more from 0.30 um on.
+
+DFFR_X1 therefore starts with ``keeper_n`` = 0.21 um, ``keeper_p`` =
+0.22 um and ``back_p`` = 0.42 um. They were read off a first sweep of the
+earlier start widths (all four at 0.30 um), which was not kept. At those
+widths the least write margin was 0.043 VDD at tt and 0.023 VDD at ss (the
+master, D=1), and the least hold 14.2 uA at ss (the slave holding a 1).
+The keeper devices under 0.30 um take dogbone pads, which widen DFFR_X1
+from 21 to 22 sites (48.79 um2), the most its area goal of 48.99 um2
+allows. At the committed widths the figures of the sweep's own point are:
+
+=======  =====================  ===================================  =============  =================================
+corner   write margin (VDD)     least write                          hold (uA)      least hold
+=======  =====================  ===================================  =============  =================================
+tt       0.202                  master, D=0, m1 from 0 to 1          34.9           slave holding s1 at 1
+ss       0.210                  master, D=1, m1 from 1 to 0          19.81          slave holding s1 at 1
+sf       0.076                  master, D=1, m1 from 1 to 0          36.1           master holding m1 at 0
+fs       0.115                  master, D=0, m1 from 0 to 1          31.9           slave holding s1 at 1
+=======  =====================  ===================================  =============  =================================
+
+The sf write margin is under 0.1 VDD. No row holds it, and it is listed
+with the other skewed-corner figures (``plan:skewed-corners``).
+
+The sweep of SDFFR_X1 in reports/sweep/SDFFR_X1.csv (2026-12-23, on the same
+tree, 53 points, 283 s wall and 2168 CPU-seconds) finds
+its least write on the SCD path: a 0 written through SCD with SCE high (m1
+from 0 to 1), through the mux's three-high NMOS stack against the keeper's
+NMOS stack. That margin is at most 0.031 VDD at tt (with both keeper
+widths at 0.18 um) and is negative at fs at every keeper width (-0.018 VDD
+at 0.15 um, -0.002 VDD at 0.18 um). No keeper width gives SDFFR_X1 a write
+margin of 0.1 VDD at any corner, so the mux must be made stronger
+(``plan:loop``). The slave meets its hold bound only at ``back_p`` =
+0.42 um, as in DFFR_X1.
+
+This explains the schematic transients that did not write a 0 with a
+0.15 um keeper at tt and fs (section Scan and enable flip-flops). It is a
+failed write, neither a failed hold nor a bench artefact. At fs the write
+fails at every keeper width, and at tt the margin falls from 0.031 VDD at
+0.18 um to 0.012 VDD at 0.15 um, so the narrowest keeper is not the
+weakest. Below 0.30 um the devices take dogbone pads, and in the kit's
+models a two-high stack of 0.15 um NMOS carries more current than one of
+0.18 um. In the run of tests/writecheck.test named above, with VGS = VDD
+and VDS = VDD/2 at tt, the stack carried 43.4 uA at 0.15 um, 41.0 uA at
+0.18 um, 42.7 uA at 0.21 um and 54.6 uA at 0.30 um. The master's hold
+at 0.15 um is 20.9 uA (a 0) and 18.5 uA (a 1) at ss, so the latch still
+holds, though a 1 under the 19.7 uA bound.
+
+Transient cross-check
+~~~~~~~~~~~~~~~~~~~~~
+
+tests/writecheck.test takes the zero of DFFR_X1's master write margin at ss
+from the committed sweep, with ``keeper_p`` alone moving, rebuilds the
+sweep's steps on either side of it, and writes D=1 through the closed loop
+in one clock phase of 5 ns (100 MHz). Where a write still succeeds, it
+then narrows the width at which it first fails to 0.005 um. A margin under
+zero leaves the old state standing however long the phase, so the
+transient must fail from the DC zero on, and it may fail sooner where the
+write is too slow for the phase. In the run named above the DC zero lay at
+0.333 um; the write succeeded at 0.33 um in 2.34 ns and failed at 0.36 um,
+and it first failed at 0.335 um, 0.002 um past the DC zero.
+
+Wide-keeper fault
+~~~~~~~~~~~~~~~~~
+
+tests/faults/wide_master_keeper.patch widens DFFR_X1's master keeper PMOS
+from 0.22 to 0.42 um, the top of its range. In the sweep that point's write
+margin is -0.035 VDD at tt and -0.049 VDD at ss, so the keeper holds m1 at
+1 against a write of D=1. It is a ``[[fault]]`` entry of signoff/ebbs.toml
+that the row ``dffr_x1_write_margin`` must catch. MARK_FAULT
 
 Energy model
 ------------
@@ -359,6 +529,10 @@ bench                  what it runs
 ``CELL_energy``        ``tclsh tcl/bench.tcl energy CELL``: the energy
                        transient at each level of the other data input,
                        printing ``energy`` and ``e_model_ratio`` of the worst
+``CELL_margins``       ``tclsh tcl/bench.tcl margins CELL``: the least write
+                       margin and hold strength over every latch loop
+                       (section Write margin and hold strength), printing
+                       ``write_margin`` and ``hold_strength``
 ``CELL_contention``    benches/reset_contention_CELL.sp, written by
                        tcl/contention.tcl, printing ``ratio``
 =====================  =====================================================
@@ -368,14 +542,14 @@ writer, pass rule and narrowing of tcl/charac.tcl), narrowed to 5 ps rather
 than the 15 ps of the Liberty tables, so that the bench, the Liberty
 constraint tables and the kit comparison share one definition of setup. The
 same benches run from ``make bench`` into build/bench, where the datasheets
-and the kit comparison read them. The write-margin and hold-strength rows
-have no bench yet and are pending.
+and the kit comparison read them. ``make corners`` runs the margins bench at
+ff, sf and fs on the library's extraction; no row holds those corners yet.
 
 Only a run whose last line is ``SIGNOFF PASS`` is signed off. What is not met
 yet is listed in signoff/pending, one row each with its reason, and a run in
 which only those rows fail ends ``SIGNOFF OPEN``.
 
 Every cell build counts Magic's DRC errors and fails on any. ``make range``
-builds each flip-flop at the low and the high end of every free width (eight
+builds each flip-flop at the low and the high end of every free width (twelve
 builds for DFFR_X1) and matches each build against its own CDL through
 ``signoff extract``.

@@ -61,13 +61,22 @@ Findings
        starting guess. A write that clears the trip point by 1 mV then reads
        like one that clears it by 300 mV, and the 0.1 VDD bound never binds.
      - high
-     - Write margin is measured with the loop open (keeper input driven at
-       the old value) against the trip point of the forward gate measured
-       alone. Hold strength sweeps a current into the storage node from a
+     - Write margin is measured with the loop open, from two DC curves: the
+       forward gate alone, and the storage node against a source on the
+       keeper's input with the write path driving the new value; the margin
+       is the side of the largest square between them on the old state's
+       side. Hold strength sweeps a current into the storage node from a
        forcing value through zero. A transient at the zero crossing of the
        margin checks the DC result.
-     - Not built yet (``plan:write-margin``,
-       ``plan:hold-strength``, ``plan:fault-wide-keeper``).
+     - The rows ``CELL_write_margin`` and ``CELL_hold_strength_ss`` of
+       ``signoff run signoff/ebbs.toml`` run the ``CELL_margins`` benches at
+       tt and ss (*Ebbs design note*, section Write margin and hold
+       strength). tests/margins.test holds the readers and pickers to hand
+       cases, and tests/writecheck.test holds the master's hold at ss to
+       the keeper's saturation current within 1.5 times and the sweep's DC
+       zero to a closed-loop transient write. The ``[[fault]]``
+       tests/faults/wide_master_keeper.patch widens DFFR_X1's keeper PMOS
+       to 0.42 um for the write-margin row to catch.
    * - 4
      - Device bands do not fit 4.62 um
      - The bands as first planned add up to 4.66 um before any gate contact
@@ -111,7 +120,11 @@ Findings
      - medium
      - The DC write margin runs at sf and fs for every loop point, and CI
        checks the committed sizings at sf and fs.
-     - Not built yet (``plan:skewed-corners``).
+     - ``make corners`` in CI runs the margins benches of the committed
+       sizings at sf and fs, and the feedback sweep (reports/sweep) runs
+       them at tt, ss, sf and fs at every step. No row holds the sf and fs
+       figures yet, and the misses are listed (``plan:skewed-corners``).
+       The loop's evaluation at sf and fs is not built (``plan:loop``).
    * - 7
      - A failed tool run becomes an infeasible point
      - ngspice crashes at the grid's best point, which then scores infinite.

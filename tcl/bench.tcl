@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Timing and energy benches of the flip-flops, as the specification's rows read them.
+# Timing, energy and margin benches of the flip-flops, as the specification's rows read them.
 #   tclsh tcl/bench.tcl KIND CELL                      inside a signoff [[bench]], from its SIGNOFF_ variables
 #   tclsh tcl/bench.tcl KIND CELL ?CELL ...? -corner NAME ?-corner NAME? ?-extracted DIR? ?-out DIR?
 
@@ -7,7 +7,7 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require ebbs
 
 namespace eval ::ebbs::bench {
-    variable kinds {timing energy}
+    variable kinds {timing energy margins}
     variable resolution 0.005   ;# ns, step at which a bench's setup search stops
 }
 
@@ -125,6 +125,15 @@ proc ::ebbs::bench::energy {jobs} {
     }
 }
 
+# MARGINS
+
+proc ::ebbs::bench::margins {jobs} {
+    lmap job $jobs {
+        ::ebbs::margins::measure [::ebbs::topology::load [dict get $job cell]] \
+            [dict get $job net file] [dict get $job corner] [dict get $job dir]
+    }
+}
+
 # REPORT
 
 # Lines 'name = value' of the figures that are numbers
@@ -133,6 +142,8 @@ proc ::ebbs::bench::lines {figures} {
     dict for {name value} $figures {
         if {[string is double -strict $value]} {
             lappend lines [format "%s = %.6g" $name $value]
+        } elseif {[string match *_at $name]} {
+            lappend lines "$name: $value"
         }
     }
     return $lines
@@ -148,7 +159,7 @@ proc ::ebbs::bench::save {figures file} {
 # COMMAND LINE
 
 proc ::ebbs::bench::usage {} {
-    puts stderr "usage: tclsh tcl/bench.tcl timing|energy CELL ?CELL ...? ?-corner NAME ...? ?-extracted DIR? ?-out DIR?"
+    puts stderr "usage: tclsh tcl/bench.tcl timing|energy|margins CELL ?CELL ...? ?-corner NAME ...? ?-extracted DIR? ?-out DIR?"
     exit 2
 }
 
@@ -185,6 +196,7 @@ proc ::ebbs::bench::main {argv} {
         }
     }
     if {![llength $cells]} usage
+    ::ebbs::spice::workers
 
     if {![llength $corners]} {
         if {[llength $cells] != 1} usage

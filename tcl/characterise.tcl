@@ -34,6 +34,9 @@ proc ::ebbs::charac::footprint {cell} {
 # searches until every one has narrowed to its step, and the decks that a
 # cell's first facts call for
 proc ::ebbs::charac::characterise {cornerName cells extracted work} {
+    # The pool reads EBBS_JOBS only once every deck is written, so a bad
+    # count is caught here first
+    ::ebbs::spice::workers
     set corner [::ebbs::spice::corner $cornerName]
     set experiments {}
     set followups {}

@@ -6,6 +6,29 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require ebbs
 source [file join [file dirname [file normalize [info script]]] bench.tcl]
 
+namespace eval ::ebbs::compare {}
+
+# A sentence on whether a cell keeps a bound of the specification, the kit
+# unit's figure, at each corner. ROWS hold {corner ours kit}.
+proc ::ebbs::compare::bound_sentence {ours what unit format rows} {
+    set over {}
+    foreach row $rows {
+        lassign $row corner mine theirs
+        if {$mine > $theirs} {
+            lappend over "$corner ([format $format $mine] $unit against [format $format $theirs] $unit)"
+        }
+    }
+    if {![llength $over]} {
+        return "The $what of $ours is not above the kit's at either corner."
+    }
+    return "The $what of $ours is above the kit's at [join $over { and }],\n  so the bound is not met."
+}
+
+# Sourced by the tests for the procedures above, and no further
+if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
+    return
+}
+
 set root $::ebbs::root
 set options [dict create \
     -renew 0 -bench [file join $root build bench] -kit [file join $root reports kit_reference.csv] \
@@ -453,22 +476,12 @@ proc ratio {ours kit corner key} {
     format %.2f [expr {[dict get $::figures $ours $corner $key] / [dict get $::figures $kit $corner $key]}]
 }
 
-# A sentence on whether a cell keeps a bound of the specification, the
-# kit unit's figure, at each corner
 proc bound {ours kit key what unit {format %.0f}} {
     global corners figures
-    set over {}
-    foreach corner $corners {
-        set mine [dict get $figures $ours $corner $key]
-        set theirs [dict get $figures $kit $corner $key]
-        if {$mine > $theirs} {
-            lappend over "$corner ([format $format $mine] $unit against [format $format $theirs] $unit)"
-        }
-    }
-    if {![llength $over]} {
-        return "The $what of $ours is not above the kit's at either corner."
-    }
-    return "The $what of $ours is above the kit's at [join $over { and }],\n  so the bound is not met."
+    set rows [lmap corner $corners {
+        list $corner [dict get $figures $ours $corner $key] [dict get $figures $kit $corner $key]
+    }]
+    ::ebbs::compare::bound_sentence $ours $what $unit $format $rows
 }
 
 # Clock-only energy at tt against 0.65 of the kit cell's, with a wiring

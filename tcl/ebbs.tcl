@@ -58,7 +58,7 @@ proc ::ebbs::flops {{file ""}} {
 }
 
 source [file join $::ebbs::root template row.tcl]
-foreach part {placement topology sizing cdl verilog liberty spice energy charac} {
+foreach part {placement topology sizing cdl verilog liberty spice energy charac margins} {
     source [file join $::ebbs::root tcl $part.tcl]
 }
 unset part

@@ -677,14 +677,15 @@ proc ::ebbs::energy::model_lines {cell name} {
     return $lines
 }
 
-# Columns of a file that ngspice's wrdata wrote with one time scale and a
-# header of names. A short row or a word that is not a number fails.
-proc ::ebbs::energy::read_waves {file} {
+# Columns of a file that ngspice's wrdata wrote with one scale (time, or
+# SCALE) and a header of names. A short row or a word that is not a number
+# fails.
+proc ::ebbs::energy::read_waves {file {scale time}} {
     set text [::ebbs::slurp "waveforms" $file]
     set lines [split [string trim $text] \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
-        error "waveforms ($file): the first line is not a header of time and vectors"
+    if {[lindex $names 0] ne $scale || [llength $names] < 2} {
+        error "waveforms ($file): the first line is not a header of $scale and vectors"
     }
     set columns [lmap name $names {list}]
     set lineno 1

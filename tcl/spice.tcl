@@ -10,14 +10,16 @@ namespace eval ::ebbs::spice {
     }
     variable options "reltol=1e-4 trtol=1"
     variable max_step_ns 0.2
+    variable max_idle_polls 288000  ;# four hours of 50 ms polls
 }
 
 # CORNERS
 
-# The [[corner]] tables of the specification's limits file
-proc ::ebbs::spice::read_corners {file} {
-    set text [::ebbs::slurp "corners" $file]
-    set corners {}
+# The [[KIND]] tables of a TOML file, each a dict of its keys. Values are
+# kept as written, less the quotes of a string.
+proc ::ebbs::spice::tables {file kind {what tables}} {
+    set text [::ebbs::slurp $what $file]
+    set tables {}
     set current ""
     set open 0
     set lineno 0
@@ -29,23 +31,29 @@ proc ::ebbs::spice::read_corners {file} {
         }
         if {[string index $line 0] eq "\["} {
             if {$open} {
-                lappend corners $current
+                lappend tables $current
             }
             set current {}
-            set open [expr {$line eq {[[corner]]}}]
+            set open [expr {$line eq "\[\[$kind\]\]"}]
             continue
         }
         if {!$open} {
             continue
         }
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
-            error "corners ($file): line $lineno is not 'key = value': $line"
+            error "$what ($file): line $lineno is not 'key = value': $line"
         }
         dict set current $key [string trim $value \"]
     }
     if {$open} {
-        lappend corners $current
+        lappend tables $current
     }
+    return $tables
+}
+
+# The [[corner]] tables of the specification's limits file
+proc ::ebbs::spice::read_corners {file} {
+    set corners [tables $file corner corners]
     set found {}
     foreach corner $corners {
         foreach key {name process vdd temp} {
@@ -64,6 +72,22 @@ proc ::ebbs::spice::read_corners {file} {
         error "corners ($file): no \[\[corner\]\]"
     }
     return $found
+}
+
+# Bound KEY (min or max) of the specification's row NAME
+proc ::ebbs::spice::bound {name key {file ""}} {
+    if {$file eq ""} {
+        set file [file join $::ebbs::root signoff ebbs.limits.toml]
+    }
+    foreach row [tables $file spec specification] {
+        if {[dict exists $row name] && [dict get $row name] eq $name} {
+            if {![dict exists $row $key] || ![string is double -strict [dict get $row $key]]} {
+                error "specification ($file): row $name has no number for $key"
+            }
+            return [dict get $row $key]
+        }
+    }
+    error "specification ($file): no row $name"
 }
 
 proc ::ebbs::spice::corners {} {
@@ -137,8 +161,13 @@ proc ::ebbs::spice::errors {log} {
     return $found
 }
 
-# Command line of one ngspice run of DIR/NAME.sp, with its log in DIR/NAME.log
-proc ::ebbs::spice::command {dir name} {
+# Command line of one ngspice run of DIR/NAME.sp, with its log in DIR/NAME.log;
+# a task that carries its own ARGV runs that in DIR instead
+proc ::ebbs::spice::command {dir name {argv {}}} {
+    if {[llength $argv]} {
+        set words [lmap word $argv {string cat ' [string map {' '\\''} $word] '}]
+        return [list sh -c "cd [list $dir] && exec [join $words] > [list $name.log] 2>&1"]
+    }
     return [list sh -c "cd [list $dir] && exec env SPICE_USERINIT_DIR=[list $dir] PDK=ihp-sg13g2 ngspice -b [list $name.sp] > [list $name.log] 2>&1"]
 }
 
@@ -151,17 +180,21 @@ proc ::ebbs::spice::task {dir name deck} {
     return [list $dir $name]
 }
 
-# Log of a finished task; any ngspice error fails it
+# Log of a finished task; any error line or a non-zero exit fails it
 proc ::ebbs::spice::log {task status} {
-    lassign $task dir name
+    lassign $task dir name argv
+    set what [expr {[llength $argv] ? "task" : "ngspice"}]
     set file [file join $dir $name.log]
     if {![file exists $file]} {
-        error "ngspice wrote no log for [file join $dir $name.sp]"
+        error "$what wrote no log [file join $dir $name.log]"
     }
-    set text [::ebbs::slurp "ngspice log" $file]
+    set text [::ebbs::slurp "$what log" $file]
     set bad [errors $text]
     if {$status != 0 || [llength $bad]} {
         set why [expr {[llength $bad] ? [lindex $bad 0] : "exit status $status"}]
+        if {[llength $argv]} {
+            error "task [file join $dir $name] failed: $why"
+        }
         error "ngspice failed on [file join $dir $name.sp]: $why"
     }
     return $text
@@ -170,6 +203,7 @@ proc ::ebbs::spice::log {task status} {
 # Run TASKS, JOBS at a time; returns their logs in order. Every task is run
 # before the first failure is raised, so that all logs are on disk.
 proc ::ebbs::spice::pool {tasks {jobs 0}} {
+    variable max_idle_polls
     if {$jobs < 1} {
         set jobs [workers]
     }
@@ -181,6 +215,7 @@ proc ::ebbs::spice::pool {tasks {jobs 0}} {
     }
     set running {}
     array set status {}
+    set idle 0
     while {[llength $queue] || [llength $running]} {
         while {[llength $running] < $jobs && [llength $queue]} {
             lassign [lindex $queue 0] i task
@@ -190,17 +225,41 @@ proc ::ebbs::spice::pool {tasks {jobs 0}} {
             lappend running [list $fh $i]
         }
         set next {}
+        set moved 0
         foreach job $running {
             lassign $job fh i
-            read $fh
+            if {[string length [read $fh]]} {
+                set moved 1
+            }
             if {[eof $fh]} {
                 fconfigure $fh -blocking 1
                 set status($i) [catch {close $fh}]
+                set moved 1
             } else {
                 lappend next $job
             }
         }
         set running $next
+
+        # Stop a stuck pool. ngspice logs to a file, so a long deck is silent
+        # on its pipe for minutes, and only hours with no task ending count.
+        set idle [expr {$moved ? 0 : $idle + 1}]
+        set stuck {}
+        foreach job $running {
+            if {[eof [lindex $job 0]]} {
+                set stuck "[file join {*}[lindex $tasks [lindex $job 1]]].sp ended but is still listed"
+            }
+        }
+        if {$stuck eq "" && $idle >= $max_idle_polls} {
+            set stuck "no task ended and none wrote to its pipe over $idle polls"
+        }
+        if {$stuck ne ""} {
+            foreach job $running {
+                catch {close [lindex $job 0]}
+            }
+            error "pool: $stuck"
+        }
+
         if {[llength $running]} {
             after 50
         }

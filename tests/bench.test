@@ -111,4 +111,18 @@ test bench-4.2 {a netlist without the cell fails the job} -body {
     ::ebbs::bench::job DFFR_X1 [::ebbs::spice::corner tt] [file join $here cases energy cap.spice] [file join $root build test bench]
 } -returnCodes error -match glob -result {*has no .subckt DFFR_X1}
 
+test bench-4.3 {a bad EBBS_JOBS stops a bench before it makes its folder} -body {
+    set out [file join $root build test bench jobs]
+    file delete -force $out
+    set code [catch {
+        exec env EBBS_JOBS=0x [info nameofexecutable] [file join $root tcl bench.tcl] margins DFFR_X1 \
+            -corner tt -extracted [file join $here cases energy] -out $out 2>@1
+    } message]
+    list $code [lindex [split $message \n] 0] [file exists $out]
+} -result {1 {bench: EBBS_JOBS is '0x', not a count} 0}
+
+test bench-3.9 {printed lines: a margin's name beside its number} -body {
+    ::ebbs::bench::lines {write_margin 0.0429 write_margin_at {master, D = 1, 1 to 0} hold_strength 14.2 held {SCE 0}}
+} -result {{write_margin = 0.0429} {write_margin_at: master, D = 1, 1 to 0} {hold_strength = 14.2}}
+
 cleanupTests

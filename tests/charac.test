@@ -127,6 +127,22 @@ test charac-energy-sign {charge returned to the supply reads as negative energy}
     format %.4f [expr {[::ebbs::charac::energy $values e 0.0 10.0 1.2] * 1000}]
 } -result {-14.4000}
 
+# LEAKAGE
+# At 1.2 V: with A low the supply's 20 pA alone counts, 24 pW. With A
+# raised by its edge and B held high, the supply's 30 pA and the inputs'
+# 4 pA and 1 pA count, 42 pW.
+test charac-leakage-read {leakage is VDD times the current of the supply and of each input held high} -body {
+    set states {{!A {A {0 {}}} 1} {A&B {A {0 {{1.0 1 0.06}}} B {1 {}}} 0}}
+    set facts [::ebbs::charac::read_leakage $states Y 1.2 [caseText leakage.txt] leakage.txt]
+    set misses {}
+    foreach {key value} $facts expected {0.024 0.042} {
+        if {abs($value - $expected) > 1e-6 * $expected} {
+            lappend misses $key $value
+        }
+    }
+    list [dict keys $facts] $misses
+} -result {{{leakage !A} {leakage A&B}} {}}
+
 # WORST OF UNEQUAL VALUES
 test charac-worst-max-first {the greatest value when it comes first} -body {
     ::ebbs::spice::worst {a 0.30 b 0.25} max
@@ -627,6 +643,62 @@ test charac-expected-enable {DE low keeps Q against D, so its tests look for a g
     }
 } -result {{0 0 glitch} {1 1 glitch} {0 1 pushout} {1 0 pushout}}
 
+# Facts of a whole DFFR_X1 result, every figure FILL but the constraints
+# given as {pin kind edge value ...}
+proc flopFacts {fill constraints} {
+    set n [llength $::ebbs::charac::constraint_slews]
+    set facts {}
+    foreach i [::ebbs::charac::range [llength $::ebbs::charac::slews]] {
+        foreach j [::ebbs::charac::range [llength $::ebbs::charac::loads]] {
+            foreach arc {{clock 0 rise} {clock 0 fall} {clear 0 fall}} {
+                foreach name {cell transition power} {
+                    dict set facts [list $arc $name $i $j] $fill
+                }
+            }
+        }
+    }
+    foreach pin {CLK D RESET_B} {
+        foreach edge {rise fall} {
+            dict set facts [list pin_charge $pin $edge 1 0] 1e-15
+        }
+    }
+    dict set facts {leakage CLK} $fill
+    foreach {pin kind edges} {D setup {1 0} D hold {1 0} RESET_B recovery 1 RESET_B removal 1
+            CLK clock_high 1 CLK clock_low 1 RESET_B clear_low 1} {
+        foreach e $edges {
+            foreach ci [::ebbs::charac::range $n] {
+                foreach rj [::ebbs::charac::range $n] {
+                    dict set facts [list constraint $pin $kind $e $ci $rj] $fill
+                }
+            }
+        }
+    }
+    foreach {pin kind e value} $constraints {
+        foreach ci [::ebbs::charac::range $n] {
+            foreach rj [::ebbs::charac::range $n] {
+                dict set facts [list constraint $pin $kind $e $ci $rj] $value
+            }
+        }
+    }
+    return $facts
+}
+
+test charac-constraint-edges {the search on a rising D fills rise_constraint, on a falling D fall_constraint} -body {
+    set topo [dict create ports {CLK D RESET_B Q VDD VSS}]
+    set facts [flopFacts 0.1 {D setup 1 0.329 D setup 0 0.260 D hold 1 -0.041 D hold 0 0.017}]
+    set result [::ebbs::charac::flop_result $topo [pinsOf DFFR_X1] 1.2 $facts]
+    set tables {}
+    foreach check [dict get $result constraints] {
+        if {[dict get $check pin] eq "D"} {
+            lappend tables [dict get $check type]
+            foreach edge {rise fall} {
+                lappend tables $edge [lsort -unique [concat {*}[dict get $check $edge]]]
+            }
+        }
+    }
+    set tables
+} -result {setup_rising rise 0.329 fall 0.260 hold_rising rise -0.041 fall 0.017}
+
 test charac-searches {setup and hold for every synchronous input, recovery, removal and pulses} -body {
     lmap {cell select} {DFFR_X1 D SDFFR_X1 SCE EDFFR_X1 DE} {
         set searches [::ebbs::charac::flop_searches [pinsOf $cell]]
@@ -671,6 +743,26 @@ test charac-leakage-dffr {DFFR_X1 keeps its twelve states, reset states first} -
 test charac-pin-copies-enable {DE is moved with D against Q at both levels, clock low and high} -body {
     lmap copy [lsearch -all -inline -index 0 [::ebbs::charac::flop_pin_copies [pinsOf EDFFR_X1]] DE] {lrange $copy 1 2}
 } -result {{!CLK&RESET_B&D&!Q 0} {CLK&RESET_B&D&!Q 0} {!CLK&RESET_B&!D&Q 1} {CLK&RESET_B&!D&Q 1} {!RESET_B 0}}
+
+# WORKER COUNT
+proc decks {dir} {
+    set found [glob -nocomplain -tails -directory $dir *.sp]
+    foreach sub [glob -nocomplain -types d -tails -directory $dir *] {
+        lappend found {*}[lmap deck [decks [file join $dir $sub]] {file join $sub $deck}]
+    }
+    return $found
+}
+
+test charac-jobs-first {a bad EBBS_JOBS stops the characteriser before it writes a deck} -body {
+    set dir [file join [file dirname $here] build test charac jobs]
+    file delete -force $dir
+    file mkdir $dir
+    set code [catch {
+        exec env EBBS_JOBS=x [info nameofexecutable] [file join [file dirname $here] tcl characterise.tcl] tt \
+            -cells INV_X1 -work [file join $dir work] -out [file join $dir lib] 2>@1
+    } message]
+    list $code [lindex [split $message \n] 0] [decks $dir]
+} -result {1 {characterise tt: EBBS_JOBS is 'x', not a count} {}}
 
 # NGSPICE ON THE EXTRACTED NETLISTS
 set root [file dirname $here]

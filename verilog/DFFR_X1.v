@@ -12,14 +12,14 @@ module DFFR_X1 (CLK, D, RESET_B, Q);
     else state <= D;
   assign Q = state;
   specify
-    (posedge CLK => (Q +: D)) = (0.228, 0.24);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.105, 0.105);
-    $setuphold(posedge CLK, posedge D, 0.354, -0.312);
-    $setuphold(posedge CLK, negedge D, 0.271, -0.146);
-    $recrem(posedge RESET_B, posedge CLK, 0.354, -0.333);
-    $width(posedge CLK, 0.191);
-    $width(negedge CLK, 0.372);
-    $width(negedge RESET_B, 0.204);
+    (posedge CLK => (Q +: D)) = (0.231, 0.246);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.106, 0.106);
+    $setuphold(posedge CLK, posedge D, 0.240, -0.198);
+    $setuphold(posedge CLK, negedge D, 0.167, -0.062);
+    $recrem(posedge RESET_B, posedge CLK, 0.240, -0.219);
+    $width(posedge CLK, 0.204);
+    $width(negedge CLK, 0.281);
+    $width(negedge RESET_B, 0.217);
   endspecify
 endmodule
 `endcelldefine

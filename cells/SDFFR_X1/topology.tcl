@@ -73,5 +73,7 @@ free clk -min 0.15 -max 0.74
 free write -min 0.15 -max 0.74
 free keeper_n -min 0.15 -max 0.42
 free keeper_p -min 0.15 -max 0.42
+free back_n -min 0.30 -max 0.42
+free back_p -min 0.15 -max 0.42
 
 function Q -flop {clock CLK data D clear RESET_B scan_in SCD scan_enable SCE}

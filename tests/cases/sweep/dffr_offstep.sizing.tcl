@@ -1,0 +1,20 @@
+# Test input: DFFR_X1 with its keeper PMOS at 0.22 um, off the sweep's 0.03 um steps.
+width clk          0.42
+width data_n       0.42
+taper data_taper   1.0
+width data_p       0.63
+width write        0.42
+width fwd_n        0.42
+width fwd_p        0.63
+width keeper_n     0.30
+taper keeper_taper 1.0
+width keeper_p     0.22
+width slave_write  0.42
+width slave_n      0.42
+taper slave_taper  1.0
+width slave_p      0.42
+width back_n       0.30
+taper back_taper   1.0
+width back_p       0.30
+width out_n        0.74
+width out_p        1.12

@@ -1,0 +1,1 @@
+tt {write_margin 0.0429 write_margin_at {master loop, D path (D=1), m1 from 1 to 0} hold_strength 34.9 hold_strength_at {slave loop holding s1 at 1 (m1=1)} write_margin_master 0.0429 write_margin_slave 0.49 hold_strength_master_0 50.5 hold_strength_master_1 48.0 hold_strength_slave_0 70.4 hold_strength_slave_1 34.9}

@@ -28,7 +28,7 @@ make
 make test
 ```
 
-`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, the flip-flops' timing and energy benches (`make bench`), and the Liberty files, Verilog models with specify blocks and datasheets that follow from them, all into build/. The cells are those of the `[library]` table of signoff/ebbs.toml, the one list that the Makefile, the characteriser and the kit comparison read (`tclsh tcl/cells.tcl`). The library stage, characterisation included, took about 12.5 minutes on 8 cores in the run that doc/budget.rst names. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
+`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, the flip-flops' timing and energy benches (`make bench`), and the Liberty files, Verilog models with specify blocks and datasheets that follow from them, all into build/. The cells are those of the `[library]` table of signoff/ebbs.toml, the one list that the Makefile, the characteriser and the kit comparison read (`tclsh tcl/cells.tcl`). The library stage, characterisation included, took about 12.5 minutes on 8 cores in the run that doc/budget.rst names. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds, the margins at the skewed corners and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
 
 After a cell changes, `make views` copies the built CDL, LEF, Verilog, Liberty files and datasheets over the committed ones. After a flip-flop's ports or function change, `tclsh tcl/contention.tcl CELL` rewrites its reset-contention deck (benches/reset_contention_CELL.sp), and tests/contention.test fails until it has. `make compare`, which `make test` runs, sets our flip-flops beside the kit's in build/compare, with the kit cells' figures read from reports/kit_reference.csv. `make comparison` measures the kit cells again and rewrites reports/kit_reference.csv, reports/kit_comparison.csv and doc/kit_comparison.rst, and should be run from a committed tree so that the page names its commit. `bash .ci/run` runs what CI runs.
 
@@ -48,15 +48,16 @@ Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. S
 
 ## Benches
 
-Each flip-flop has three benches that `signoff run signoff/ebbs.toml` runs once per corner for the specification's rows (signoff/ebbs.limits.toml, the locked copy), named by the cell in lower case:
+Each flip-flop has four benches that `signoff run signoff/ebbs.toml` runs once per corner for the specification's rows (signoff/ebbs.limits.toml, the locked copy), named by the cell in lower case:
 
 | bench | figures | what runs |
 |---|---|---|
 | `CELL_timing` | `clock_to_q`, `setup` (ps) | `tclsh tcl/bench.tcl timing CELL`: the characteriser's setup search on D at 30 ps slews (20% to 80%) and 4 fF, both D edges, with the select pin choosing D and the other data input at both levels, narrowed to 5 ps |
 | `CELL_energy` | `energy` (fJ), `e_model_ratio` | `tclsh tcl/bench.tcl energy CELL`: energy per cycle at 10% data activity, 100 MHz and 40 ps edges, worst over the levels of the other data input, and the activity-capacitance model over it |
+| `CELL_margins` | `write_margin` (VDD), `hold_strength` (uA) | `tclsh tcl/bench.tcl margins CELL`: DC write curves of every latch loop, write path and data value with the loop opened, and a current swept into each storage node of the opaque latch until it flips; the least of each, with a line naming the loop, path and level |
 | `CELL_contention` | `ratio` | benches/reset_contention_CELL.sp |
 
-`make bench` runs the same timing and energy benches into build/bench, where the datasheets and the kit comparison read them. tests/crosscheck.test checks DFFR_X1's figures at tt against a second deck written in the test (setup 5% either side, clock-to-Q and energy within 5%) and its clock-to-Q against the typical Liberty file.
+`make bench` runs the same timing and energy benches into build/bench, where the datasheets and the kit comparison read them. `make corners`, which `make test` runs, runs the margins benches at ff, sf and fs on the library's extraction into build/corners. `make feedback-sweep` steps the feedback widths of each latch loop of DFFR_X1 and SDFFR_X1 over their ranges (both devices together, and each alone), measures the margins at tt, ss, sf and fs at every step, and writes reports/sweep/CELL.csv, a short summary reports/sweep/CELL.txt and the plot doc/sweep_CELL.svg; it is not run in CI. tests/crosscheck.test checks DFFR_X1's figures at tt against a second deck written in the test (setup 5% either side, clock-to-Q and energy within 5%) and its clock-to-Q against the typical Liberty file.
 
 ## Cells
 
@@ -64,11 +65,11 @@ Each flip-flop has three benches that `signoff run signoff/ebbs.toml` runs once 
 |---|---|---|---|---|---|---|
 | INV_X1 | Y = !A | 3 | 1.44 | 6.65 | sg13g2_inv_1 | kit inverter widths, characterised at tt and ss |
 | TAP | NWell and substrate ties | 2 | 0.96 | 4.44 | none | no transistors |
-| DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 21 | 10.08 | 46.57 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run, characterised at tt and ss |
+| DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 22 | 10.56 | 48.79 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run, characterised at tt and ss |
 | SDFFR_X1 | as DFFR_X1, SCE high selects SCD | 29 | 13.92 | 64.31 | sg13g2_sdfrbpq_1 (16.8 um by 3.78 um, 63.5 um2) | start widths, loop not run, characterised at tt and ss |
 | EDFFR_X1 | as DFFR_X1, DE low holds Q | 27 | 12.96 | 59.88 | sg13g2_dfrbpq_1 with sg13g2_mux2_1 (67.1 um2 together) | start widths, loop not run, characterised at tt and ss |
 
-The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in the run at commit d966735 on 2026-12-22: the LVS figure `DFFR_X1.area_um2` = 46.57 and the lef item `DFFR_X1/size`, 10.08 by 4.62 um. The cell is 0.95 times the area of sg13g2_dfrbpq_1 on a row 0.84 um taller. Its gates sit at the kit's rule pitch in diffusion chains (*Ebbs design note*, section Placement).
+The DFFR_X1 width and area come from `signoff run signoff/ebbs.toml` in a run of 2026-12-23 on the tree that took its keeper widths from the feedback sweep: the LVS figure `DFFR_X1.area_um2` = 48.79 and the LEF's size, 10.56 by 4.62 um. The keeper devices under 0.30 um take dogbone pads, which cost the cell its 22nd site, the most that its area goal of 48.99 um2 allows. The cell is 0.996 times the area of sg13g2_dfrbpq_1 on a row 0.84 um taller. Its gates sit at the kit's rule pitch in diffusion chains (*Ebbs design note*, section Placement).
 
 The SDFFR_X1 and EDFFR_X1 figures come from the same command in the run at commit be33da7 on 2026-12-23: `SDFFR_X1.area_um2` = 64.31 and `EDFFR_X1.area_um2` = 59.875, with the lef items `SDFFR_X1/size` and `EDFFR_X1/size`. SDFFR_X1 is 1.01 times the area of sg13g2_sdfrbpq_1, and EDFFR_X1 0.89 times that of sg13g2_dfrbpq_1 and sg13g2_mux2_1 together. Both keep the DFFR_X1 master and slave and replace its data NAND with a mux gate that RESET_B gates after the mux (*Ebbs design note*, section Scan and enable flip-flops).
 
