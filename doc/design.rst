@@ -315,9 +315,8 @@ positive when the old state is gone, and minus the largest lobe when it
 survives. A single point with the keeper's input held at its old level
 would be too pessimistic, because in the closed loop the keeper's input
 gives way as soon as the storage node moves past the forward gate's trip
-point. Every loop, write path and data
-value is measured, and the bench prints the least with a line naming the
-loop, path and value.
+point. Every loop, write path and data value is measured, and the bench
+prints the least with a line naming the loop, path and value.
 
 **Hold strength.** With the latch opaque, a current into the storage node
 is swept from 200 uA, which forces the stored level, through zero to
@@ -444,7 +443,9 @@ tests/faults/wide_master_keeper.patch widens DFFR_X1's master keeper PMOS
 from 0.22 to 0.42 um, the top of its range. In the sweep that point's write
 margin is -0.035 VDD at tt and -0.049 VDD at ss, so the keeper holds m1 at
 1 against a write of D=1. It is a ``[[fault]]`` entry of signoff/ebbs.toml
-that the row ``dffr_x1_write_margin`` must catch. MARK_FAULT
+that the row ``dffr_x1_write_margin`` must catch. In the ``signoff run
+signoff/ebbs.toml`` on the tree committed as ef21850 the faults check reported
+it caught by that row, at -0.0488 VDD at ss.
 
 Energy model
 ------------
@@ -474,8 +475,8 @@ runs reversed (sdint of -1) has its drain and source values swapped.
 tests/emodel.test holds the model against a hand sum on a one-inverter case
 and the capacitance of DFFR_X1's D net against a charge-over-swing run.
 
-The model reads 0.81 to 0.86 of the simulated energy on the three
-flip-flops at both corners, in the run at commit 3b2e6a0 that *Ebbs
+The model reads 0.84 to 0.86 of the simulated energy on the three
+flip-flops at both corners, in the run at commit ef21850 that *Ebbs
 flip-flops against the kit* names. In development runs made while the model
 was written and not kept, nearly all of the shortfall of DFFR_X1 at tt (about
 4.7 of 5.0 fJ) lay in the clock nets: the Miller charge of the clock

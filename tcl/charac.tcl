@@ -326,17 +326,7 @@ proc ::ebbs::charac::next_state_text {pins} {
 
 # Every combination of levels of the synchronous inputs
 proc ::ebbs::charac::data_states {pins} {
-    set states [list {}]
-    foreach pin [data_pins $pins] {
-        set next {}
-        foreach state $states {
-            foreach level {0 1} {
-                lappend next [dict merge $state [list $pin $level]]
-            }
-        }
-        set states $next
-    }
-    return $states
+    ::ebbs::combinations [data_pins $pins]
 }
 
 # Liberty condition of pins at levels: CLK&!D

@@ -16,6 +16,22 @@ proc ::ebbs::slurp {what file} {
     return $text
 }
 
+# Every combination of levels 0 and 1 of NETS, each a dict, the first net
+# slowest
+proc ::ebbs::combinations {nets} {
+    set list [list {}]
+    foreach net $nets {
+        set next {}
+        foreach state $list {
+            foreach level {0 1} {
+                lappend next [dict merge $state [list $net $level]]
+            }
+        }
+        set list $next
+    }
+    return $list
+}
+
 # The library's cells, from the [library] table of signoff/ebbs.toml, which
 # is the one place that lists them
 proc ::ebbs::cells {{file ""}} {

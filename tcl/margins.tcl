@@ -22,6 +22,19 @@ proc ::ebbs::margins::conducts {device levels} {
     expr {[dict get $device kind] eq "nmos" ? $level : !$level}
 }
 
+# Devices with a channel end at NET, each with the net at its other end
+proc ::ebbs::margins::channels {topo net} {
+    set found {}
+    dict for {name device} [dict get $topo devices] {
+        if {[dict get $device d] eq $net} {
+            lappend found $device [dict get $device s]
+        } elseif {[dict get $device s] eq $net} {
+            lappend found $device [dict get $device d]
+        }
+    }
+    return $found
+}
+
 # Levels of the known nets that NET reaches through channels. With SURE,
 # only through devices that surely conduct, else through every device that
 # may. A known net ends a path.
@@ -32,17 +45,11 @@ proc ::ebbs::margins::reached {topo levels net sure} {
     while {[llength $queue]} {
         set here [lindex $queue 0]
         set queue [lrange $queue 1 end]
-        dict for {name device} [dict get $topo devices] {
-            set d [dict get $device d]
-            set s [dict get $device s]
-            if {$here ni [list $d $s]} {
-                continue
-            }
+        foreach {device other} [channels $topo $here] {
             set on [conducts $device $levels]
             if {$on eq "0" || ($sure && $on eq "")} {
                 continue
             }
-            set other [expr {$here eq $d ? $s : $d}]
             if {$other in $seen} {
                 continue
             }
@@ -124,16 +131,10 @@ proc ::ebbs::margins::cone {topo net stop} {
     while {[llength $queue]} {
         set here [lindex $queue 0]
         set queue [lrange $queue 1 end]
-        dict for {name device} [dict get $topo devices] {
-            set d [dict get $device d]
-            set s [dict get $device s]
-            if {$here ni [list $d $s]} {
-                continue
-            }
+        foreach {device other} [channels $topo $here] {
             if {[dict get $device g] ni $gates} {
                 lappend gates [dict get $device g]
             }
-            set other [expr {$here eq $d ? $s : $d}]
             if {$other in $seen || $other in [concat VDD VSS $stop]} {
                 continue
             }
@@ -222,21 +223,6 @@ proc ::ebbs::margins::loops {topo pins} {
 }
 
 # CONDITIONS
-
-# Every combination of levels of NETS
-proc ::ebbs::margins::combinations {nets} {
-    set list [list {}]
-    foreach net $nets {
-        set next {}
-        foreach state $list {
-            foreach level {0 1} {
-                lappend next [dict merge $state [list $net $level]]
-            }
-        }
-        set list $next
-    }
-    return $list
-}
 
 # Input levels of a condition: its own, the rest of the flip-flop's inputs
 # loading a 0 through D, the clear pin released
@@ -335,7 +321,7 @@ proc ::ebbs::margins::conflicts {topo pins loop clock levels} {
 proc ::ebbs::margins::writes {topo pins loops} {
     set list {}
     foreach loop $loops {
-        foreach levels [combinations [dict get $loop inputs]] {
+        foreach levels [::ebbs::combinations [dict get $loop inputs]] {
             set inputs [inputs_of $topo $pins [dict get $loop write] $levels]
             set forced [forced_of $topo $levels]
             if {[conflicts $topo $pins $loop [dict get $loop write] $levels]} {
@@ -367,9 +353,9 @@ proc ::ebbs::margins::holds {topo pins loops} {
                 lappend others $net
             }
         }
-        set candidates [combinations $pinned]
+        set candidates [::ebbs::combinations $pinned]
         if {[llength $others]} {
-            lappend candidates {*}[combinations [dict get $loop inputs]]
+            lappend candidates {*}[::ebbs::combinations [dict get $loop inputs]]
         }
         foreach stored {0 1} {
             set chosen ""

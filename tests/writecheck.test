@@ -26,7 +26,7 @@ proc within {figure estimate factor} {
     expr {$r <= $factor && $r >= 1.0 / $factor ? "within" : "outside"}
 }
 
-# HOLD STRENGTH BY HAND
+# HOLD STRENGTH AGAINST THE KEEPER CURRENT
 # The opaque master flips once the pulled node reaches the forward gate's
 # trip point, about VDD/2. Until then m2 stays near its rail, so the keeper
 # is fully on and the most it can hold is about its saturation current at
