@@ -2,7 +2,7 @@ CI budget
 =========
 
 The table gives the wall and CPU time of each stage of ``make test`` as
-``.ci/run`` printed them in one run: commit 73908bc, cloned fresh on
+``.ci/run`` printed them in one run: commit ee085ad, cloned fresh on
 2026-12-23 and run with ``bash .ci/run`` on the 8-core machine, with an empty
 HOME and ../shared beside the clone. CPU time is user plus system time of the
 stage and all its children.
@@ -19,52 +19,58 @@ stage and all its children.
        and EDFFR_X1, ``signoff extract``, characterisation at tt and ss, the
        timing and energy benches of the three flip-flops at tt and ss
        (``make bench``), Verilog and datasheets
-     - 757
-     - 3082
+     - 403
+     - 1625
    * - tcltest
-     - tests/all.tcl (463 tests and one listed miss; the acceptance,
-       crosscheck, contention, energy, model and characterisation tests run
-       ngspice, and some build tests run Magic)
-     - 111
-     - 193
+     - tests/all.tcl (554 tests, no listed miss; the acceptance, crosscheck,
+       contention, energy, model, characterisation and write-margin tests run
+       ngspice, and some build tests and the write-margin cross-check run
+       Magic)
+     - 73
+     - 116
    * - pytest
      - a virtual environment under build/ with pytest and liberty-parser,
        then tests/test_liberty.py on both Liberty files
-     - 28
-     - 28
+     - 15
+     - 15
    * - range
-     - DFFR_X1, SDFFR_X1 and EDFFR_X1 at both ends of their four free widths
-       (24 builds), each matched against its CDL by ``signoff extract``
-     - 29
-     - 117
+     - DFFR_X1, SDFFR_X1 and EDFFR_X1 at both ends of their six free widths
+       (36 builds), each matched against its CDL by ``signoff extract``
+     - 19
+     - 77
+   * - corners
+     - the margins benches of the three flip-flops at ff, sf and fs
+     - 34
+     - 83
    * - compare
      - our flip-flops beside the kit's: timing and energy read from the
        benches, clock-only energy without wiring on all three, hold and
        leakage on DFFR_X1; the kit's figures read from
        reports/kit_reference.csv
-     - 59
-     - 82
+     - 29
+     - 40
    * - signoff
      - ``signoff run signoff/ebbs.toml`` whole, including the re-simulation
-       of the Liberty arcs, the timing, energy and reset-contention benches
-       of the specification's rows and the two planted faults
-     - 145
-     - 883
+       of the Liberty arcs, the timing, energy, margins and reset-contention
+       benches of the specification's rows and the three planted faults
+     - 70
+     - 432
    * - whole run
      - the above plus the package install and tool checks of .ci/run
-     - 1133
-     - 4388
+     - 645
+     - 2389
 
-The whole run used about 73 CPU-minutes against the budget of about 100, so
-a 2-core runner would need roughly 37 minutes. The next fresh-clone run, of
-commit 1fa0a80 on the same machine with the same benches, took 1301 s wall
-and about 84 CPU-minutes, 3722 CPU-seconds of them in the library stage
-(924 s wall), so the stage's CPU time moves by about 20% from run to run
-here and the margin to the budget is smaller than the first run shows.
+The whole run used about 40 CPU-minutes against the budget of about 100, so
+a 2-core runner would need roughly 20 minutes. The library stage took 1625
+CPU-seconds here against 3082 in the run of 73908bc and 3722 in the run of
+1fa0a80 with the same characterisation code; the DFFR_X1 sizing changed
+between them, but the spread of the earlier runs (about 20%) shows that this
+machine's load moves the figure too, so the margin to the budget is smaller
+than this run alone shows.
 
-The library stage took 1.8 times its CPU time in the CI run of d844371
-(1669 s) with the same three flip-flops. The characterisation code of that
-run and of this one were timed side by side on one frozen copy of the
+In the run of 73908bc the library stage took 1.8 times its CPU time in the
+CI run of d844371 (1669 s) with the same three flip-flops. The
+characterisation code of those two runs was timed side by side on one frozen copy of the
 extracted netlists, four ngspice jobs each, while the new tables were
 written: 2859 and 2896 CPU-seconds for tt and ss together. Those runs are
 not kept. The new delay, transition and energy tables have 42 points in
@@ -79,8 +85,10 @@ tests.
 The compare stage fell from 904 to 82 CPU-seconds, because the kit cells
 are measured only by ``make comparison`` and our cells' timing and energy
 come from the library stage's benches. The signoff stage grew from 290 to
-883 CPU-seconds with the timing and energy benches of the three flip-flops,
-which signoff runs on its own netlists at both corners.
+883 CPU-seconds in the run of 73908bc with the timing and energy benches of
+the three flip-flops, which signoff runs on its own netlists at both
+corners. Here it took 432 CPU-seconds with the margins benches and the
+wide-keeper fault as well, so it too moves with the machine's load.
 
 The feedback sweep (``make feedback-sweep``) is not run in CI. Its runs of
 2026-12-23 on 8 cores, named in *Ebbs design note* (section Write margin

@@ -4,7 +4,7 @@
 # range, together and each alone, with write margin and hold strength at
 # every corner, into a CSV, a short report and an SVG plot.
 #   tclsh tcl/sweep.tcl CELL ?-out DIR? ?-plot FILE? ?-work DIR? ?-corners LIST? ?-step UM? ?-jobs N?
-#   tclsh tcl/sweep.tcl -plot CSV SVG
+#   tclsh tcl/sweep.tcl -plot CSV SVG                                   plot and summary again from a CSV
 #   tclsh tcl/sweep.tcl -point CELL DIR CORNERS ?PARAM=VALUE ...?     one point, run by the sweep
 
 lappend auto_path [file dirname [file normalize [info script]]]
@@ -459,6 +459,10 @@ proc ::ebbs::sweep::svg {first rows corners committed margin hold} {
     lappend out "<rect width=\"$width\" height=\"$height\" fill=\"white\"/>"
     regexp {tcl/sweep.tcl (\S+)} $first -> cell
     lappend out "<text x=\"$left\" y=\"20\" font-size=\"14\">[xml "Feedback sweep of $cell: write margin against hold strength of each latch loop"]</text>"
+    if {![regexp {at commit (.*?): (\d+ points)} $first -> run count]} {
+        error "sweep plot: the first line names no run and point count"
+    }
+    lappend out "<text x=\"$left\" y=\"[expr {$height - 8}]\" font-size=\"9\">[xml "Run: tcl/sweep.tcl at commit $run, $count; reports/sweep/$cell.csv"]</text>"
     set x0 $left
     set legend $left
     foreach corner $corners {
@@ -558,8 +562,8 @@ proc ::ebbs::sweep::write_file {file text} {
     close $fh
 }
 
-# Committed widths of the swept variables, from the rows of the CSV's
-# first line ('committed a=1 b=2')
+# Committed widths of the swept variables, from the CSV's first line
+# ('committed a=1 b=2')
 proc ::ebbs::sweep::committed_of {first} {
     if {![regexp {committed ((?:\w+=[0-9.]+ ?)+)} $first -> words]} {
         error "sweep CSV: the first line names no committed widths"
