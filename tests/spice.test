@@ -113,4 +113,31 @@ test spice-pool-long-run {the idle count outlasts a two-hour run that is silent 
     expr {$::ebbs::spice::max_idle_polls * 0.05 >= 7200}
 } -result 1
 
+# SPECIFICATION BOUNDS
+set limits [file join $here cases spice limits.toml]
+
+test spice-bound-read {each row's bound is read from its own table} -body {
+    list [::ebbs::spice::bound dffr_x1_write_margin min $limits] [::ebbs::spice::bound dffr_x1_hold_strength_ss min $limits]
+} -result {0.1 19.7}
+
+test spice-bound-no-key {a row without the asked bound fails} -body {
+    ::ebbs::spice::bound dffr_x1_write_margin max $limits
+} -returnCodes error -match glob -result {specification (*limits.toml): row dffr_x1_write_margin has no number for max}
+
+test spice-bound-garbled {a bound that is not a number fails} -body {
+    ::ebbs::spice::bound dffr_x1_garbled min $limits
+} -returnCodes error -match glob -result {specification (*limits.toml): row dffr_x1_garbled has no number for min}
+
+test spice-bound-no-row {a row that is not there fails} -body {
+    ::ebbs::spice::bound nokit_write_margin min $limits
+} -returnCodes error -match glob -result {specification (*limits.toml): no row nokit_write_margin}
+
+test spice-bound-no-file {a missing limits file fails} -body {
+    ::ebbs::spice::bound dffr_x1_write_margin min [file join $here cases spice none.toml]
+} -returnCodes error -match glob -result {specification: cannot read *none.toml}
+
+test spice-corners-table {the corner tables of the same file are read apart from the rows} -body {
+    dict get [::ebbs::spice::read_corners $limits] tt vdd
+} -result 1.2
+
 cleanupTests
