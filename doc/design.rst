@@ -381,7 +381,10 @@ DFFR_X1 therefore starts with ``keeper_n`` = 0.21 um, ``keeper_p`` =
 0.22 um and ``back_p`` = 0.42 um. They were read off a first sweep of the
 earlier start widths (all four at 0.30 um), which was not kept. At those
 widths the least write margin was 0.043 VDD at tt and 0.023 VDD at ss (the
-master, D=1), and the least hold 14.2 uA at ss (the slave holding a 1).
+master, D=1), and the least hold 14.2 uA at ss (the slave holding a 1). The
+kept sweep reads the same figures at ``keeper_p`` and at ``back_p`` of
+0.30 um, because the write of D=1 fights only the keeper PMOS and the slave's
+hold of a 1 only its feedback PMOS.
 The keeper devices under 0.30 um take dogbone pads, which widen DFFR_X1
 from 21 to 22 sites (48.79 um2), the most its area goal of 48.99 um2
 allows. At the committed widths the figures of the sweep's own point are:
@@ -402,8 +405,8 @@ The sweep of SDFFR_X1 in reports/sweep/SDFFR_X1.csv (2026-12-23, on the same
 tree, 53 points, 283 s wall and 2168 CPU-seconds) finds
 its least write on the SCD path: a 0 written through SCD with SCE high (m1
 from 0 to 1), through the mux's three-high NMOS stack against the keeper's
-NMOS stack. That margin is at most 0.031 VDD at tt (with both keeper
-widths at 0.18 um) and is negative at fs at every keeper width (-0.018 VDD
+NMOS stack. That margin is at most 0.031 VDD at tt (with ``keeper_n`` at
+0.18 um, alone or with ``keeper_p``) and is negative at fs at every keeper width (-0.018 VDD
 at 0.15 um, -0.002 VDD at 0.18 um). No keeper width gives SDFFR_X1 a write
 margin of 0.1 VDD at any corner, so the mux must be made stronger
 (``plan:loop``). The slave meets its hold bound only at ``back_p`` =
