@@ -21,7 +21,7 @@ endif
 # python3 refuses pip installs outside one
 VENV := build/venv
 
-.PHONY: all library layout extract characterise bench views range corners feedback-sweep tcltest pytest compare comparison signoff test pending clean
+.PHONY: all library layout extract characterise bench views range corners feedback-sweep sweep loop-check tcltest pytest compare comparison signoff test pending clean
 
 all: library
 
@@ -75,7 +75,8 @@ views: layout
 	cp build/lib/*.lib lib/
 	cp build/datasheets/*.rst doc/datasheets/
 
-# Each flip-flop at the low and high end of each free width
+# Each flip-flop at its all-minimum and all-maximum points and the ends of
+# its clock and write widths
 range: layout
 	$(TCLSH) tcl/range_ends.tcl $(FLOPS)
 
@@ -92,6 +93,19 @@ SWEPT := DFFR_X1 SDFFR_X1
 
 feedback-sweep:
 	for cell in $(SWEPT); do $(TCLSH) tcl/sweep.tcl $$cell -plot doc/sweep_$$cell.svg || exit 1; done
+
+# Sizing loop over every free variable, after a build at both ends of each
+# so that a range the layout cannot draw fails first; writes the sizing and
+# keeps the log in reports/loop. Not run in CI (doc/budget.rst gives its
+# time); loop-check holds each committed sizing to its log.
+LOOPED := DFFR_X1
+
+sweep:
+	$(TCLSH) tcl/range_ends.tcl $(LOOPED) -single -out build/range_single
+	for cell in $(LOOPED); do $(TCLSH) tcl/loop.tcl $$cell || exit 1; done
+
+loop-check:
+	for cell in $(LOOPED); do $(TCLSH) tcl/loop.tcl -check $$cell || exit 1; done
 
 tcltest:
 	$(TCLSH) tests/all.tcl
@@ -125,7 +139,7 @@ pending:
 	@cat signoff/pending
 
 # Every stage prints its wall and CPU time; a failed stage stops the run
-STAGES := library tcltest pytest range corners compare signoff
+STAGES := library tcltest pytest range loop-check corners compare signoff
 test:
 	@passed=0; for stage in $(STAGES); do \
 	    TIMEFORMAT="stage $$stage: wall %R s, cpu %U s user + %S s sys"; \

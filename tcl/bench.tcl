@@ -7,7 +7,7 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require ebbs
 
 namespace eval ::ebbs::bench {
-    variable kinds {timing energy margins}
+    variable kinds {timing energy margins functional}
     variable resolution 0.005   ;# ns, step at which a bench's setup search stops
 }
 
@@ -130,6 +130,15 @@ proc ::ebbs::bench::energy {jobs} {
 proc ::ebbs::bench::margins {jobs} {
     lmap job $jobs {
         ::ebbs::margins::measure [::ebbs::topology::load [dict get $job cell]] \
+            [dict get $job net file] [dict get $job corner] [dict get $job dir]
+    }
+}
+
+# FUNCTIONAL
+
+proc ::ebbs::bench::functional {jobs} {
+    lmap job $jobs {
+        ::ebbs::functional::measure [::ebbs::topology::load [dict get $job cell]] \
             [dict get $job net file] [dict get $job corner] [dict get $job dir]
     }
 }

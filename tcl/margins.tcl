@@ -653,13 +653,15 @@ proc ::ebbs::margins::figures {writes margins holds currents} {
     }
     lassign [least $named] which margin
     set figures [dict create write_margin $margin write_margin_at $which]
-    set named {}
-    foreach hold $holds current $currents {
-        dict set named [describe $hold] $current
+    if {[llength $holds]} {
+        set named {}
+        foreach hold $holds current $currents {
+            dict set named [describe $hold] $current
+        }
+        lassign [least $named] which current
+        dict set figures hold_strength $current
+        dict set figures hold_strength_at $which
     }
-    lassign [least $named] which current
-    dict set figures hold_strength $current
-    dict set figures hold_strength_at $which
     foreach write $writes margin $margins {
         set key write_margin_[dict get $write loop name]
         if {![dict exists $figures $key] || $margin < [dict get $figures $key]} {
@@ -674,14 +676,15 @@ proc ::ebbs::margins::figures {writes margins holds currents} {
 
 # MEASUREMENT
 
-# Margins of a cell (topology TOPO) on NETLIST at CORNER, run in DIR
-proc ::ebbs::margins::measure {topo netlist corner dir {jobs 0}} {
+# Margins of a cell (topology TOPO) on NETLIST at CORNER, run in DIR; the
+# write margins alone when HOLDS is 0
+proc ::ebbs::margins::measure {topo netlist corner dir {jobs 0} {holds 1}} {
     set name [dict get $topo name]
     set pins [::ebbs::charac::flop_pins $topo]
     set ports [::ebbs::energy::ports_of [::ebbs::slurp "netlist of $name" $netlist] $name $netlist]
     set loops [loops $topo $pins]
     set writes [writes $topo $pins $loops]
-    set holds [holds $topo $pins $loops]
+    set holds [expr {$holds ? [holds $topo $pins $loops] : {}}]
     set netlist [file normalize $netlist]
     set tasks [list [::ebbs::spice::task $dir write [write_deck $topo $ports $netlist $corner $writes]]]
     set k 0

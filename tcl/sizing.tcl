@@ -67,21 +67,62 @@ proc ::ebbs::sizing::check_stack {name widths} {
     }
 }
 
+# Widths of a stack's devices counted from the rail: the innermost gets
+# INNER and each device nearer the rail 1/G times the one above it
+proc ::ebbs::sizing::graded {inner g n} {
+    set list {}
+    for {set k 0} {$k < $n} {incr k} {
+        lappend list [expr {$inner * pow($g, $k - $n + 1)}]
+    }
+    return $list
+}
+
+# Why a sizing lies outside the cell's region, or "" inside it: a free
+# variable off its range, or a stack whose rail device no longer fits its
+# band or the track above it
+proc ::ebbs::sizing::outside {topo sizing} {
+    dict for {param f} [dict get $topo free] {
+        set v [value $sizing $param [expr {[string match *taper* $param] ? "taper" : "width"}]]
+        if {$v < [dict get $f min] - 1e-9 || $v > [dict get $f max] + 1e-9} {
+            return "free $param: $v is outside [dict get $f min] to [dict get $f max]"
+        }
+    }
+    dict for {stack s} [dict get $topo stacks] {
+        set g [value $sizing [dict get $s taper] taper]
+        if {$g < 0.5 || $g > 1.0} {
+            return "stack $stack: taper $g is outside 0.5 to 1"
+        }
+        set devices [dict get $s devices]
+        set rail [lindex $devices 0]
+        set kind [dict get $topo devices $rail kind]
+        set w [snap [expr {[lindex [graded [value $sizing [dict get $s inner] width] $g [llength $devices]] 0] \
+            * [dict get $topo devices $rail scale]}]]
+        set max [dict get $s max]
+        if {$max eq ""} {
+            set max [::ebbs::row::band $kind]
+        }
+        if {$w > $max + 1e-9} {
+            return "stack $stack: rail device $rail at $w um is over its limit of $max um"
+        }
+    }
+    return ""
+}
+
 # Device widths of a cell as a dict NAME -> um, checked against the template
 proc ::ebbs::sizing::widths {topo sizing} {
+    set why [outside $topo $sizing]
+    if {$why ne ""} {
+        error $why
+    }
     set widths {}
     set instack {}
     dict for {stack s} [dict get $topo stacks] {
-        set w0 [value $sizing [dict get $s w0] width]
+        set inner [value $sizing [dict get $s inner] width]
         set g [value $sizing [dict get $s taper] taper]
-        if {$g < 0.5 || $g > 1.0} {
-            error "stack $stack: taper $g is outside 0.5 to 1"
-        }
-        set k 0
+        set devices [dict get $s devices]
         set list {}
-        foreach dev [dict get $s devices] {
-            set scale [dict get $topo devices $dev scale]
-            set w [snap [expr {$w0 * $scale * pow($g, $k)}]]
+        foreach dev $devices w [graded $inner $g [llength $devices]] {
+            set w [snap [expr {$w * [dict get $topo devices $dev scale]}]]
             # a device shared by two stacks (a mux's gating device) must
             # come out the same in both
             if {[dict exists $widths $dev] && abs([dict get $widths $dev] - $w) > 1e-9} {
@@ -90,7 +131,6 @@ proc ::ebbs::sizing::widths {topo sizing} {
             dict set widths $dev $w
             lappend list $w
             lappend instack $dev
-            incr k
         }
         check_stack $stack $list
     }
@@ -113,12 +153,6 @@ proc ::ebbs::sizing::widths {topo sizing} {
         }
         if {$w > [::ebbs::row::band $kind] + 1e-9} {
             error "device $dev: $w um is over the $kind band of [::ebbs::row::band $kind] um"
-        }
-    }
-    dict for {param f} [dict get $topo free] {
-        set v [value $sizing $param [expr {[string match *taper* $param] ? "taper" : "width"}]]
-        if {$v < [dict get $f min] - 1e-9 || $v > [dict get $f max] + 1e-9} {
-            error "free $param: $v is outside [dict get $f min] to [dict get $f max]"
         }
     }
     return $widths

@@ -154,7 +154,7 @@ proc ::ebbs::spice::errors {log} {
         if {[regexp -nocase {^\s*error: measure} $line]} {
             continue
         }
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|unable to open|undefined parameter|too (few|many) parameters} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such command|unable to open|undefined parameter|too (few|many) parameters} $line]} {
             lappend found [string trim $line]
         }
     }

@@ -27,7 +27,7 @@ namespace eval ::ebbs::sweep {
 proc ::ebbs::sweep::width_of {topo device} {
     dict for {stack s} [dict get $topo stacks] {
         if {$device in [dict get $s devices]} {
-            return [dict get $s w0]
+            return [dict get $s inner]
         }
     }
     dict get $topo devices $device w

@@ -87,16 +87,30 @@ proc ::ebbs::topology::_device {name kind drain gate source args} {
     dict lappend current order $name
 }
 
-# STACK NAME -devices {rail ... output} -w0 PARAM -taper PARAM
+# STACK NAME -devices {rail ... output} -inner PARAM -taper PARAM ?-max UM?
+# -max is the widest the rail device can be drawn, when a track above it
+# carries a wire; the band is the limit otherwise
 proc ::ebbs::topology::_stack {name args} {
     variable current
-    foreach key {-devices -w0 -taper} {
+    foreach key {-devices -inner -taper} {
         if {![dict exists $args $key]} {
             error "stack $name: $key is required"
         }
     }
+    foreach key [dict keys $args] {
+        if {$key ni {-devices -inner -taper -max}} {
+            error "stack $name: unknown option $key"
+        }
+    }
+    set max ""
+    if {[dict exists $args -max]} {
+        set max [dict get $args -max]
+        if {![string is double -strict $max] || $max <= 0} {
+            error "stack $name: -max '$max' is not a width"
+        }
+    }
     dict set current stacks $name [dict create devices [dict get $args -devices] \
-        w0 [dict get $args -w0] taper [dict get $args -taper]]
+        inner [dict get $args -inner] taper [dict get $args -taper] max $max]
 }
 
 # LATCH NAME -store NODE -forward {devices} -feedback {devices} -clocked 0|1
@@ -203,7 +217,7 @@ proc ::ebbs::topology::validate {topo} {
             }
         }
         dict for {stack s} [dict get $topo stacks] {
-            if {[dict get $s w0] eq $param} {
+            if {[dict get $s inner] eq $param} {
                 lappend kinds [dict get $topo devices [lindex [dict get $s devices] 0] kind]
             }
         }

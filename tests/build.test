@@ -140,10 +140,16 @@ print("%.3f %.3f %.3f" % (box.left, box.right, box.top))
 } -result {-0.075 1.515 5.000}
 
 # RANGE ENDS
-test range-1.1 {a free width whose top end cannot be drawn fails the range-end run} -body {
+test range-1.1 {a free width whose top end cannot be drawn fails the all-maximum build} -body {
     set status [catch {exec tclsh [file join $root tcl range_ends.tcl] RANGE_BAD -cells $cases -out build/test/range 2>@1} output]
-    list $status [regexp {pass RANGE_BAD wn=0.42 \(min\)} $output] \
-        [regexp {FAIL RANGE_BAD wn=1.30 \(max\)} $output] [regexp {1 of 2 builds pass} $output]
+    list $status [regexp {pass RANGE_BAD all_min \(wn=0.42\)} $output] \
+        [regexp {FAIL RANGE_BAD all_max \(wn=1.30\)} $output] [regexp {1 of 2 builds pass} $output]
+} -result {1 1 1 1}
+
+test range-1.3 {with -single each end of each free width is built} -body {
+    set status [catch {exec tclsh [file join $root tcl range_ends.tcl] RANGE_BAD -single -cells $cases -out build/test/range 2>@1} output]
+    list $status [regexp {pass RANGE_BAD wn_min \(wn=0.42\)} $output] \
+        [regexp {FAIL RANGE_BAD wn_max \(wn=1.30\)} $output] [regexp {1 of 2 builds pass} $output]
 } -result {1 1 1 1}
 
 test range-1.2 {a cell with no free width is refused} -body {

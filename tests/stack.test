@@ -28,11 +28,31 @@ test stack-wide-middle {widest in the middle of three is refused} -body {
 } -returnCodes error -match glob -result {stack s: device 1 *}
 
 # GRADED WIDTHS
-test stack-graded {w0 0.5 with taper 0.7 gives 0.5 then 0.35} -body {
+test stack-graded {inner 0.35 with taper 0.7 gives 0.5 at the rail then 0.35} -body {
     set topo [caseTopology NAND2 nand2]
     set widths [::ebbs::sizing::widths $topo [::ebbs::sizing::load NAND2 [file join $::cases nand2.sizing.tcl]]]
     list [dict get $widths MN1] [dict get $widths MN2]
 } -result {0.500 0.350}
+
+test stack-three-high {a three-high stack at taper 0.5 doubles at each step to the rail} -body {
+    ::ebbs::sizing::graded 0.15 0.5 3
+} -result {0.6 0.3 0.15}
+
+# REGION
+proc nand2Sizing {wn taper} {
+    ::ebbs::sizing::parse "width wn $wn\ntaper taper $taper\nwidth wp 0.5" nand2
+}
+
+test stack-rail-inside {a rail device exactly at the band is inside the region} -body {
+    set topo [caseTopology NAND2 nand2]
+    ::ebbs::sizing::outside $topo [nand2Sizing [expr {$::ebbs::row::nmos_band * 0.8}] 0.8]
+} -result {}
+
+test stack-rail-outside {a rail device one step over the band is outside, and widths refuses it} -body {
+    set topo [caseTopology NAND2 nand2]
+    set sizing [nand2Sizing [expr {$::ebbs::row::nmos_band * 0.8 + 0.005}] 0.8]
+    list [::ebbs::sizing::outside $topo $sizing] [catch {::ebbs::sizing::widths $topo $sizing}]
+} -match glob -result {{stack pull_down: rail device MN1 at * um is over its limit of 1.130 um} 1}
 
 # A DEVICE IN TWO STACKS
 proc sharedWidths {sizing} {
@@ -42,15 +62,15 @@ proc sharedWidths {sizing} {
 
 test stack-shared-equal {a device shared by two stacks of equal widths gets that width} -body {
     dict get [sharedWidths shared_equal] MN3
-} -result 0.350
+} -result 0.500
 
 test stack-shared-wider-first {a shared device given two widths is refused, wider stack first} -body {
     sharedWidths shared_left
-} -returnCodes error -match glob -result {device MN3: stack right gives 0.280 um, an earlier stack 0.350 um}
+} -returnCodes error -match glob -result {device MN3: stack right gives 0.400 um, an earlier stack 0.500 um}
 
 test stack-shared-wider-second {a shared device given two widths is refused, wider stack second} -body {
     sharedWidths shared_right
-} -returnCodes error -match glob -result {device MN3: stack right gives 0.350 um, an earlier stack 0.280 um}
+} -returnCodes error -match glob -result {device MN3: stack right gives 0.500 um, an earlier stack 0.400 um}
 
 # TOPOLOGY SHAPE
 test stack-not-series {a device off the chain is refused} -body {

@@ -63,7 +63,7 @@ test sweep-1.7 {two loops, three modes, each over its range; points with the com
         expr {[llength [dict get $point sets]] ? [continue] : "[dict get $point loop] [dict get $point mode]"}
     }]
     list [llength $points] [llength $runs] $committed
-} -result {50 45 {{master both} {master n} {master p} {slave both} {slave n} {slave p}}}
+} -result {60 55 {{master both} {master n} {master p} {slave both} {slave n} {slave p}}}
 
 test sweep-1.10 {both widths move over the part of the ranges they share} -body {
     set topo [::ebbs::topology::load DFFR_X1]
@@ -73,7 +73,7 @@ test sweep-1.10 {both widths move over the part of the ranges they share} -body 
             expr {[dict get $point loop] eq "slave" && [dict get $point mode] eq $mode ? [dict get $point value] : [continue]}
         }]
     }
-} -result {5 5 10}
+} -result {5 5 20}
 
 test sweep-1.11 {a committed width off the steps is swept too, so that the plot can mark it} -body {
     set topo [::ebbs::topology::load DFFR_X1]

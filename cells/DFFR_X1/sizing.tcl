@@ -21,6 +21,7 @@ taper slave_taper  1.0
 width slave_p      0.42
 width back_n       0.30
 taper back_taper   1.0
+taper back_p_taper 1.0
 width back_p       0.42
 width out_n        0.74
 width out_p        1.12

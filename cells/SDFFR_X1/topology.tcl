@@ -17,8 +17,8 @@ device MXN2 nmos nx D na
 device MXN3 nmos nb SCE VSS
 device MXN4 nmos nx SCD nb
 device MXN5 nmos dg RESET_B nx
-stack mux_d -devices {MXN1 MXN2 MXN5} -w0 mux_n -taper mux_taper
-stack mux_s -devices {MXN3 MXN4 MXN5} -w0 mux_n -taper mux_taper
+stack mux_d -devices {MXN1 MXN2 MXN5} -inner mux_n -taper mux_taper
+stack mux_s -devices {MXN3 MXN4 MXN5} -inner mux_n -taper mux_taper
 
 # The PMOS side is the dual of the NMOS side: dg is pulled up through
 # RESET_B, or through SCE or SCD in series with sceb or D.
@@ -26,8 +26,8 @@ device MXP1 pmos z SCE VDD
 device MXP2 pmos z SCD VDD
 device MXP3 pmos dg sceb z
 device MXP4 pmos dg D z
-stack mux_p1 -devices {MXP1 MXP4} -w0 mux_p -taper mux_taper
-stack mux_p2 -devices {MXP2 MXP3} -w0 mux_p -taper mux_taper
+stack mux_p1 -devices {MXP1 MXP4} -inner mux_p -taper mux_taper
+stack mux_p2 -devices {MXP2 MXP3} -inner mux_p -taper mux_taper
 device MXP5 pmos dg RESET_B VDD -w mux_p
 
 # MASTER WRITE GATE, open while CLK is low
@@ -39,7 +39,7 @@ device MFN nmos m2 m1 VSS -w fwd_n
 device MFP pmos m2 m1 VDD -w fwd_p
 device MKN1 nmos nk RESET_B VSS
 device MKN2 nmos m1 m2 nk
-stack keeper_n -devices {MKN1 MKN2} -w0 keeper_n -taper keeper_taper
+stack keeper_n -devices {MKN1 MKN2} -inner keeper_n -taper keeper_taper
 device MKP1 pmos m1 m2 VDD -w keeper_p
 device MKP2 pmos m1 RESET_B VDD -w keeper_p
 
@@ -50,15 +50,15 @@ device MSP pmos s1 clkn m2 -w slave_write
 # SLAVE LOOP: NAND with RESET_B forward, clocked inverter back
 device MLN1 nmos ns RESET_B VSS
 device MLN2 nmos s2 s1 ns
-stack slave_n -devices {MLN1 MLN2} -w0 slave_n -taper slave_taper
+stack slave_n -devices {MLN1 MLN2} -inner slave_n -taper slave_taper
 device MLP1 pmos s2 RESET_B VDD -w slave_p
 device MLP2 pmos s2 s1 VDD -w slave_p
 device MBN1 nmos nfn s2 VSS
 device MBN2 nmos s1 clkn nfn
-stack back_n -devices {MBN1 MBN2} -w0 back_n -taper back_taper
+stack back_n -devices {MBN1 MBN2} -inner back_n -taper back_taper
 device MBP1 pmos nfp s2 VDD
 device MBP2 pmos s1 clkp nfp
-stack back_p -devices {MBP1 MBP2} -w0 back_p -taper back_taper
+stack back_p -devices {MBP1 MBP2} -inner back_p -taper back_taper
 
 # OUTPUT
 device MQN nmos Q s2 VSS -w out_n

@@ -1,3 +1,3 @@
-width wn    0.5
+width wn    0.35
 taper taper 0.7
 width wp    0.5

@@ -1,7 +1,7 @@
 cell NAND2 -ports {A B Y VDD VSS} -inputs {A B} -outputs Y
 device MN1 nmos n1 A VSS
 device MN2 nmos Y B n1
-stack pull_down -devices {MN1 MN2} -w0 wn -taper taper
+stack pull_down -devices {MN1 MN2} -inner wn -taper taper
 device MP1 pmos Y A VDD -w wp
 device MP2 pmos Y B VDD -w wp
 function Y -logic ~(A&B)

@@ -1,0 +1,5 @@
+* DFFR_X1 with a device of a model that no kit has
+.subckt DFFR_X1 CLK D RESET_B Q VDD VSS
+X0 Q D VSS VSS nokit_nmos w=0.42u l=0.13u
+X1 Q D VDD VDD sg13_lv_pmos w=0.63u l=0.13u
+.ends
