@@ -98,11 +98,13 @@ feedback-sweep:
 # so that a range the layout cannot draw fails first; writes the sizing and
 # keeps the log in reports/loop. Not run in CI (doc/budget.rst gives its
 # time); loop-check holds each committed sizing to its log.
+# LOOP_FLAGS=-resume takes the points of a stopped run from build/loop.
 LOOPED := DFFR_X1
+LOOP_FLAGS ?=
 
 sweep:
 	$(TCLSH) tcl/range_ends.tcl $(LOOPED) -single -out build/range_single
-	for cell in $(LOOPED); do $(TCLSH) tcl/loop.tcl $$cell || exit 1; done
+	for cell in $(LOOPED); do $(TCLSH) tcl/loop.tcl $$cell $(LOOP_FLAGS) || exit 1; done
 
 loop-check:
 	for cell in $(LOOPED); do $(TCLSH) tcl/loop.tcl -check $$cell || exit 1; done

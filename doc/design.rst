@@ -488,6 +488,127 @@ inverter's gate on CLK, short-circuit current in the clock inverters (about
 directions. A change that adds to those would take DFFR_X1 under the 0.8 of
 its row first.
 
+Sizing loop
+-----------
+
+DFFR_X1's widths are chosen by a pattern search on extracted netlists
+(tcl/loop.tcl, ``make sweep``). Every width and taper of
+cells/DFFR_X1/sizing.tcl is a free variable with its range in the topology
+file, and the loop writes the sizing file from the point it chooses.
+
+Variables
+~~~~~~~~~
+
+A series stack is two variables, its innermost width (the device farthest
+from the rail) and its taper g in 0.5 to 1. Device k, counted from the rail
+of a stack of n, is the innermost width times g^(k-n+1), so the device at
+the rail is the widest and no device falls under the kit's 0.15 um. This is
+the non-uniform stack scaling of Kuo and Lou's *Low-Voltage CMOS VLSI
+Circuits* (Section 4.7). A stack may name the widest its rail device can be
+drawn (``-max``). A point whose rail device is wider than that, or than its
+band, lies outside the region. The search never evaluates such a point and
+treats it as a wall.
+
+Each range ends where the layout still builds with zero Magic DRC errors.
+The ends were found by building DFFR_X1 at every 0.005 um of each width
+alone and at each taper on its 0.0125 lattice, and then at the point with
+every variable at its top end. That last build failed at the ends of the
+single builds (10 Magic DRC errors, Cnt.e between gate heads on tracks 3
+and 7 and the next column's wide diffusion, and M1.b at the track 7 wire),
+so the tops of write, fwd_n, slave_write, slave_p and out_p and the keeper
+stack's rail limit were lowered until it built clean:
+
+==============  =============  ===============================================
+variable        range (um)     limit
+==============  =============  ===============================================
+clk             0.15 to 0.75   a clock PMOS of 1.20 um (0.80) breaks the row
+data_n          0.15 to 0.70   rail device at most 0.70 um
+data_p          0.15 to 0.70   PMOS under track 8, which carries dg
+write           0.15 to 0.74   all-maximum build
+fwd_n, fwd_p    0.15 to 0.65,  all-maximum build, single build
+                0.15 to 1.15
+keeper_n        0.15 to 0.42   rail device at most 0.60 um
+keeper_p        0.15 to 0.42   PMOS under track 8, which carries m1
+slave_write     0.15 to 0.74   all-maximum build
+slave_n         0.15 to 0.70   rail device at most 0.70 um
+slave_p         0.15 to 1.00   all-maximum build
+back_n          0.30 to 0.42   plan:slave-strap
+back_p          0.15 to 0.70   single build
+out_n, out_p    0.74 to 1.10,  sg13g2_dfrbpq_1's output widths at the bottom
+                1.12 to 1.16
+tapers          0.5 to 1       back_p_taper fixed at 1 (plan:back-taper)
+==============  =============  ===============================================
+
+The slave's feedback PMOS stack cannot taper yet. With MBP1 wider than MBP2,
+MBP2's poly comes within Gat.b of MBP1's gate head on track 7 at every taper
+under 1 that was built, so back_p has its own taper fixed at 1 and back_n
+keeps the free ``back_taper``.
+
+``make range`` in CI builds each flip-flop at its all-minimum point, at its
+all-maximum point (every width at its top, each taper as small as lets its
+rail devices reach their limits) and at both ends of clk and write, and
+matches each build against its CDL. ``make sweep`` first builds both ends
+of every variable alone (40 builds for DFFR_X1), so that a range the layout
+cannot draw fails in seconds. Not every combination inside the region has
+been built, and a Magic DRC error at a point stops the loop.
+
+Evaluation of a point
+~~~~~~~~~~~~~~~~~~~~~
+
+Each point runs in its own process and folder under build/loop/DFFR_X1/:
+the sizing is built (any Magic DRC error fails the point), then extracted
+and matched against its CDL by ``signoff extract signoff/loop.toml``. At tt
+and ss the functional check and the margins benches run first. The write
+margin also runs at sf and fs. Only when the functional check passes at
+both corners do the timing and energy benches run, at tt and ss. These are
+the benches that signoff runs for the specification's rows, called in the
+point's process with one ngspice run at a time. A point therefore takes
+several ngspice sessions per corner, one per deck, rather than one.
+
+The functional check (tcl/functional.tcl, ``tclsh tcl/bench.tcl functional
+CELL``) is one transient per corner with a copy of the cell per mux branch
+and 4 fF on each Q at 100 MHz. RESET_B is held through the first edge with
+the data input at 1, then nine cycles write 1 0 1 1 0 0 1 0 1, and a second
+reset clears a stored 1. Q is read 0.2 ns before each edge and must be within
+0.1 VDD of its level. SDFFR_X1 adds a copy that writes through SCD with SCE
+high, and EDFFR_X1 a copy that holds Q with DE low while D toggles. A row
+in signoff/ebbs.toml holds each flip-flop to it at tt and ss.
+
+Score and search
+~~~~~~~~~~~~~~~~
+
+The constraints are the specification's rows, read from the limits file:
+clock-to-Q and setup at tt and ss, the write margin at tt, ss, sf and fs,
+the hold strength at ss, and the functional check at tt and ss. A point's
+total violation is the sum over the constraints of its miss divided by the
+bound. Points are ranked in three classes:
+
+- a feasible point, by its energy at 10% activity at tt;
+- a point whose writes all succeed, by its total violation;
+- a failed write (the functional check misses at a corner), by its
+  write-margin shortfall, with its timing and energy marked skipped.
+
+The smaller total width breaks a tie, and one procedure
+(``::ebbs::loop::select``) picks the least rank. The search starts from the
+committed sizing with a step of 16 lattice units (0.08 um of width, 0.2 of
+taper). Each iteration evaluates the neighbours one step away along every
+variable, clipped at the range ends, in parallel. Every variable whose
+neighbour beats the centre is then moved at once, by one step and by two,
+and the centre moves to the best of all these. When nothing beats the
+centre the step halves, and the search ends after a step of one unit
+(0.005 um). A crashed run, a missing measure, a DRC error or the count
+limit of 900 evaluations stops the loop with no sizing written. So does a
+search that ends with no feasible point, after it prints its least
+violating point and each bound it misses.
+
+Every point goes to reports/loop/DFFR_X1.csv with its widths, each figure at
+each corner (skipped where the write failed), the energy terms and E_model,
+its feasibility, violation and score. ``make loop-check`` in CI reads the
+log again, chooses from it with the same procedure and fails unless the
+committed sizing is that point.
+
+LOOP RESULT
+
 Sign-off
 --------
 
@@ -537,6 +658,9 @@ bench                  what it runs
                        margin and hold strength over every latch loop
                        (section Write margin and hold strength), printing
                        ``write_margin`` and ``hold_strength``
+``CELL_functional``    ``tclsh tcl/bench.tcl functional CELL``: the
+                       functional check (section Sizing loop), printing
+                       ``functional``, a row of signoff/ebbs.toml
 ``CELL_contention``    benches/reset_contention_CELL.sp, written by
                        tcl/contention.tcl, printing ``ratio``
 =====================  =====================================================
@@ -554,6 +678,5 @@ yet is listed in signoff/pending, one row each with its reason, and a run in
 which only those rows fail ends ``SIGNOFF OPEN``.
 
 Every cell build counts Magic's DRC errors and fails on any. ``make range``
-builds each flip-flop at the low and the high end of every free width (twelve
-builds for DFFR_X1) and matches each build against its own CDL through
-``signoff extract``.
+builds each flip-flop at its all-minimum and all-maximum points and at both
+ends of clk and write (section Sizing loop).

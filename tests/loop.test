@@ -201,15 +201,18 @@ test loop-5.3 {a taper that puts the rail device past its limit is a wall, not a
 } -match glob -result {{} {stack data_n: rail device MDN1 at * um is over its limit of *}}
 
 # SEARCH, on a stand-in point whose figures follow a formula
-proc fakeRun {mode limit {name ""}} {
+proc fakeRun {mode limit {name ""} {resume 0}} {
     set dir [file join $::scratch [expr {$name eq "" ? $mode : $name}]]
-    file delete -force $dir
-    file mkdir $dir
+    if {!$resume} {
+        file delete -force $dir
+        file mkdir $dir
+    }
+    file delete [file join $dir sizing.tcl]
     file copy [::ebbs::sizing::path DFFR_X1] [file join $dir sizing.tcl]
     set saved $::ebbs::loop::script
     set ::ebbs::loop::script [file join $::cases fake_point.tcl]
     set ::env(EBBS_FAKE) $mode
-    set failed [catch {::ebbs::loop::run DFFR_X1 [file join $dir work] [file join $dir log.csv] [file join $dir sizing.tcl] 8 $limit} message]
+    set failed [catch {::ebbs::loop::run DFFR_X1 [file join $dir work] [file join $dir log.csv] [file join $dir sizing.tcl] 8 $limit $resume} message]
     set ::ebbs::loop::script $saved
     unset ::env(EBBS_FAKE)
     list $failed $message $dir
@@ -255,6 +258,19 @@ test loop-6.6 {the count limit stops the loop with no sizing written} -body {
     list $failed $message [file exists [file join $dir log.csv]]
 } -result {1 {loop DFFR_X1: the count limit of 20 evaluations is reached} 0}
 
+test loop-6.9 {a resumed run takes every point from the stopped run's folders whose CDL matches, and chooses alike} -body {
+    lassign [fakeRun good 1200 resumed] failed message dir
+    set before [::ebbs::slurp sizing [file join $dir sizing.tcl]]
+    # a point folder whose CDL no longer matches is run again
+    set cdl [file join $dir work p0002 DFFR_X1.cdl]
+    set fh [open $cdl a]; puts $fh "MEXTRA a b c d sg13_lv_nmos w=0.150u l=0.130u"; close $fh
+    lassign [fakeRun good 1200 resumed 1] failed message dir
+    set first [lindex [split [::ebbs::slurp log [file join $dir log.csv]] \n] 0]
+    regexp {(\d+) points,} $first -> count
+    regexp {; (\d+) points taken} $first -> reused
+    list $failed [expr {[::ebbs::slurp sizing [file join $dir sizing.tcl]] eq $before}] [expr {$count - $reused}]
+} -result {0 1 1}
+
 test loop-6.7 {the check refuses a log with no feasible point} -body {
     set dir [file join $scratch slow]
     ::ebbs::loop::check DFFR_X1 [file join $dir log.csv] [::ebbs::sizing::path DFFR_X1]
@@ -269,5 +285,25 @@ test loop-6.8 {a log with a garbled figure fails to read} -body {
     ::ebbs::sweep::write_file [file join $dir garbled.csv] [join $lines \n]\n
     ::ebbs::loop::read_log [file join $dir garbled.csv] [::ebbs::topology::load DFFR_X1] $constraints
 } -returnCodes error -match glob -result {loop log (*garbled.csv): line 3 has * 'x12'}
+
+# ONE POINT ON ITS OWN EXTRACTION
+test loop-8.1 {the committed sizing evaluated as a loop point gives the library bench's figures} -body {
+    set dir [file join $scratch committed]
+    file delete -force $dir
+    exec [info nameofexecutable] [file join $root tcl loop.tcl] -point DFFR_X1 $dir >@stdout 2>@1
+    set m [::ebbs::loop::read_point $dir $constraints]
+    set far {}
+    foreach {kind corner figure item} {
+        timing tt clock_to_q clock_to_q@tt timing ss setup setup@ss
+        energy tt energy energy@tt energy ss energy energy@ss
+    } {
+        set file [file join $root build bench DFFR_X1 $corner $kind.tcl]
+        set bench [dict get [::ebbs::slurp "library bench" $file] $figure]
+        if {abs([dict get $m $item] - $bench) > 1e-3 * abs($bench)} {
+            lappend far "$item [dict get $m $item] against $bench"
+        }
+    }
+    list [dict get $m functional@tt] [dict get $m functional@ss] $far
+} -result {1 1 {}}
 
 cleanupTests

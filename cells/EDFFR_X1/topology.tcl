@@ -71,7 +71,7 @@ storage m1 m2 s1 s2
 
 # FREE WIDTHS: from the kit's minimum, with dogbone pads under 0.30
 free clk -min 0.15 -max 0.74
-free write -min 0.15 -max 0.74
+free write -min 0.15 -max 0.50    ;# 0.55 and over break Cnt.e with the keeper and clock at their ends
 free keeper_n -min 0.15 -max 0.42
 free keeper_p -min 0.15 -max 0.42
 free back_n -min 0.30 -max 0.42

@@ -17,6 +17,8 @@ foreach word [lrange $argv 3 end] {
 proc w {name} {dict get $::sizing $name value}
 set mode [expr {[info exists env(EBBS_FAKE)] ? $env(EBBS_FAKE) : ""}]
 file mkdir $dir
+set topo [::ebbs::topology::load $cell]
+::ebbs::cdl::write $topo [::ebbs::sizing::widths $topo $sizing] [file join $dir $cell.cdl] "stand-in point"
 
 if {$mode eq "fail" && abs([w keeper_p] - 0.3) < 1e-9} {
     set task [::ebbs::spice::task $dir nomodel [::ebbs::slurp deck [file join $here no_model.sp]]]
