@@ -521,7 +521,7 @@ stack's rail limit were lowered until it built clean:
 ==============  =============  ===============================================
 variable        range (um)     limit
 ==============  =============  ===============================================
-clk             0.15 to 0.75   a clock PMOS of 1.20 um (0.80) breaks the row
+clk             0.15 to 0.75   single build (0.80 um fails)
 data_n          0.15 to 0.70   rail device at most 0.70 um
 data_p          0.15 to 0.70   PMOS under track 8, which carries dg
 write           0.15 to 0.74   all-maximum build
@@ -607,7 +607,49 @@ its feasibility, violation and score. ``make loop-check`` in CI reads the
 log again, chooses from it with the same procedure and fails unless the
 committed sizing is that point.
 
-LOOP RESULT
+Result on DFFR_X1
+~~~~~~~~~~~~~~~~~
+
+The run of ``make sweep`` on 2026-12-23 (reports/loop/DFFR_X1.csv) evaluated
+688 points and ended its search at the one-unit step with no feasible point,
+so it wrote no sizing and DFFR_X1 keeps its start widths. The run was
+stopped once after 108 points to add the resume (``LOOP_FLAGS=-resume``)
+and the growing log, and went on from those points' folders. Its log names
+commit 0b7bc9d with uncommitted changes, which were the check of a log with
+no feasible point and the pending list, not the search or the benches. No
+point failed a write, 380 points were evaluated at the first step and 103
+at the last.
+
+==========================  ===========  ====================  ===========
+figure                      start p0001  least violating p0651 bound
+==========================  ===========  ====================  ===========
+clock-to-Q tt / ss (ps)     250.5/403.3  187.2/298.4           160/253
+setup tt / ss (ps)          218.8/388.0  166.7/268.2           167/284
+write margin tt (VDD)       0.202        0.229                 0.1
+write margin ss/sf/fs       0.210/0.076  0.276/0.239/0.161     0.1
+                            /0.115
+hold strength ss (uA)       19.81        19.71                 19.7
+energy tt / ss (fJ)         26.49/21.36  33.27/26.80           (objective)
+==========================  ===========  ====================  ===========
+
+Only clock-to-Q is missed at p0651, by 17% at tt and 18% at ss. The sizes
+that carry the clock edge to Q are at the tops of their ranges there: clk at
+0.75 um (the clock PMOS at 1.125 um), fwd_n and fwd_p at 0.65 and 1.15 um
+(the master's forward inverter drives s1 through the slave write gate),
+slave_write at 0.74 um and the slave NAND's rail device at its 0.70 um
+limit (slave_n 0.42 um at taper 0.6). These tops are drawing limits of the
+compact placement, set by the all-maximum build (section Variables), so it
+is the layout and not the devices' range that stops the loop. The path
+from CLK to Q is also two clock inverters, a transmission gate, a NAND and
+the output inverter, against the kit cell's slave, which reaches Q in fewer
+stages. Reaching 160 and 253 ps needs a placement that draws wider clock,
+forward and slave devices, or a shorter slave path, and the energy grows
+with it: p0651 takes 33.27 fJ at tt, 1.12 times sg13g2_dfrbpq_1's 29.68 fJ,
+against 26.49 fJ at the start widths.
+
+The least violating point meets setup at both corners and the write margin
+at all four, including sf, where the start widths read 0.076 VDD. Its
+slave holds 19.71 uA at ss against the bound of 19.7.
 
 Sign-off
 --------

@@ -516,12 +516,21 @@ proc loopSection {ours kit} {
     }
     set kitName [called $kit]
     set text [list [heading "Sizing loop" ~] ""]
-    lappend text "The loop of $date at commit $commit (reports/loop/$ours.csv) evaluated $count points."
-    lappend text "It started from the start widths (point [dict get $start run], the sizing that the kit comparison"
-    lappend text "at commit ef21850 measured) and chose point [dict get $chosen run], whose widths are the committed"
-    lappend text "sizing. The figures below are the loop's own, from the same benches on the point's extraction."
+    lassign [::ebbs::loop::from_row $chosen $topo $constraints] - judged
+    lappend text "The loop of $date at commit $commit (reports/loop/$ours.csv) evaluated $count points,"
+    lappend text "starting from the start widths (point [dict get $start run])."
+    if {[dict get $judged feasible]} {
+        lappend text "It chose point [dict get $chosen run], whose widths are the committed sizing."
+        set label "chosen point"
+    } else {
+        lappend text "It found no feasible point and wrote no sizing, so $ours keeps its start widths."
+        lappend text "Its least violating point is [dict get $chosen run], which misses"
+        lappend text "[join [::ebbs::loop::missed_text $judged] {, }]."
+        set label "least violating point"
+    }
+    lappend text "The figures below are the loop's own, from the same benches on each point's extraction."
     lappend text "" ".. list-table:: $ours before and after the loop" "   :header-rows: 1" "   :widths: 40 20 20 20" ""
-    lappend text "   * - figure" "     - start point" "     - chosen point" "     - [string map {" and " " behind "} $kitName]"
+    lappend text "   * - figure" "     - start point" "     - $label" "     - [string map {" and " " behind "} $kitName]"
     foreach {label column key format} {
         "energy at 10% activity, tt (fJ)" energy_tt {tt e_activity_fj} %.2f
         "energy at 10% activity, ss (fJ)" energy_ss {ss e_activity_fj} %.2f
