@@ -100,8 +100,11 @@ Findings
        every build. ``make range`` in CI builds DFFR_X1 at the low and high
        end of each free width, requires zero Magic DRC errors and matches each
        build against its CDL with ``signoff extract``. ``signoff run
-       signoff/ebbs.toml`` runs in CI. The DRC count inside each loop
-       evaluation is not built yet (``plan:loop``).
+       signoff/ebbs.toml`` runs in CI. Each point of the sizing loop
+       (tcl/loop.tcl) counts Magic's DRC errors on its own build, and any
+       error stops the loop with no sizing written. The loop's run on
+       DFFR_X1 (reports/loop/DFFR_X1.csv, 688 points) built every point
+       with none. Not every combination inside the region has been built.
    * - 5
      - Platform overlay names kit cells
      - The flow's ihp-sg13g2 platform sets CTS_BUF_CELL to sg13g2_buf_2, puts
@@ -122,9 +125,12 @@ Findings
        checks the committed sizings at sf and fs.
      - ``make corners`` in CI runs the margins benches of the committed
        sizings at sf and fs, and the feedback sweep (reports/sweep) runs
-       them at tt, ss, sf and fs at every step. No row holds the sf and fs
-       figures yet, and the misses are listed (``plan:skewed-corners``).
-       The loop's evaluation at sf and fs is not built (``plan:loop``).
+       them at tt, ss, sf and fs at every step. Every point of the sizing
+       loop runs the write margin at sf and fs and holds it to the
+       0.1 VDD bound (tcl/loop.tcl; tests/loop.test case loop-1.1 reads the
+       bound from the specification). No row of ``signoff run`` holds the
+       sf and fs figures yet, and the committed sizings' misses are listed
+       (``plan:skewed-corners``).
    * - 7
      - A failed tool run becomes an infeasible point
      - ngspice crashes at the grid's best point, which then scores infinite.
@@ -135,7 +141,10 @@ Findings
      - A failed evaluation stops the loop and the grid, writes no sizing and
        exits non-zero. A run with no feasible point also fails. Case D below
        sets which results count as failed.
-     - Not built yet (``plan:loop``, ``plan:grid``,
+     - tests/loop.test: a point whose ngspice deck names the made-up model
+       nokit stops the loop with no sizing written (loop-6.4), as do no
+       feasible point (loop-6.5) and the count limit (loop-6.6). The grid
+       and its failed-run case are not built yet (``plan:grid``,
        ``plan:acceptance-energy-grid``).
    * - 8
      - The acceptance grid cannot see the keeper
@@ -195,9 +204,11 @@ Each row gives the rule we adopt.
      - gating after the mux built in SDFFR_X1 and EDFFR_X1; contention
        bench built over every static state, and the planted SDFFR_X1 with
        its gating in front of the mux is caught by the
-       ``sdffr_x1_contention`` row; write margin and function not built
-       yet
-     - ``plan:write-margin``, ``plan:functional-check``
+       ``sdffr_x1_contention`` row; the margins benches cover every mux
+       branch and data value, and the functional check (``CELL_functional``
+       rows in signoff/ebbs.toml) writes through D and SCD and holds with
+       DE low
+     - none
    * - C
      - Clock-to-Q is bounded only at 4 fF, so the loop can shrink the output
        driver.
@@ -212,8 +223,11 @@ Each row gives the rule we adopt.
      - The write-margin and functional benches run first. A completed run
        that shows a failed write is logged as infeasible and its timing
        benches are skipped. Any other missing measure still stops the loop.
-     - not built yet
-     - ``plan:loop``
+     - built in the sizing loop (tcl/loop.tcl); tests/loop.test reads a
+       skipped measure (loop-4.2), a missing one (loop-4.3) and a garbled
+       one (loop-4.4), and ranks failed writes by their shortfall
+       (loop-3.7, loop-3.8)
+     - none
 
 Review of the compact placement change
 --------------------------------------
@@ -293,7 +307,11 @@ in *Ebbs design note*, section Placement.
        margins run first, and the timing benches only after a successful
        write. The reader marks skipped measures and tells them apart from
        missing ones.
-     - Not built yet (``plan:loop``).
+     - tcl/loop.tcl runs the functional check and the margins first at
+       each corner, and the timing and energy benches only when every write
+       succeeded. tests/loop.test cases loop-4.2 to loop-4.6 read skipped,
+       missing, garbled and inconsistent measures, and loop-2.5 scores a
+       failed write without its skipped timing.
 
 Review of the locked specification
 ----------------------------------
@@ -328,9 +346,13 @@ extracted netlist and reported the five findings below. The limits file
        its band is outside the region and never evaluated. CI builds the
        all-minimum and all-maximum points and the ends of the acceptance
        widths, and ``make sweep`` builds every single end before its loop.
-     - tests/stack.test covers the grading. The range-end builds in CI cover
-       today's free widths. The all-minimum and all-maximum builds and the
-       loop are not built yet (``plan:loop``, ``plan:sweep``).
+     - tests/stack.test covers the grading and the rail limit, and
+       tests/loop.test case loop-5.3 treats a taper that puts the rail
+       device past its limit as a wall. ``make range`` in CI builds each
+       flip-flop at its all-minimum and all-maximum points and the ends of
+       its clock and write widths. ``make sweep`` builds every single end
+       of DFFR_X1 before its loop. SDFFR_X1 and EDFFR_X1 have no loop yet
+       (``plan:loop``, ``plan:sweep``).
    * - F2
      - A negative one-point write margin does not mean a failed write
      - DFFR_X1 at its start widths with m2 held at its old level settles m1
@@ -341,9 +363,13 @@ extracted netlist and reported the five findings below. The limits file
        side of the largest square between them where the old state would
        sit. The closed-loop functional check decides whether timing runs,
        and failed writes rank by their margin shortfall.
-     - Not built yet. The write-margin rows of every flip-flop are pending
-       (``ebbs:spec:*_write_margin``, ``plan:write-margin``,
-       ``plan:write-margin-transient``).
+     - The ``CELL_margins`` benches (tcl/margins.tcl) in the
+       ``CELL_write_margin`` rows of ``signoff run signoff/ebbs.toml``, and
+       the transient at the DC zero of the feedback sweep in
+       tests/writecheck.test. The sizing loop runs the functional check
+       before timing and ranks failed writes by their shortfall
+       (tests/loop.test, loop-3.8). The rows of SDFFR_X1 and EDFFR_X1 miss
+       their bound and are pending with their values.
    * - F3
      - A 5 uA hold bound never binds
      - With 0.15 um keepers the master holds 18.2 uA at ss, 3.6 times that
@@ -351,8 +377,10 @@ extracted netlist and reported the five findings below. The limits file
      - medium
      - The bound is the weakest latch of sg13g2_dfrbpq_1 at ss by the same
        bench, 19.7 uA, in the ``CELL_hold_strength_ss`` rows.
-     - The rows are in the limits file. The bench is not built yet, so they
-       are pending (``ebbs:spec:*_hold_strength_ss``, ``plan:hold-strength``).
+     - The ``CELL_hold_strength_ss`` rows of ``signoff run
+       signoff/ebbs.toml``, on the ``CELL_margins`` benches. DFFR_X1 meets
+       the bound, and the rows of SDFFR_X1 and EDFFR_X1 are pending with
+       their values.
    * - F4
      - Area goals fail on landing and the loop cannot move them
      - SDFFR_X1 is 29 sites (64.31 um2) against a goal of 63.50 um2, which

@@ -1,6 +1,6 @@
 # Ebbs
 
-Ebbs is a standard-cell library of low-energy flip-flops for IHP SG13G2 at 1.2 V. Its cells sit on a row of their own, 4.62 um high (11 tracks of 0.42 um), on the site EbbsSite, which is 0.48 um wide. Flip-flop widths are chosen by a sizing loop that runs on extracted netlists and scores energy per clock cycle. The loop has not run yet, so the flip-flops carry the start widths written in their sizing files.
+Ebbs is a standard-cell library of low-energy flip-flops for IHP SG13G2 at 1.2 V. Its cells sit on a row of their own, 4.62 um high (11 tracks of 0.42 um), on the site EbbsSite, which is 0.48 um wide. Flip-flop widths are chosen by a sizing loop that runs on extracted netlists and scores energy per clock cycle. Its one run so far, on DFFR_X1, found no point that meets every row of the specification (reports/loop/DFFR_X1.csv), so it wrote no sizing, and every flip-flop still carries the start widths written in its sizing file.
 
 ## Requirements
 
@@ -30,7 +30,7 @@ make test
 
 `make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, the flip-flops' timing and energy benches (`make bench`), and the Liberty files, Verilog models with specify blocks and datasheets that follow from them, all into build/. The cells are those of the `[library]` table of signoff/ebbs.toml, the one list that the Makefile, the characteriser and the kit comparison read (`tclsh tcl/cells.tcl`). The library stage, characterisation included, took about 6.7 minutes on 8 cores in the run that doc/budget.rst names. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds, the margins at the skewed corners and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
 
-After a cell changes, `make views` copies the built CDL, LEF, Verilog, Liberty files and datasheets over the committed ones. After a flip-flop's ports or function change, `tclsh tcl/contention.tcl CELL` rewrites its reset-contention deck (benches/reset_contention_CELL.sp), and tests/contention.test fails until it has. `make compare`, which `make test` runs, sets our flip-flops beside the kit's in build/compare, with the kit cells' figures read from reports/kit_reference.csv. `make comparison` measures the kit cells again and rewrites reports/kit_reference.csv, reports/kit_comparison.csv and doc/kit_comparison.rst, and should be run from a committed tree so that the page names its commit. `bash .ci/run` runs what CI runs.
+After a cell changes, `make views` copies the built CDL, LEF, Verilog, Liberty files and datasheets over the committed ones. After a flip-flop's ports or function change, `tclsh tcl/contention.tcl CELL` rewrites its reset-contention deck (benches/reset_contention_CELL.sp), and tests/contention.test fails until it has. `make compare`, which `make test` runs, sets our flip-flops beside the kit's in build/compare, with the kit cells' figures read from reports/kit_reference.csv. `make comparison` measures the kit cells again and rewrites reports/kit_reference.csv, reports/kit_comparison.csv and doc/kit_comparison.rst, and should be run from a committed tree so that the page names its commit. `make sweep` runs the sizing loop (tcl/loop.tcl) on DFFR_X1 after building it at both ends of every free width; it is not run in CI, and writes the cell's sizing file only from a feasible point, keeping its log as reports/loop/CELL.csv. `make loop-check`, which `make test` runs, holds each committed sizing to the chosen point of its log. `bash .ci/run` runs what CI runs.
 
 ## Characterisation
 
@@ -65,7 +65,7 @@ Each flip-flop has four benches that `signoff run signoff/ebbs.toml` runs once p
 |---|---|---|---|---|---|---|
 | INV_X1 | Y = !A | 3 | 1.44 | 6.65 | sg13g2_inv_1 | kit inverter widths, characterised at tt and ss |
 | TAP | NWell and substrate ties | 2 | 0.96 | 4.44 | none | no transistors |
-| DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 22 | 10.56 | 48.79 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths, loop not run, characterised at tt and ss |
+| DFFR_X1 | rising-edge D flip-flop, RESET_B low clears Q | 22 | 10.56 | 48.79 | sg13g2_dfrbpq_1 (12.96 um by 3.78 um, 49.0 um2) | start widths (the loop's run found no feasible point), characterised at tt and ss |
 | SDFFR_X1 | as DFFR_X1, SCE high selects SCD | 29 | 13.92 | 64.31 | sg13g2_sdfrbpq_1 (16.8 um by 3.78 um, 63.5 um2) | start widths, loop not run, characterised at tt and ss |
 | EDFFR_X1 | as DFFR_X1, DE low holds Q | 27 | 12.96 | 59.88 | sg13g2_dfrbpq_1 with sg13g2_mux2_1 (67.1 um2 together) | start widths, loop not run, characterised at tt and ss |
 
