@@ -25,6 +25,57 @@ proc ::ebbs::compare::bound_sentence {ours what unit format rows} {
     return "The $what of $ours is above the kit's at [join $over { and }],\n  so the bound is not met."
 }
 
+# The loop's start point and chosen point beside the kit, from a loop
+# log, or "" for a cell that no loop has sized. KIT holds the kit unit's
+# figures by corner.
+proc ::ebbs::compare::loop_section {ours kitName kit file} {
+    if {![file exists $file]} {
+        return ""
+    }
+    set topo [::ebbs::topology::load $ours]
+    set constraints [::ebbs::loop::constraints $ours]
+    set rows [::ebbs::loop::read_log $file $topo $constraints]
+    set start [lindex $rows 0]
+    set chosen [lindex $rows [::ebbs::loop::chosen $rows $topo $constraints]]
+    set first [lindex [split [::ebbs::slurp "loop log" $file] \n] 0]
+    if {![regexp {at commit (\S+(?: with uncommitted changes)?) on (\S+): (\d+) points} $first -> commit date count]} {
+        error "compare: the first line of $file names no commit and point count"
+    }
+    set text [list "Sizing loop\n~~~~~~~~~~~" ""]
+    lassign [::ebbs::loop::from_row $chosen $topo $constraints] - judged
+    lappend text "The loop of $date at commit $commit (reports/loop/$ours.csv) evaluated $count points,"
+    lappend text "starting from the start widths (point [dict get $start run])."
+    if {[dict get $judged feasible]} {
+        lappend text "It chose point [dict get $chosen run], whose widths are the committed sizing."
+        set label "chosen point"
+    } else {
+        lappend text "It found no feasible point and wrote no sizing, so $ours keeps its start widths."
+        lappend text "Its least violating point is [dict get $chosen run], which misses"
+        lappend text "[join [::ebbs::loop::missed_text $judged] {, }]."
+        set label "least violating point"
+    }
+    lappend text "The figures below are the loop's own, from the same benches on each point's extraction."
+    lappend text "" ".. list-table:: $ours before and after the loop" "   :header-rows: 1" "   :widths: 40 20 20 20" ""
+    lappend text "   * - figure" "     - start point" "     - $label" "     - [string map {" and " " behind "} $kitName]"
+    foreach {label column key format} {
+        "energy at 10% activity, tt (fJ)" energy_tt {tt e_activity_fj} %.2f
+        "energy at 10% activity, ss (fJ)" energy_ss {ss e_activity_fj} %.2f
+        "clock-to-Q, tt (ps)" clock_to_q_tt {tt cq_ps} %.0f
+        "clock-to-Q, ss (ps)" clock_to_q_ss {ss cq_ps} %.0f
+        "setup, tt (ps)" setup_tt {tt setup_ps} %.0f
+        "setup, ss (ps)" setup_ss {ss setup_ps} %.0f
+    } {
+        lassign $key corner name
+        set theirs [dict get $kit $corner $name]
+        set cells [lmap row [list $start $chosen] {
+            set v [dict get $row $column]
+            if {[string is double -strict $v]} {format $format $v} else {set v}
+        }]
+        lappend text "   * - $label" "     - [lindex $cells 0]" "     - [lindex $cells 1]" "     - [format $format $theirs]"
+    }
+    return [join $text \n]
+}
+
 # Sourced by the tests for the procedures above, and no further
 if {![info exists argv0] || [file normalize $argv0] ne [file normalize [info script]]} {
     return
@@ -497,59 +548,6 @@ proc clockBound {ours kit} {
     return "At tt the clock-only energy of $ours is [format %.2f $mine] fJ against a bound of\n  [format %.2f $limit] fJ (0.65 of the kit cell's), and its wiring share is [format %.0f $share]% against\n  [format %.0f $theirs]%, so $verdict."
 }
 
-# The loop's start point and chosen point beside the kit, from the
-# committed loop log, or "" for a cell that no loop has sized
-proc loopSection {ours kit} {
-    global figures
-    set file [file join $::ebbs::root reports loop $ours.csv]
-    if {![file exists $file]} {
-        return ""
-    }
-    set topo [::ebbs::topology::load $ours]
-    set constraints [::ebbs::loop::constraints $ours]
-    set rows [::ebbs::loop::read_log $file $topo $constraints]
-    set start [lindex $rows 0]
-    set chosen [lindex $rows [::ebbs::loop::chosen $rows $topo $constraints]]
-    set first [lindex [split [::ebbs::slurp "loop log" $file] \n] 0]
-    if {![regexp {at commit (\S+(?: with uncommitted changes)?) on (\S+): (\d+) points} $first -> commit date count]} {
-        error "compare: the first line of $file names no commit and point count"
-    }
-    set kitName [called $kit]
-    set text [list [heading "Sizing loop" ~] ""]
-    lassign [::ebbs::loop::from_row $chosen $topo $constraints] - judged
-    lappend text "The loop of $date at commit $commit (reports/loop/$ours.csv) evaluated $count points,"
-    lappend text "starting from the start widths (point [dict get $start run])."
-    if {[dict get $judged feasible]} {
-        lappend text "It chose point [dict get $chosen run], whose widths are the committed sizing."
-        set label "chosen point"
-    } else {
-        lappend text "It found no feasible point and wrote no sizing, so $ours keeps its start widths."
-        lappend text "Its least violating point is [dict get $chosen run], which misses"
-        lappend text "[join [::ebbs::loop::missed_text $judged] {, }]."
-        set label "least violating point"
-    }
-    lappend text "The figures below are the loop's own, from the same benches on each point's extraction."
-    lappend text "" ".. list-table:: $ours before and after the loop" "   :header-rows: 1" "   :widths: 40 20 20 20" ""
-    lappend text "   * - figure" "     - start point" "     - $label" "     - [string map {" and " " behind "} $kitName]"
-    foreach {label column key format} {
-        "energy at 10% activity, tt (fJ)" energy_tt {tt e_activity_fj} %.2f
-        "energy at 10% activity, ss (fJ)" energy_ss {ss e_activity_fj} %.2f
-        "clock-to-Q, tt (ps)" clock_to_q_tt {tt cq_ps} %.0f
-        "clock-to-Q, ss (ps)" clock_to_q_ss {ss cq_ps} %.0f
-        "setup, tt (ps)" setup_tt {tt setup_ps} %.0f
-        "setup, ss (ps)" setup_ss {ss setup_ps} %.0f
-    } {
-        lassign $key corner name
-        set theirs [dict get $figures $kit $corner $name]
-        set cells [lmap row [list $start $chosen] {
-            set v [dict get $row $column]
-            expr {[string is double -strict $v] ? [format $format $v] : $v}
-        }]
-        lappend text "   * - $label" "     - [lindex $cells 0]" "     - [lindex $cells 1]" "     - [format $format $theirs]"
-    }
-    return [join $text \n]
-}
-
 # Energy at 10% activity of a pair at both corners, and its clock-only and
 # toggling ratios at tt
 proc headline {ours kit} {
@@ -746,7 +744,7 @@ with a wiring share not above the kit cell's.
 
 - [clockBound $ours $kit]
 
-[loopSection $ours $kit]
+[::ebbs::compare::loop_section $ours [called $kit] [dict get $figures $kit] [file join $::ebbs::root reports loop $ours.csv]]
 
 $others
 }]
