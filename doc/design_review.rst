@@ -141,8 +141,9 @@ Findings
      - A failed evaluation stops the loop and the grid, writes no sizing and
        exits non-zero. A run with no feasible point also fails. Case D below
        sets which results count as failed.
-     - tests/loop.test: a point whose ngspice deck names the made-up model
-       nokit stops the loop with no sizing written (loop-6.4), as do no
+     - tests/loop.test: a stand-in point whose ngspice deck names the
+       made-up model nokit stops the loop with no sizing written (loop-6.4),
+       as do no
        feasible point (loop-6.5) and the count limit (loop-6.6). The grid
        and its failed-run case are not built yet (``plan:grid``,
        ``plan:acceptance-energy-grid``).
