@@ -101,10 +101,10 @@ The sizing loop (``make sweep``) is not run in CI either. Its run of
 2026-12-23 on DFFR_X1 (reports/loop/DFFR_X1.csv) evaluated 688 points, 8 at
 a time, each a build, an extraction, the functional check and margins at tt
 and ss, the write margin at sf and fs, and the timing and energy benches at
-tt and ss, about 38 CPU-seconds a point. After a stop at 108 points it took
-3888 s wall and 23637 CPU-seconds for the other 580. The 108 points before
-the stop took about 12 minutes wall, which the log does not count. The
-whole search was therefore about 77 minutes wall and about 7.8 CPU-hours.
+tt and ss. After a stop at 108 points it took 3888 s wall and 23637
+CPU-seconds for the other 580, about 41 CPU-seconds a point. The 108 points
+before the stop took about 12 minutes wall; their CPU time was not recorded.
+The whole search was therefore about 77 minutes wall.
 
 The grid and the fault rerun of the loop are not built yet, and their
 budget rows have not been measured.

@@ -641,11 +641,16 @@ limit (slave_n 0.42 um at taper 0.6). These tops are drawing limits of the
 compact placement, set by the all-maximum build (section Variables), so it
 is the layout and not the devices' range that stops the loop. The path
 from CLK to Q is also two clock inverters, a transmission gate, a NAND and
-the output inverter, against the kit cell's slave, which reaches Q in fewer
-stages. Reaching 160 and 253 ps needs a placement that draws wider clock,
+the output inverter. The kit cell's path has as many stages, but its slave
+drives Q through two inverters and keeps its reset in the slave feedback
+(sg13g2_dfrbpq_1 in the kit's CDL, devices MN14, MN15, MN12, MN13 and
+MP13), which is the inverter-forward slave of the plan. Reaching 160 and 253 ps needs a placement that draws wider clock,
 forward and slave devices, or a shorter slave path, and the energy grows
-with it: p0651 takes 33.27 fJ at tt, 1.12 times sg13g2_dfrbpq_1's 29.68 fJ,
-against 26.49 fJ at the start widths.
+with it: p0651 takes 33.27 fJ at tt, 1.12 times sg13g2_dfrbpq_1's 29.82 fJ
+(Ebbs against the kit cells, run of 6f3c192), and above the 29.68 fJ of the
+specification's energy row at tt, against 26.49 fJ at the start widths.
+Energy is the loop's objective and not one of its constraints, so a
+feasible point above that row would still be chosen and then fail it.
 
 The least violating point meets setup at both corners and the write margin
 at all four, including sf, where the start widths read 0.076 VDD. Its

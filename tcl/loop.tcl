@@ -660,7 +660,8 @@ proc ::ebbs::loop::check {cell logFile sizingFile} {
     lassign [from_row $row $topo $constraints] point judged
     set feasible [dict get $judged feasible]
     if {!$feasible} {
-        set least [lindex $rows [select [lmap r $rows {list [dict get $r violation] [dict get $r total_width]}]]]
+        set least $row
+        set missed $judged
         set row [lindex $rows 0]
         lassign [from_row $row $topo $constraints] point judged
     }
@@ -676,7 +677,6 @@ proc ::ebbs::loop::check {cell logFile sizingFile} {
         error "loop check $cell: the sizing ($sizingFile) is not $what, [dict get $row run] of $logFile: [join $differ {, }]"
     }
     if {!$feasible} {
-        lassign [from_row $least $topo $constraints] - missed
         puts "loop check $cell: $logFile has no feasible point in [llength $rows] points, so the sizing is still its start point [dict get $row run]; the least violating is [dict get $least run], missing [join [missed_text $missed] {; }]"
         return
     }
