@@ -7,7 +7,7 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require ebbs
 
 namespace eval ::ebbs::bench {
-    variable kinds {timing energy margins functional}
+    variable kinds {timing energy margins functional writes}
     variable resolution 0.005   ;# ns, step at which a bench's setup search stops
 }
 
@@ -143,6 +143,15 @@ proc ::ebbs::bench::functional {jobs} {
     }
 }
 
+# WRITES
+
+proc ::ebbs::bench::writes {jobs} {
+    lmap job $jobs {
+        ::ebbs::writes::measure [::ebbs::topology::load [dict get $job cell]] \
+            [dict get $job net file] [dict get $job corner] [dict get $job dir]
+    }
+}
+
 # REPORT
 
 # Lines 'name = value' of the figures that are numbers
@@ -168,7 +177,7 @@ proc ::ebbs::bench::save {figures file} {
 # COMMAND LINE
 
 proc ::ebbs::bench::usage {} {
-    puts stderr "usage: tclsh tcl/bench.tcl timing|energy|margins CELL ?CELL ...? ?-corner NAME ...? ?-extracted DIR? ?-out DIR?"
+    puts stderr "usage: tclsh tcl/bench.tcl timing|energy|margins|functional|writes CELL ?CELL ...? ?-corner NAME ...? ?-extracted DIR? ?-out DIR?"
     exit 2
 }
 

@@ -74,7 +74,7 @@ proc ::ebbs::flops {{file ""}} {
 }
 
 source [file join $::ebbs::root template row.tcl]
-foreach part {placement topology sizing cdl verilog liberty spice energy charac margins functional} {
+foreach part {placement topology sizing cdl verilog liberty spice energy charac margins functional writes} {
     source [file join $::ebbs::root tcl $part.tcl]
 }
 unset part

@@ -48,7 +48,7 @@ Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. S
 
 ## Benches
 
-Each flip-flop has four benches that `signoff run signoff/ebbs.toml` runs once per corner for the specification's rows (signoff/ebbs.limits.toml, the locked copy), named by the cell in lower case:
+Each flip-flop has these benches, named by the cell in lower case. `signoff run signoff/ebbs.toml` runs each once per corner for the specification's rows (signoff/ebbs.limits.toml, the locked copy) and for the rows of signoff/ebbs.toml:
 
 | bench | figures | what runs |
 |---|---|---|
@@ -56,6 +56,10 @@ Each flip-flop has four benches that `signoff run signoff/ebbs.toml` runs once p
 | `CELL_energy` | `energy` (fJ), `e_model_ratio` | `tclsh tcl/bench.tcl energy CELL`: energy per cycle at 10% data activity, 100 MHz and 40 ps edges, worst over the levels of the other data input, and the activity-capacitance model over it |
 | `CELL_margins` | `write_margin` (VDD), `hold_strength` (uA) | `tclsh tcl/bench.tcl margins CELL`: DC write curves of every latch loop, write path and data value with the loop opened, and a current swept into each storage node of the opaque latch until it flips; the least of each, with a line naming the loop, path and level |
 | `CELL_contention` | `ratio` | benches/reset_contention_CELL.sp |
+| `CELL_functional` | `functional` (pass) | `tclsh tcl/bench.tcl functional CELL`: Q against the cell's next state through reset and a written 0 and 1 on every mux branch, each held, at 100 MHz with 4 fF on Q |
+| `CELL_writes` | `writes` (pass), `write_time` (ps) | `tclsh tcl/bench.tcl writes CELL`: every write of the margins bench, each on a copy of its own that starts in the write phase with the latch at the old level and the write gate's far side at the new one; a write passes when the forward output crosses VDD/2 within 40 ns, and the slowest is printed |
+
+The functional and writes rows of signoff/ebbs.toml also hold at tt and ss over 1.08, 1.2 and 1.32 V and -40, 0, 25 and 125 C, and the writes row in 100 mismatch samples at each of tt and ss.
 
 `make bench` runs the same timing and energy benches into build/bench, where the datasheets and the kit comparison read them. `make corners`, which `make test` runs, runs the margins benches at ff, sf and fs on the library's extraction into build/corners. `make feedback-sweep` steps the feedback widths of each latch loop of DFFR_X1 and SDFFR_X1 over their ranges (both devices together, and each alone), measures the margins at tt, ss, sf and fs at every step, and writes reports/sweep/CELL.csv, a short summary reports/sweep/CELL.txt and the plot doc/sweep_CELL.svg; it is not run in CI. tests/crosscheck.test checks DFFR_X1's figures at tt against a second deck written in the test (setup 5% either side, clock-to-Q and energy within 5%) and its clock-to-Q against the typical Liberty file.
 
