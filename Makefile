@@ -80,12 +80,14 @@ views: layout
 range: layout
 	$(TCLSH) tcl/range_ends.tcl $(FLOPS)
 
-# Write margin and hold strength at the fast and skewed corners, from the
-# library's extraction
+# Margins, writes and the functional check at the fast and skewed corners,
+# from the library's extraction
 SKEWED := ff sf fs
 
 corners: extract
-	$(TCLSH) tcl/bench.tcl margins $(FLOPS) $(foreach k,$(SKEWED),-corner $(k)) -out build/corners
+	for kind in margins writes functional; do \
+		$(TCLSH) tcl/bench.tcl $$kind $(FLOPS) $(foreach k,$(SKEWED),-corner $(k)) -out build/corners || exit 1; \
+	done
 
 # Feedback sweep of each latch loop into reports/sweep and doc/, every
 # corner; not run in CI (doc/budget.rst gives its time)

@@ -104,6 +104,13 @@ contact. An NMOS and a PMOS gate of one column on the same net are joined in
 poly, and split gates need a contact each. Neighbouring columns are spaced so
 that their gate-contact heads keep Gat.b.
 
+A Metal1 wire may run over a band on a track that its devices reach, where
+the cell declares it before its chains (``pass pmos 8 dg MXP4 MXP5``: dg on
+track 8 over the PMOS between those two gates). The contact strips of other
+nets there are drawn M1.b short of the wire, and their diffusion keeps the
+device's width. A strip must still hold one contact, and the build fails
+where it cannot.
+
 The loader refuses a chain with a joint that is not a terminal of the devices
 beside it. It also refuses an uncontacted joint on a net that a port or any
 other terminal reaches, because nothing could be wired to it.
@@ -224,18 +231,49 @@ from one column to another.
 
 A mux writes the master through three NMOS or two PMOS in series, where the
 data NAND of DFFR_X1 uses two NMOS or one PMOS. In schematic transients of
-SDFFR_X1 run while the cells were drawn (that bench is not kept, and the
-functional check that will replace it is ``plan:functional-check``), with
-the keeper that DFFR_X1 then had (0.30 um), a mux NMOS width of 0.42 um did
-not write a 1 at tt, and 0.55 um did not write a 1 at sf. Both cells
-therefore start with ``mux_n`` at 0.55 um and the keeper at 0.20 um. At
-those widths a 0 and a 1 were written through D and through SCD at tt, ss,
-sf and fs, and EDFFR_X1 wrote through D and held through DE low at the same
-corners. Writes through D also succeeded for keepers of 0.18 to 0.22 um
-(NMOS) and 0.18 to 0.25 um (PMOS), and a 0 was not written with 0.15 um
-keeper devices at tt and fs. The feedback sweep explains that last case
-(section Write margin and hold strength). The free widths and their ranges
-are those of DFFR_X1.
+SDFFR_X1 run while the cells were drawn (that bench is not kept), with the
+keeper that DFFR_X1 then had (0.30 um), a mux NMOS width of 0.42 um did not
+write a 1 at tt, and 0.55 um did not write a 1 at sf. Both cells therefore
+take ``mux_n`` at 0.55 um and the keeper at 0.20 um, and their mux PMOS
+(``mux_p``) at 1.00 um for the reason below. The free widths and their
+ranges are those of DFFR_X1.
+
+Mux pull-up
+~~~~~~~~~~~
+
+Storing a 0 through the mux raises m1. With the other mux input at 1 only
+one PMOS branch conducts, so dg is pulled up through two PMOS in series
+(MXP1 and MXP4, or MXP2 and MXP3) and then through the master write gate,
+against the keeper's two-high NMOS stack. That ratio is worst with slow
+PMOS at a low supply and a low temperature, so the mux PMOS (MXP1 to MXP5,
+``mux_p``) are 1.00 um wide. At that width this write and the opposite one
+(m1 from 1 to 0 through the NMOS stack against the keeper PMOS) have about
+the same margin at tt, and wider PMOS would add input and dg capacitance
+for little. Track 7 would stop them at 1.16 um. The ``CELL_writes`` rows
+hold every write at tt and ss over the supply and temperature range and in
+100 mismatch samples at each.
+
+The ``signoff run signoff/ebbs.toml`` of 2026-12-24 on the tree with the
+mux PMOS at 1.00 um gives for both cells:
+
+=============================  ===================  ===================
+figure                         SDFFR_X1             EDFFR_X1
+=============================  ===================  ===================
+write margin, tt / ss (VDD)    0.168 / 0.192        0.168 / 0.192
+slowest write, tt              184 ps               206 ps
+slowest write, ss, -40 C,      486 ps               513 ps
+1.08 V
+slowest write over 100         241 / 418 ps         291 / 546 ps
+mismatch samples, tt / ss
+setup, tt / ss                 372 / 630 ps         294 / 503 ps
+clock-to-Q, tt / ss            243 / 391 ps         304 / 492 ps
+energy at 10% activity,        27.51 / 22.17 fJ     28.77 / 23.18 fJ
+tt / ss
+=============================  ===================  ===================
+
+The slowest setup of both cells is that of a rising D. In EDFFR_X1 the
+slave node s1 also carries the gates of the hold branch (MXN4 and MXP2),
+which adds to its clock-to-Q.
 
 A falling D is slowed when the other mux data input is 1 (SCD for
 SDFFR_X1, and s1 for EDFFR_X1, which is always 1 when Q falls), because the
@@ -264,14 +302,15 @@ MXN5, MXP5  RESET_B                   RESET_B
 
 The mux nodes nx (NMOS) and z (PMOS) each join contacts on both sides of the
 break. SDFFR_X1 places its clock inverters between the mux and the master
-write gate, so that clkn and clkp do not cross the mux. Its dg crosses the
-clock inverters on track 7 to the write gate, and RESET_B crosses them on
-track 5. EDFFR_X1 has one more long wire, s1 from the slave to the hold
-branch, which needs a track over the master. Its master keeper takes its gate
-contact on track 8 and m2 runs there above the keeper and the forward
-inverter, which leaves track 7 free for s1. Its clock inverters sit at the
-right end, beyond the output, so that s1 does not cross them, and its Q
-drains are joined by a Metal2 strap under the clock wires.
+write gate, so that clkn and clkp do not cross the mux. Its dg runs over the
+mux on track 8, crosses the clock inverters on track 7 to the write gate,
+and RESET_B crosses them on track 5. EDFFR_X1 has one more long wire, s1
+from the slave to the hold branch, which needs a track over the master. Its
+master keeper takes its gate contact on track 8 and m2 runs there above the
+keeper and the forward inverter, which leaves track 7 free for s1. Its
+clock inverters sit at the right end, beyond the output, so that s1 does
+not cross them, and its Q drains are joined by a Metal2 strap under the
+clock wires.
 
 =====  =================================  =================================
 track  SDFFR_X1                           EDFFR_X1
@@ -280,13 +319,15 @@ track  SDFFR_X1                           EDFFR_X1
 4      sceb, clkn                         deb, clkn
 5      SCE pin, RESET_B, Q pin            DE pin, RESET_B, Q pin, CLK pin
 6      D and SCD pins, CLK pin, clkp      D pin, s1 at the hold gate, clkp
-7      dg, m2, s2                         z, s1, s2
-8      z, m1 between PMOS contacts        dg, m2
+7      z, dg, m2, s2                      z, s1, s2
+8      dg, m1 between PMOS contacts       dg, m2
 =====  =================================  =================================
 
-Track 8 runs over the PMOS diffusion of the mux, and in EDFFR_X1 over the
-keeper and the master forward inverter too, so it holds only while those
-devices are at most 0.68 um wide. The mux and forward inverter widths are
+In both cells z runs on track 7 and dg on track 8 over the mux PMOS, which
+reach below track 8 (section Mux pull-up). The contacts of z and VDD under
+the dg wire are drawn short of it, and z reaches track 7 through straps. In
+EDFFR_X1 track 8 also runs over the keeper and the master forward inverter,
+which it holds to at most 0.68 um. The mux and forward inverter widths are
 not free widths yet, and the keeper's range ends at 0.42 um.
 
 Write margin and hold strength
@@ -401,29 +442,22 @@ fs       0.115                  master, D=0, m1 from 0 to 1          31.9       
 The sf write margin is under 0.1 VDD. No row holds it, and it is listed
 with the other skewed-corner figures (``plan:skewed-corners``).
 
-The sweep of SDFFR_X1 in reports/sweep/SDFFR_X1.csv (2026-12-23, on the same
-tree, 53 points, 283 s wall and 2168 CPU-seconds) finds
-its least write on the SCD path: a 0 written through SCD with SCE high (m1
-from 0 to 1), through the mux's three-high NMOS stack against the keeper's
-NMOS stack. That margin is at most 0.031 VDD at tt (with ``keeper_n`` at
-0.18 um, alone or with ``keeper_p``) and is negative at fs at every keeper width (-0.018 VDD
-at 0.15 um, -0.002 VDD at 0.18 um). No keeper width gives SDFFR_X1 a write
-margin of 0.1 VDD at any corner, so the mux must be made stronger
-(``plan:loop``). The slave meets its hold bound only at ``back_p`` =
-0.42 um, as in DFFR_X1.
+The sweep of SDFFR_X1 in reports/sweep/SDFFR_X1.csv (2026-12-24, on
+57ab8e9 with the mux PMOS at 1.00 um not yet committed, 53 points, 397 s
+wall and 2845 CPU-seconds) gives, with both keeper widths together, a
+master write margin of 0.1 VDD at 0.238 um at tt and 0.236 um at ss (zero
+at 0.319 and 0.302 um), and a master hold of 19.7 uA at ss at 0.205 um, so
+that the step at 0.21 um meets both bounds at tt and ss. At sf and fs no
+keeper width reaches 0.1 VDD. The committed keeper, 0.20 um, holds 19.4 uA
+(a 1) and 19.6 uA (a 0) at ss, just under the bound. The slave meets its
+hold bound only at ``back_p`` = 0.42 um, as in DFFR_X1.
 
-This explains the schematic transients that did not write a 0 with a
-0.15 um keeper at tt and fs (section Scan and enable flip-flops). It is a
-failed write, neither a failed hold nor a bench artefact. At fs the write
-fails at every keeper width, and at tt the margin falls from 0.031 VDD at
-0.18 um to 0.012 VDD at 0.15 um, so the narrowest keeper is not the
-weakest. Below 0.30 um the devices take dogbone pads, and in the kit's
-models a two-high stack of 0.15 um NMOS carries more current than one of
-0.18 um. In the run of tests/writecheck.test named above, with VGS = VDD
-and VDS = VDD/2 at tt, the stack carried 43.4 uA at 0.15 um, 41.0 uA at
-0.18 um, 42.7 uA at 0.21 um and 54.6 uA at 0.30 um. The master's hold
-at 0.15 um is 20.9 uA (a 0) and 18.5 uA (a 1) at ss, so the latch still
-holds, though a 1 under the 19.7 uA bound.
+Below 0.30 um the keeper devices take dogbone pads, and in the kit's models
+a two-high stack of 0.15 um NMOS carries more current than one of 0.18 um.
+In the run of tests/writecheck.test named above, with VGS = VDD and VDS =
+VDD/2 at tt, the stack carried 43.4 uA at 0.15 um, 41.0 uA at 0.18 um,
+42.7 uA at 0.21 um and 54.6 uA at 0.30 um, so the narrowest keeper is not
+the weakest.
 
 Transient cross-check
 ~~~~~~~~~~~~~~~~~~~~~
@@ -717,8 +751,9 @@ writer, pass rule and narrowing of tcl/charac.tcl), narrowed to 5 ps rather
 than the 15 ps of the Liberty tables, so that the bench, the Liberty
 constraint tables and the kit comparison share one definition of setup. The
 same benches run from ``make bench`` into build/bench, where the datasheets
-and the kit comparison read them. ``make corners`` runs the margins bench at
-ff, sf and fs on the library's extraction; no row holds those corners yet.
+and the kit comparison read them. ``make corners`` runs the margins, writes
+and functional benches at ff, sf and fs on the library's extraction; no row
+holds those corners yet.
 
 Only a run whose last line is ``SIGNOFF PASS`` is signed off. What is not met
 yet is listed in signoff/pending, one row each with its reason, and a run in

@@ -444,3 +444,6 @@ These came up while the first cells were drawn and signed off.
   input pin with a 10 ps edge came out twice its value at a 2 ps step (7.1 fJ against 3.2 fJ for
   RESET_B falling). The energy decks of the characterisation step at most
   20 ps, and the constraint searches, which read only clock-to-Q, at 100 ps.
+- SDFFR_X1 and EDFFR_X1 failed to store a 0 over a 1 at ss when cold and in
+  mismatch at tt: the mux's series PMOS lost to the keeper's NMOS stack.
+  The mux PMOS are now 1.00 um (``CELL_writes`` rows).

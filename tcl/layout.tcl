@@ -8,6 +8,7 @@ namespace eval ::ebbs::layout {
     variable topo
     variable widths
     variable scratch 0
+    variable passes {}
 }
 
 proc ::ebbs::layout::rect {layer x1 y1 x2 y2} {
@@ -23,6 +24,7 @@ proc ::ebbs::layout::begin {name topology sizes} {
     variable widths $sizes
     variable dev
     variable contact {}
+    variable passes {}
     array unset dev
     units microns
     load $name -silent
@@ -241,6 +243,7 @@ proc ::ebbs::layout::joints {plan} {
             set y2 [expr {$::ebbs::row::pmos_band_top - $enclosure}]
             set type pdiffc
         }
+        lassign [cleared $kind $net $x $y1 $y2] y1 y2
         rect $type [expr {$x - $c2}] $y1 [expr {$x + $c2}] $y2
         set pad $::ebbs::row::head_pad
         rect metal1 [expr {$x - $pad}] $y1 [expr {$x + $pad}] $y2
@@ -252,6 +255,42 @@ proc ::ebbs::layout::joints {plan} {
             rect metal1 [expr {$x - $pad}] $y1 [expr {$x + $pad}] $::ebbs::row::height
         }
     }
+}
+
+# A Metal1 wire of NET on track T over the diffusion of KIND, from the gate
+# of FROM to the gate of TO. Declared before the chains are drawn, so that
+# the contact strips of other nets there stop M1.b short of the wire. The
+# diffusion below a shortened strip stays, as a device wider than its
+# contacts.
+proc ::ebbs::layout::pass {kind t net from to} {
+    variable passes
+    lappend passes [list $kind $t $net $from $to]
+}
+
+# Strip Y1 to Y2 of a contact of NET at X, shortened under every pass of
+# another net
+proc ::ebbs::layout::cleared {kind net x y1 y2} {
+    variable passes
+    set keep [expr {$::ebbs::row::rule(M1.a) / 2.0 + $::ebbs::row::rule(M1.b)}]
+    foreach p $passes {
+        lassign $p pkind t pnet from to
+        if {$pkind ne $kind || $pnet eq $net} {
+            continue
+        }
+        lassign [lsort -real [list [get $from x] [get $to x]]] a b
+        if {$x < $a || $x > $b} {
+            continue
+        }
+        if {$kind eq "pmos"} {
+            set y1 [expr {max($y1, [::ebbs::row::track $t] + $keep)}]
+        } else {
+            set y2 [expr {min($y2, [::ebbs::row::track $t] - $keep)}]
+        }
+        if {$y2 - $y1 < $::ebbs::row::rule(Cnt.a) - 1e-9} {
+            error "the $kind contact of $net at $x leaves no room for a contact under the $pnet wire on track $t"
+        }
+    }
+    list $y1 $y2
 }
 
 # Places and draws both chains. HEADS gives each gate contact's track; a

@@ -8,6 +8,8 @@ set columns {
     {MWN MWP} {MKN2 MKP1} {MKN1 MKP2} {MFN MFP} MSN MSP {MBN2 MBP2} {MBN1 MBP1}
     {MLN1 MLP1} {MLN2 MLP2} {MQN MQP} {MCN2 MCP2} {MCN1 MCP1}
 }
+# dg runs over the wide mux PMOS on track 8, clear of their other contacts
+pass pmos 8 dg MXP4 MXP5
 chains {
     nmos {VSS MXN1 ~na MXN2 nx | *deb MEN VSS MXN3 ~nb MXN4 nx MXN5 *dg MWN *m1 MKN2 ~nk MKN1 VSS MFN *m2 MSN *s1 MBN2 ~nfn MBN1 VSS MLN1 ~ns MLN2 *s2 | VSS MQN *Q | *clkp MCN2 VSS MCN1 *clkn}
     pmos {z MXP3 dg MXP4 *z | *deb MEP VDD MXP1 *z MXP2 VDD MXP5 *dg MWP *m1 MKP1 VDD MKP2 *m1 | VDD MFP *m2 MSP *s1 MBP2 ~nfp MBP1 VDD MLP1 s2 MLP2 VDD MQP *Q | *clkp MCP2 VDD MCP1 *clkn}
@@ -43,8 +45,11 @@ foreach c [list [cx pmos z 1] [cx pmos z 2]] {
 htrack 7 [cx pmos z 0] [m2 [cx pmos z 2]]
 set s [m2 [cx nmos dg]]
 strap $s $yn $yp
+# Stubs as wide as the strips. The dg joint beside the write gate is only
+# as tall as the write gate's PMOS, and a thinner stub would leave a notch
+# under M1.b between its strip and the wire.
 foreach c [list [cx pmos dg 0] [cx pmos dg 1]] {
-    stub pmos $c [y 8]
+    stub pmos $c [y 8] $::ebbs::row::head_pad
 }
 htrack 8 [cx pmos dg 0] [cx pmos dg 1] $half
 

@@ -7,7 +7,7 @@ width clk          0.42
 width select       0.30
 width mux_n        0.55
 taper mux_taper    1.0
-width mux_p        0.63
+width mux_p        1.00
 width write        0.42
 width fwd_n        0.74
 width fwd_p        0.68

@@ -61,7 +61,7 @@ Each flip-flop has these benches, named by the cell in lower case. `signoff run 
 
 The functional and writes rows of signoff/ebbs.toml also hold at tt and ss over 1.08, 1.2 and 1.32 V and -40, 0, 25 and 125 C, and the writes row in 100 mismatch samples at each of tt and ss.
 
-`make bench` runs the same timing and energy benches into build/bench, where the datasheets and the kit comparison read them. `make corners`, which `make test` runs, runs the margins benches at ff, sf and fs on the library's extraction into build/corners. `make feedback-sweep` steps the feedback widths of each latch loop of DFFR_X1 and SDFFR_X1 over their ranges (both devices together, and each alone), measures the margins at tt, ss, sf and fs at every step, and writes reports/sweep/CELL.csv, a short summary reports/sweep/CELL.txt and the plot doc/sweep_CELL.svg; it is not run in CI. tests/crosscheck.test checks DFFR_X1's figures at tt against a second deck written in the test (setup 5% either side, clock-to-Q and energy within 5%) and its clock-to-Q against the typical Liberty file.
+`make bench` runs the same timing and energy benches into build/bench, where the datasheets and the kit comparison read them. `make corners`, which `make test` runs, runs the margins, writes and functional benches at ff, sf and fs on the library's extraction into build/corners. `make feedback-sweep` steps the feedback widths of each latch loop of DFFR_X1 and SDFFR_X1 over their ranges (both devices together, and each alone), measures the margins at tt, ss, sf and fs at every step, and writes reports/sweep/CELL.csv, a short summary reports/sweep/CELL.txt and the plot doc/sweep_CELL.svg; it is not run in CI. tests/crosscheck.test checks DFFR_X1's figures at tt against a second deck written in the test (setup 5% either side, clock-to-Q and energy within 5%) and its clock-to-Q against the typical Liberty file.
 
 ## Cells
 
@@ -80,7 +80,7 @@ The SDFFR_X1 and EDFFR_X1 figures come from the same command in the run at commi
 ## Layout
 
 - Devices are drawn by the PDK's Magic generator procedures (`sg13g2::sg13_lv_nmos_draw`, `sg13g2::sg13_lv_pmos_draw`), one finger each, with their diffusion against their rail. The layout procedures keep the gate and its contact and paint the source and drain joints of each diffusion chain themselves.
-- Gate contacts sit on Metal1 tracks 3 to 7 in the gap between the bands. Horizontal wiring runs on the same tracks, and track 8 joins PMOS drains under the PMOS band.
+- Gate contacts sit on Metal1 tracks 3 to 7 in the gap between the bands. Horizontal wiring runs on the same tracks, and track 8 joins PMOS drains under the PMOS band. Where a track-8 wire crosses PMOS wider than the track allows (the mux of SDFFR_X1 and EDFFR_X1), the other nets' contact strips stop M1.b short of it.
 - Metal2 appears only as vertical straps on Metal2 tracks, always under OBS.
 - NWell and the KLayout implant step's pSD band run past both cell sides, so that a PMOS diffusion half of Act.b from the edge is enclosed where the neighbour's well and band merge. TAP's band starts just above its NWell tie. The GDS, not the .mag, is what `signoff` judges.
 - The LEF is written by Magic's `lef write`.
