@@ -2,8 +2,8 @@ CI budget
 =========
 
 The table gives the wall and CPU time of each stage of ``make test`` as
-``.ci/run`` printed them in one run: commit ee085ad, cloned fresh on
-2026-12-23 and run with ``bash .ci/run`` on the 8-core machine, with an empty
+``.ci/run`` printed them in one run: commit 2b43f14, cloned fresh on
+2026-12-24 and run with ``bash .ci/run`` on the 8-core machine, with an empty
 HOME and ../shared beside the clone. CPU time is user plus system time of the
 stage and all its children.
 
@@ -19,54 +19,69 @@ stage and all its children.
        and EDFFR_X1, ``signoff extract``, characterisation at tt and ss, the
        timing and energy benches of the three flip-flops at tt and ss
        (``make bench``), Verilog and datasheets
-     - 403
-     - 1625
+     - 599
+     - 2269
    * - tcltest
-     - tests/all.tcl (554 tests, no listed miss; the acceptance, crosscheck,
-       contention, energy, model, characterisation and write-margin tests run
-       ngspice, and some build tests and the write-margin cross-check run
-       Magic)
-     - 73
-     - 116
+     - tests/all.tcl (658 tests, no listed miss; the acceptance, crosscheck,
+       contention, energy, model, characterisation, write-margin and writes
+       tests run ngspice, and some build tests and the write-margin
+       cross-check run Magic)
+     - 201
+     - 302
    * - pytest
      - a virtual environment under build/ with pytest and liberty-parser,
        then tests/test_liberty.py on both Liberty files
-     - 15
-     - 15
+     - 23
+     - 23
    * - range
-     - DFFR_X1, SDFFR_X1 and EDFFR_X1 at both ends of their six free widths
-       (36 builds), each matched against its CDL by ``signoff extract``
-     - 19
-     - 77
+     - DFFR_X1, SDFFR_X1 and EDFFR_X1 at their all-minimum and all-maximum
+       points and both ends of clk and write (18 builds), each matched
+       against its CDL by ``signoff extract``
+     - 16
+     - 61
+   * - loop-check
+     - each committed sizing against the chosen point of its loop log
+     - 0.5
+     - 0.5
    * - corners
-     - the margins benches of the three flip-flops at ff, sf and fs
-     - 34
-     - 83
+     - the margins, writes and functional benches of the three flip-flops
+       at ff, sf and fs
+     - 100
+     - 184
    * - compare
      - our flip-flops beside the kit's: timing and energy read from the
        benches, clock-only energy without wiring on all three, hold and
        leakage on DFFR_X1; the kit's figures read from
        reports/kit_reference.csv
-     - 29
-     - 40
+     - 31
+     - 43
    * - signoff
      - ``signoff run signoff/ebbs.toml`` whole, including the re-simulation
-       of the Liberty arcs, the timing, energy, margins and reset-contention
-       benches of the specification's rows and the three planted faults
-     - 70
-     - 432
+       of the Liberty arcs, the timing, energy, margins, functional, writes
+       and reset-contention benches of the rows, the functional and writes
+       benches at 12 supply and temperature points per corner, the writes
+       bench in 100 mismatch samples at tt and at ss, and the three planted
+       faults
+     - 296
+     - 2171
    * - whole run
      - the above plus the package install and tool checks of .ci/run
-     - 645
-     - 2389
+     - 1271
+     - 5058
 
-The whole run used about 40 CPU-minutes against the budget of about 100, so
-a 2-core runner would need roughly 20 minutes. The library stage took 1625
-CPU-seconds here against 3082 in the run of 73908bc and 3722 in the run of
-1fa0a80 with the same characterisation code; the DFFR_X1 sizing changed
-between them, but the spread of the earlier runs (about 20%) shows that this
-machine's load moves the figure too, so the margin to the budget is smaller
-than this run alone shows.
+The whole run used about 84 CPU-minutes against the budget of about 100,
+so a 2-core runner would need roughly 45 minutes. The signoff stage grew
+from 432 CPU-seconds in the run of ee085ad to 2171 here. It now runs the
+functional and writes benches at 24 supply and temperature points per
+flip-flop and the writes bench in 600 mismatch runs (three flip-flops, 100
+samples at each of tt and ss). A ``signoff sim`` of SDFFR_X1's writes bench
+in 100 samples at tt alone, on the cells of 57ab8e9, took 388 CPU-seconds,
+so the mismatch runs are the larger part. The library stage took 2269 CPU-seconds here against 1625 in the run of ee085ad
+and 3082 in the run of 73908bc; the spread of those runs (about 20%) shows
+that this machine's load moves the figure, so the margin to the budget is
+smaller than this run alone shows. The next cells or corners must come with
+a cheaper characterisation (``plan:characterisation-budget``) or fewer
+mismatch runs per row.
 
 In the run of 73908bc the library stage took 1.8 times its CPU time in the
 CI run of d844371 (1669 s) with the same three flip-flops. The
@@ -87,14 +102,13 @@ are measured only by ``make comparison`` and our cells' timing and energy
 come from the library stage's benches. The signoff stage grew from 290 to
 883 CPU-seconds in the run of 73908bc with the timing and energy benches of
 the three flip-flops, which signoff runs on its own netlists at both
-corners. Here it took 432 CPU-seconds with the margins benches and the
-wide-keeper fault as well, so it too moves with the machine's load.
+corners.
 
-The feedback sweep (``make feedback-sweep``) is not run in CI. Its runs of
-2026-12-23 on 8 cores, named in *Ebbs design note* (section Write margin
-and hold strength), took 156 s wall and 1130 CPU-seconds for DFFR_X1 (51
-points, 45 builds) and 283 s wall and 2168 CPU-seconds for SDFFR_X1 (53
-points, 48 builds), each point a build, an extraction and the margins bench
+The feedback sweep (``make feedback-sweep``) is not run in CI. Its runs
+on 8 cores, named in *Ebbs design note* (section Write margin and hold
+strength), took 156 s wall and 1130 CPU-seconds for DFFR_X1 (2026-12-23,
+51 points, 45 builds) and 397 s wall and 2845 CPU-seconds for SDFFR_X1
+(2026-12-24, 53 points, 48 builds), each point a build, an extraction and the margins bench
 at four corners, one ngspice run at a time.
 
 The sizing loop (``make sweep``) is not run in CI either. Its run of
