@@ -7,6 +7,7 @@ lappend auto_path [file join $root tcl]
 package require ebbs
 set caseDir [file join $here cases]
 set runs [file join $root build test writes]
+source [file join $here netlists.tcl]
 set tt [::ebbs::spice::corner tt]
 
 proc flop {cell} {
@@ -126,37 +127,13 @@ test writes-3.8 {no cases fails} -body {
 
 # RUNS ON THE EXTRACTED NETLISTS
 
-# Copy of NETLIST with the master write gate's devices (the channel from dg
-# to m1, gated by the local clocks) turned off for good
-proc shutWriteGate {netlist file} {
-    set lines {}
-    set shut 0
-    foreach line [split [::ebbs::slurp "netlist" $netlist] \n] {
-        if {[string match -nocase x* $line] && [llength $line] > 5
-            && [lsort [lmap i {1 3} {lindex $line $i}]] eq {dg m1} && [lindex $line 2] in {clkn clkp}} {
-            set off [expr {[string match *nmos* [lindex $line 5]] ? "VSS" : "VDD"}]
-            set line [join [lreplace $line 2 2 $off]]
-            incr shut
-        }
-        lappend lines $line
-    }
-    if {$shut != 2} {
-        error "$netlist: $shut master write gate devices, not 2"
-    }
-    file mkdir [file dirname $file]
-    set fh [open $file w]
-    puts -nonewline $fh [join $lines \n]
-    close $fh
-    return $file
-}
-
 test writes-4.1 {DFFR_X1 writes every case at tt} -body {
     set figures [run DFFR_X1 $tt]
     list [dict get $figures writes] [dict get $figures write_cases]
 } -result {1 4}
 
 test writes-4.2 {DFFR_X1 with its master write gate shut writes neither master case} -body {
-    set netlist [shutWriteGate [extracted DFFR_X1] [file join $runs shut DFFR_X1.spice]]
+    set netlist [shut_write_gate [extracted DFFR_X1] [file join $runs shut DFFR_X1.spice]]
     dict get [run DFFR_X1 $tt $netlist] writes_at
 } -result {2 of 4 not written, first master loop, D path (D=0), m1 from 0 to 1}
 
