@@ -253,8 +253,8 @@ for little. Track 7 would stop them at 1.16 um. The ``CELL_writes`` rows
 hold every write at tt and ss over the supply and temperature range and in
 100 mismatch samples at each.
 
-The ``signoff run signoff/ebbs.toml`` of 2026-12-24 on the tree with the
-mux PMOS at 1.00 um gives for both cells:
+The ``signoff run signoff/ebbs.toml`` of 2026-12-24 on the tree committed
+as c4df9bc gives for both cells:
 
 =============================  ===================  ===================
 figure                         SDFFR_X1             EDFFR_X1
@@ -442,9 +442,8 @@ fs       0.115                  master, D=0, m1 from 0 to 1          31.9       
 The sf write margin is under 0.1 VDD. No row holds it, and it is listed
 with the other skewed-corner figures (``plan:skewed-corners``).
 
-The sweep of SDFFR_X1 in reports/sweep/SDFFR_X1.csv (2026-12-24, on
-57ab8e9 with the mux PMOS at 1.00 um not yet committed, 53 points, 397 s
-wall and 2845 CPU-seconds) gives, with both keeper widths together, a
+The sweep of SDFFR_X1 in reports/sweep/SDFFR_X1.csv (2026-12-24, on the
+tree committed as c4df9bc, 53 points, 397 s wall and 2845 CPU-seconds) gives, with both keeper widths together, a
 master write margin of 0.1 VDD at 0.238 um at tt and 0.236 um at ss (zero
 at 0.319 and 0.302 um), and a master hold of 19.7 uA at ss at 0.205 um, so
 that the step at 0.21 um meets both bounds at tt and ss. At sf and fs no
