@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Timing, energy and margin benches of the flip-flops, as the specification's rows read them.
+# Timing, energy, margin and pulse-width benches of the flip-flops, as the specification's rows read them.
 #   tclsh tcl/bench.tcl KIND CELL                      inside a signoff [[bench]], from its SIGNOFF_ variables
 #   tclsh tcl/bench.tcl KIND CELL ?CELL ...? -corner NAME ?-corner NAME? ?-extracted DIR? ?-out DIR?
 
@@ -7,7 +7,7 @@ lappend auto_path [file dirname [file normalize [info script]]]
 package require ebbs
 
 namespace eval ::ebbs::bench {
-    variable kinds {timing energy margins functional writes}
+    variable kinds {timing energy margins functional writes pulse}
     variable resolution 0.005   ;# ns, step at which a bench's setup search stops
 }
 
@@ -152,6 +152,77 @@ proc ::ebbs::bench::writes {jobs} {
     }
 }
 
+# PULSE WIDTHS
+# The least low and high pulse of CLK that every pulse side state takes, at
+# the middle clock slew of the Liberty tables, against the corner's Liberty
+
+proc ::ebbs::bench::pulse_slew {} {
+    lindex $::ebbs::charac::constraint_slews [expr {[llength $::ebbs::charac::constraint_slews] / 2}]
+}
+
+proc ::ebbs::bench::pulse_searches {pins} {
+    variable resolution
+    set clock [dict get $pins clock]
+    set sides [::ebbs::charac::pulse_sides $pins]
+    lmap kind {clock_low clock_high} {
+        ::ebbs::charac::new_search [dict create pin $clock kind $kind edge 1 cslew [pulse_slew] \
+            rslew [pulse_slew] ci 0 rj 0 sides $sides load [load] resolution $resolution]
+    }
+}
+
+# Liberty min_pulse_width of the clock of CELL in FILE at SLEW (ns), low and high
+proc ::ebbs::bench::liberty_pulses {file cell clock slew} {
+    if {![file exists $file]} {
+        error "no Liberty file $file"
+    }
+    set pin [::ebbs::liberty::pin [::ebbs::liberty::cell [::ebbs::liberty::read $file] $cell] $clock]
+    set groups [::ebbs::liberty::timing $pin -related $clock -type min_pulse_width]
+    if {[llength $groups] != 1} {
+        error "$file: $cell $clock has [llength $groups] min_pulse_width groups"
+    }
+    set group [lindex $groups 0]
+    list [::ebbs::liberty::lookup [::ebbs::liberty::table $group fall_constraint] $slew] \
+        [::ebbs::liberty::lookup [::ebbs::liberty::table $group rise_constraint] $slew]
+}
+
+# Figures (ps) of the settled pulse searches against the Liberty widths
+# LOW and HIGH (ns): each need, Liberty width and their ratio
+proc ::ebbs::bench::pulse_figures {searches low high} {
+    set figures {}
+    foreach search $searches {
+        if {![dict get $search done]} {
+            error "[dict get $search kind] search [dict get $search key] did not finish"
+        }
+        set name [dict get {clock_low low clock_high high} [dict get $search kind]]
+        dict set figures ${name}_need [expr {[dict get $search hi] * 1e3}]
+    }
+    foreach name {low high} liberty [list $low $high] {
+        if {![dict exists $figures ${name}_need]} {
+            error "pulse: no $name pulse search"
+        }
+        if {![string is double -strict $liberty] || $liberty <= 0} {
+            error "pulse: the Liberty $name pulse width is '$liberty'"
+        }
+        dict set figures ${name}_liberty [expr {$liberty * 1e3}]
+        dict set figures ${name}_ratio [expr {[dict get $figures ${name}_need] / ($liberty * 1e3)}]
+    }
+    return $figures
+}
+
+proc ::ebbs::bench::pulse {jobs} {
+    set list {}
+    set widths {}
+    foreach job $jobs {
+        set pins [dict get $job pins]
+        set file [file join $::ebbs::root lib [::ebbs::spice::library_name [dict get $job corner]].lib]
+        lappend widths [liberty_pulses $file [dict get $job cell] [dict get $pins clock] [pulse_slew]]
+        lappend list [dict merge $job [dict create searches [pulse_searches $pins]]]
+    }
+    lmap searches [::ebbs::charac::run_searches $list] pair $widths {
+        pulse_figures $searches {*}$pair
+    }
+}
+
 # REPORT
 
 # Lines 'name = value' of the figures that are numbers
@@ -177,7 +248,7 @@ proc ::ebbs::bench::save {figures file} {
 # COMMAND LINE
 
 proc ::ebbs::bench::usage {} {
-    puts stderr "usage: tclsh tcl/bench.tcl timing|energy|margins|functional|writes CELL ?CELL ...? ?-corner NAME ...? ?-extracted DIR? ?-out DIR?"
+    puts stderr "usage: tclsh tcl/bench.tcl timing|energy|margins|functional|writes|pulse CELL ?CELL ...? ?-corner NAME ...? ?-extracted DIR? ?-out DIR?"
     exit 2
 }
 

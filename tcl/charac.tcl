@@ -746,6 +746,48 @@ proc ::ebbs::charac::search_sides {pins pin} {
     return $list
 }
 
+# Side states of the clock pulse searches: those of the setup searches at
+# both edges of their pin, each with Q at the level that the test starts
+# from, in which an input decides what the master takes
+proc ::ebbs::charac::pulse_sides {pins} {
+    set out [dict get $pins out]
+    set list {}
+    foreach pin [data_pins $pins] {
+        foreach side [search_sides $pins $pin] {
+            foreach e {1 0} {
+                set levels [dict merge $side [list $pin $e]]
+                set state {}
+                foreach name [data_pins $pins] {
+                    dict set state $name [dict get $levels $name]
+                }
+                dict set state $out [lindex [expected $pins $levels $pin] 0]
+                if {$state ni $list} {
+                    lappend list $state
+                }
+            }
+        }
+    }
+    return $list
+}
+
+# A pulse side state as {levels q level mode}: the input levels, the level
+# Q starts from, the level it must end at, and how a pass is judged
+proc ::ebbs::charac::pulse_state {pins side} {
+    set out [dict get $pins out]
+    if {![dict exists $side $out]} {
+        error "pulse side state {$side} gives no level of $out"
+    }
+    set q [dict get $side $out]
+    set levels [dict remove $side $out]
+    foreach pin [data_pins $pins] {
+        if {![dict exists $levels $pin]} {
+            error "pulse side state {$side} gives no level of $pin"
+        }
+    }
+    set level [next_state $pins $levels $q]
+    list $levels $q $level [expr {$level == $q ? "glitch" : "pushout"}]
+}
+
 # Input states of the leakage table: every state of the synchronous inputs,
 # or for scan those of D with SCE low and of SCD with SCE high, as the kit
 # lists them
@@ -1343,29 +1385,30 @@ proc ::ebbs::charac::test {wavesVar pins search side x start} {
             set last [expr {max($tc + $rr / 2.0, $moved + $rc / 2.0)}]
         }
         clock_high {
-            wave_levels waves [load_levels $pins 0] [expr {$a + 0.2}]
+            lassign [pulse_state $pins $side] levels q level mode
+            wave_levels waves [load_levels $pins $q] [expr {$a + 0.2}]
             set pulse [expr {$a + 0.2 + $steady}]
             wave_to waves $clock $pulse 1 $quick
             wave_to waves $clock [expr {$pulse + 1.0}] 0 $quick
-            wave_levels waves [load_levels $pins 1] [expr {$pulse + 1.5}]
+            wave_levels waves $levels [expr {$pulse + 1.5}]
             set tc [expr {$pulse + 1.5 + $steady + $rr / 2.0}]
             wave_to waves $clock $tc 1 $rs
             wave_to waves $clock [expr {$tc + $x}] 0 $rs
             clip_last waves $clock
             set tref $tc
-            set level 1
         }
         clock_low {
-            wave_levels waves [load_levels $pins 0] [expr {$a + 0.2}]
+            # the inputs move while the master is shut, so the low pulse alone writes it
+            lassign [pulse_state $pins $side] levels q level mode
+            wave_levels waves [load_levels $pins $q] [expr {$a + 0.2}]
             set pulse [expr {$a + 0.2 + $steady}]
             wave_to waves $clock $pulse 1 $quick
-            wave_levels waves [load_levels $pins 1] [expr {$pulse + 1.0}]
+            wave_levels waves $levels [expr {$pulse + 1.0}]
             set tc [expr {$pulse + 1.0 + $steady + $rr / 2.0}]
             wave_to waves $clock $tc 0 $rs
             wave_to waves $clock [expr {$tc + $x}] 1 $rs
             clip_last waves $clock
             set tref [expr {$tc + $x}]
-            set level 1
         }
         clear_low {
             wave_levels waves [load_levels $pins 1] [expr {$a + 0.2}]
@@ -1739,7 +1782,8 @@ proc ::ebbs::charac::flop_searches {pins} {
         }
     }
     set clock [dict get $pins clock]
-    foreach {kind pin sides} [list clock_high $clock {{}} clock_low $clock {{}} \
+    set pulse [list [dict merge [load_levels $pins 1] [list [dict get $pins out] 0]]]
+    foreach {kind pin sides} [list clock_high $clock $pulse clock_low $clock $pulse \
             clear_low $clear [list [list $clock 0] [list $clock 1]]] {
         foreach rs $constraint_slews rj [range $n] {
             lappend searches [dict create pin $pin kind $kind edge 1 \

@@ -345,7 +345,7 @@ test charac-test-pulse-clipped {a clock pulse shorter than its ramp is drawn as 
     set pins {clock CLK data D clear RESET_B out Q}
     set waves {CLK {0 {} 0} D {0 {} 0} RESET_B {0 {} 0}}
     set search {kind clock_high pin CLK edge 1 cslew 1.0 rslew 1.0}
-    lassign [::ebbs::charac::test waves $pins $search {} 0.1 0.0] tref
+    lassign [::ebbs::charac::test waves $pins $search {D 1 Q 0} 0.1 0.0] tref
     lassign [dict get $waves CLK] initial edges
     list [format %.4f $tref] [lrange [split [::ebbs::charac::pwl $initial $edges 1.2] " )"] end-6 end-1]
 } -result {7.5333 {6.700000n 0.0 7.583333n 0.636000 8.466667n 0.0}}
@@ -717,6 +717,35 @@ test charac-search-sides-plain {D of DFFR_X1 and EDFFR_X1 has one side state} -b
     list [::ebbs::charac::search_sides [pinsOf DFFR_X1] D] [::ebbs::charac::search_sides [pinsOf EDFFR_X1] D]
 } -result {{{}} {{DE 1}}}
 
+test charac-pulse-sides {clock pulses store both levels through every input that decides what the master takes} -body {
+    lmap cell {DFFR_X1 SDFFR_X1 EDFFR_X1} {::ebbs::charac::pulse_sides [pinsOf $cell]}
+} -result {{{D 1 Q 0} {D 0 Q 1}} {{D 1 SCD 0 SCE 0 Q 0} {D 0 SCD 0 SCE 0 Q 1} {D 1 SCD 1 SCE 0 Q 0} {D 0 SCD 1 SCE 0 Q 1} {D 0 SCD 1 SCE 1 Q 0} {D 0 SCD 0 SCE 1 Q 1} {D 1 SCD 1 SCE 1 Q 0} {D 1 SCD 0 SCE 1 Q 1}} {{D 1 DE 1 Q 0} {D 0 DE 1 Q 1} {D 1 DE 0 Q 0} {D 0 DE 0 Q 1}}}
+
+test charac-pulse-state {a state that changes Q is judged by push-out, one that keeps it by glitch} -body {
+    set pins [pinsOf EDFFR_X1]
+    lmap side {{D 0 DE 1 Q 1} {D 1 DE 0 Q 0}} {::ebbs::charac::pulse_state $pins $side}
+} -result {{{D 0 DE 1} 1 0 pushout} {{D 1 DE 0} 0 0 glitch}}
+
+test charac-pulse-state-no-q {a pulse side state without the level of Q fails} -body {
+    ::ebbs::charac::pulse_state [pinsOf DFFR_X1] {D 1}
+} -returnCodes error -result {pulse side state {D 1} gives no level of Q}
+
+test charac-pulse-state-no-input {a pulse side state without a synchronous input fails} -body {
+    ::ebbs::charac::pulse_state [pinsOf EDFFR_X1] {D 1 Q 0}
+} -returnCodes error -result {pulse side state {D 1 Q 0} gives no level of DE}
+
+# The inputs of a low-pulse test move 1 ns after the clock rises, while the
+# master is shut, and stand 2.5 ns before the clock falls
+test charac-test-pulse-low-inputs {a low-pulse test loads Q, then moves the inputs while the clock is high} -body {
+    set pins [pinsOf SDFFR_X1]
+    set waves {CLK {0 {} 0} D {0 {} 0} SCD {0 {} 0} SCE {0 {} 0} RESET_B {0 {} 0}}
+    set search {kind clock_low pin CLK edge 1 cslew 0.15 rslew 0.15}
+    lassign [::ebbs::charac::test waves $pins $search {D 0 SCD 1 SCE 0 Q 1} 0.3 0.0] tref level direction mode
+    list [format %.3f $tref] $level $mode [lmap pin {CLK D SCD} {
+        lmap edge [lindex [dict get $waves $pin] 1] {format "%.3f %d" {*}[lrange $edge 0 1]}
+    }]
+} -result {6.625 0 pushout {{{2.700 1} {6.325 0} {6.625 1}} {{0.200 1} {3.700 0}} {{3.700 1}}}}
+
 test charac-test-clear-pulse-high {a clear pulse with the clock high leaves the clock up through the pulse} -body {
     set pins {clock CLK data D clear RESET_B out Q}
     set search {kind clear_low pin RESET_B edge 1 cslew 0.06 rslew 0.06}
@@ -767,6 +796,7 @@ test charac-jobs-first {a bad EBBS_JOBS stops the characteriser before it writes
 # NGSPICE ON THE EXTRACTED NETLISTS
 set root [file dirname $here]
 set runs [file join $root build test charac]
+source [file join $here netlists.tcl]
 
 proc extracted {cell} {
     set dir [file join $::root build extracted]
@@ -801,6 +831,31 @@ test charac-pulse-below-ramp {DFFR_X1 at a 1 ns slew takes clock and clear pulse
     set limits [pulseLimits DFFR_X1]
     list [lsort [dict keys $limits]] [lsort -unique [lmap {kind limit} $limits {expr {$limit > 0.05 && $limit < $ramp}}]]
 } -result {{clear_low clock_high clock_low} 1}
+
+# SDFFR_X1 with its mux PMOS narrowed from 1.00 to 0.63 um: a 0 stored
+# through D with SCD high is then pulled up through two single PMOS in
+# series against the master keeper, and needs about twice the low pulse of
+# the other states at tt. The characteriser's search at the middle clock
+# slew must cover it within the 5% to which Liberty figures re-simulate.
+test charac-pulse-slow-path {the low pulse width of SDFFR_X1 with a narrow mux pull-up covers its slowest state} -constraints knownMiss -body {
+    set net [::ebbs::charac::netlist SDFFR_X1 [file dirname [narrow_mux_pullup \
+        [file join $::root build extracted SDFFR_X1.spice] [file join $::runs narrow SDFFR_X1.spice] 0.63]]]
+    set pins [pinsOf SDFFR_X1]
+    set liberty {}
+    foreach search [::ebbs::charac::flop_searches $pins] {
+        if {[dict get $search kind] eq "clock_low" && [dict get $search rj] == 1} {
+            lappend liberty $search
+        }
+    }
+    set slow [::ebbs::charac::new_search [dict merge [lindex $liberty 0] [dict create sides {{D 0 SCD 1 SCE 0 Q 1}}]]]
+    set jobs {}
+    foreach tag {liberty slow} searches [list $liberty [list $slow]] {
+        lappend jobs [dict create dir [file join $::runs narrow $tag] corner [::ebbs::spice::corner tt] net $net \
+            cell SDFFR_X1 pins $pins searches $searches tag $tag]
+    }
+    lassign [lmap list [::ebbs::charac::run_searches $jobs] {dict get [lindex $list 0] hi}] found need
+    list [expr {$need <= 1.05 * $found}] [expr {$need > 0.5}]
+} -result {1 1}
 
 test charac-pulse-no-netlist {a run on a cell that was not extracted fails and says so} -body {
     extracted NOCELL

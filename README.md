@@ -58,6 +58,7 @@ Each flip-flop has these benches, named by the cell in lower case. `signoff run 
 | `CELL_contention` | `ratio` | benches/reset_contention_CELL.sp |
 | `CELL_functional` | `functional` (pass) | `tclsh tcl/bench.tcl functional CELL`: Q against the cell's next state through reset and a written 0 and 1 on every mux branch, each held, at 100 MHz with 4 fF on Q |
 | `CELL_writes` | `writes` (pass), `write_time` (ps) | `tclsh tcl/bench.tcl writes CELL`: every write of the margins bench, each on a copy of its own that starts in the write phase with the latch at the old level and the write gate's far side at the new one; a write passes when the forward output crosses VDD/2 within 40 ns, and the slowest is printed |
+| `CELL_pulse` | `low_need`, `high_need` (ps), `low_ratio`, `high_ratio` | `tclsh tcl/bench.tcl pulse CELL`: the low and high pulse searches of CLK at a 0.15 ns clock slew (the middle index of the Liberty tables) and 4 fF, over every side state in which an input decides what the master takes, storing both levels, narrowed to 5 ps; each need over the min_pulse_width of the corner's Liberty file in lib/ |
 
 The functional and writes rows of signoff/ebbs.toml also hold at tt and ss over 1.08, 1.2 and 1.32 V and -40, 0, 25 and 125 C, and the writes row in 100 mismatch samples at each of tt and ss.
 
