@@ -1782,7 +1782,7 @@ proc ::ebbs::charac::flop_searches {pins} {
         }
     }
     set clock [dict get $pins clock]
-    set pulse [list [dict merge [load_levels $pins 1] [list [dict get $pins out] 0]]]
+    set pulse [pulse_sides $pins]
     foreach {kind pin sides} [list clock_high $clock $pulse clock_low $clock $pulse \
             clear_low $clear [list [list $clock 0] [list $clock 1]]] {
         foreach rs $constraint_slews rj [range $n] {

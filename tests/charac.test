@@ -699,6 +699,21 @@ test charac-constraint-edges {the search on a rising D fills rise_constraint, on
     set tables
 } -result {setup_rising rise 0.329 fall 0.260 hold_rising rise -0.041 fall 0.017}
 
+test charac-searches-pulse {clock pulses are searched in every pulse side state, the clear pulse at both clock levels} -body {
+    lmap cell {DFFR_X1 SDFFR_X1 EDFFR_X1} {
+        set pins [pinsOf $cell]
+        set counts {}
+        foreach search [::ebbs::charac::flop_searches $pins] {
+            set kind [dict get $search kind]
+            if {$kind in {clock_high clock_low clear_low} && [dict get $search rj] == 0} {
+                lappend counts $kind [expr {[dict get $search sides] eq [::ebbs::charac::pulse_sides $pins]
+                    ? "pulse_sides" : [llength [dict get $search sides]]}]
+            }
+        }
+        set counts
+    }
+} -result {{clock_high pulse_sides clock_low pulse_sides clear_low 2} {clock_high pulse_sides clock_low pulse_sides clear_low 2} {clock_high pulse_sides clock_low pulse_sides clear_low 2}}
+
 test charac-searches {setup and hold for every synchronous input, recovery, removal and pulses} -body {
     lmap {cell select} {DFFR_X1 D SDFFR_X1 SCE EDFFR_X1 DE} {
         set searches [::ebbs::charac::flop_searches [pinsOf $cell]]
@@ -837,7 +852,7 @@ test charac-pulse-below-ramp {DFFR_X1 at a 1 ns slew takes clock and clear pulse
 # series against the master keeper, and needs about twice the low pulse of
 # the other states at tt. The characteriser's search at the middle clock
 # slew must cover it within the 5% to which Liberty figures re-simulate.
-test charac-pulse-slow-path {the low pulse width of SDFFR_X1 with a narrow mux pull-up covers its slowest state} -constraints knownMiss -body {
+test charac-pulse-slow-path {the low pulse width of SDFFR_X1 with a narrow mux pull-up covers its slowest state} -body {
     set net [::ebbs::charac::netlist SDFFR_X1 [file dirname [narrow_mux_pullup \
         [file join $::root build extracted SDFFR_X1.spice] [file join $::runs narrow SDFFR_X1.spice] 0.63]]]
     set pins [pinsOf SDFFR_X1]

@@ -44,7 +44,7 @@ The characteriser (tcl/charac.tcl, driven by tcl/characterise.tcl) runs our own 
 | doc/kit_comparison.rst | each flip-flop beside the nearest kit cell after extraction (SDFFR_X1 beside sg13g2_sdfrbpq_1, EDFFR_X1 beside sg13g2_dfrbpq_1 with sg13g2_mux2_1 in front), with the run that made it |
 | doc/design.rst | *Ebbs design note*: row, placement, flip-flop topology, scan and enable flip-flops, and sign-off |
 
-Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. Setup, hold, recovery and pulse widths are the least offset at which the flip-flop still stores its value with at most 10% push-out of its clock-to-Q, and a pulse shorter than its input ramp is drawn as the two ramps meeting short of the rail; removal is the least offset with no glitch on Q over a tenth of the supply. Setup and hold of SCE and DE are searched in both select directions with the two data inputs different, and a test that stores the level Q already holds (DE low) passes when Q moves by no more than a tenth of the supply. Internal energy is the supply energy of an edge less its standing current, and for a rising output less C VDD^2. Leakage states are held for 2 us, because the inner nodes of the series stacks take about a microsecond to settle.
+Delays are taken at 50% and slews between 20% and 80% of straight-ramp inputs. Setup, hold, recovery and pulse widths are the least offset at which the flip-flop still stores its value with at most 10% push-out of its clock-to-Q, and a pulse shorter than its input ramp is drawn as the two ramps meeting short of the rail; removal is the least offset with no glitch on Q over a tenth of the supply. Setup and hold of SCE and DE are searched in both select directions with the two data inputs different, and a test that stores the level Q already holds (DE low) passes when Q moves by no more than a tenth of the supply. The minimum pulse widths of CLK are the worst over every side state in which an input decides what the master takes, each storing both levels (8 states of SDFFR_X1; for EDFFR_X1, DE high with Q at either level and DE low holding Q against D at either level); the inputs move while the master is shut, so that the low pulse alone writes it. Internal energy is the supply energy of an edge less its standing current, and for a rising output less C VDD^2. Leakage states are held for 2 us, because the inner nodes of the series stacks take about a microsecond to settle.
 
 ## Benches
 
