@@ -2,7 +2,7 @@ CI budget
 =========
 
 The table gives the wall and CPU time of each stage of ``make test`` as
-``.ci/run`` printed them in one run: commit 2b43f14, cloned fresh on
+``.ci/run`` printed them in one run: commit a14962a, cloned fresh on
 2026-12-24 and run with ``bash .ci/run`` on the 8-core machine, with an empty
 HOME and ../shared beside the clone. CPU time is user plus system time of the
 stage and all its children.
@@ -19,26 +19,26 @@ stage and all its children.
        and EDFFR_X1, ``signoff extract``, characterisation at tt and ss, the
        timing and energy benches of the three flip-flops at tt and ss
        (``make bench``), Verilog and datasheets
-     - 599
-     - 2269
+     - 794
+     - 2985
    * - tcltest
-     - tests/all.tcl (658 tests, no listed miss; the acceptance, crosscheck,
-       contention, energy, model, characterisation, write-margin and writes
-       tests run ngspice, and some build tests and the write-margin
+     - tests/all.tcl (680 tests, no listed miss; the acceptance, crosscheck,
+       contention, energy, model, characterisation, pulse, write-margin and
+       writes tests run ngspice, and some build tests and the write-margin
        cross-check run Magic)
-     - 201
-     - 302
+     - 305
+     - 443
    * - pytest
      - a virtual environment under build/ with pytest and liberty-parser,
        then tests/test_liberty.py on both Liberty files
-     - 23
-     - 23
+     - 24
+     - 24
    * - range
      - DFFR_X1, SDFFR_X1 and EDFFR_X1 at their all-minimum and all-maximum
        points and both ends of clk and write (18 builds), each matched
        against its CDL by ``signoff extract``
-     - 16
-     - 61
+     - 15
+     - 58
    * - loop-check
      - each committed sizing against the chosen point of its loop log
      - 0.5
@@ -46,42 +46,61 @@ stage and all its children.
    * - corners
      - the margins, writes and functional benches of the three flip-flops
        at ff, sf and fs
-     - 100
-     - 184
+     - 111
+     - 191
    * - compare
      - our flip-flops beside the kit's: timing and energy read from the
        benches, clock-only energy without wiring on all three, hold and
        leakage on DFFR_X1; the kit's figures read from
        reports/kit_reference.csv
-     - 31
-     - 43
+     - 34
+     - 48
    * - signoff
      - ``signoff run signoff/ebbs.toml`` whole, including the re-simulation
-       of the Liberty arcs, the timing, energy, margins, functional, writes
-       and reset-contention benches of the rows, the functional and writes
-       benches at 12 supply and temperature points per corner, the writes
-       bench in 100 mismatch samples at tt and at ss, and the three planted
-       faults
-     - 296
-     - 2171
+       of the Liberty arcs, the timing, energy, margins, functional, writes,
+       pulse and reset-contention benches of the rows, the functional and
+       writes benches at 12 supply and temperature points per corner, the
+       writes bench in 100 mismatch samples at tt and at ss, and the four
+       planted faults
+     - 416
+     - 2818
    * - whole run
      - the above plus the package install and tool checks of .ci/run
-     - 1271
-     - 5058
+     - 1703
+     - 6571
 
-The whole run used about 84 CPU-minutes against the budget of about 100,
-so a 2-core runner would need roughly 45 minutes. The signoff stage grew
-from 432 CPU-seconds in the run of ee085ad to 2171 here. It now runs the
-functional and writes benches at 24 supply and temperature points per
-flip-flop and the writes bench in 600 mismatch runs (three flip-flops, 100
-samples at each of tt and ss). A ``signoff sim`` of SDFFR_X1's writes bench
-in 100 samples at tt alone, on the cells of 57ab8e9, took 388 CPU-seconds,
-so the mismatch runs are the larger part. The library stage took 2269 CPU-seconds here against 1625 in the run of ee085ad
-and 3082 in the run of 73908bc; the spread of those runs (about 20%) shows
-that this machine's load moves the figure, so the margin to the budget is
-smaller than this run alone shows. The next cells or corners must come with
-a cheaper characterisation (``plan:characterisation-budget``) or fewer
-mismatch runs per row.
+The whole run used about 110 CPU-minutes, over the budget of about 100
+(``plan:ci-budget``), so a 2-core runner would need roughly 55 minutes,
+near the limit of 60. The run of 2b43f14 had used 84. Its library stage
+took 2269 CPU-seconds against 2985 here, its signoff stage 2171 against
+2818 and its tcltest stage 302 against 443.
+
+Part of that growth is the pulse-width work of dfdba69 and a14962a. The
+characterisation of DFFR_X1, SDFFR_X1 and EDFFR_X1 at tt and ss, timed
+one corner after another on one copy of the extraction on 2026-12-24
+with the machine otherwise idle, took 2427 CPU-seconds with the clock
+pulse searches over every pulse side state and 2310 with the code of
+a440ad9, which searched one state; those runs are not kept. The signoff
+stage now runs the pulse bench of each flip-flop at tt and ss (172
+CPU-seconds for all six, ``tclsh tcl/bench.tcl pulse`` on 2026-12-24) and
+a fourth planted fault, and tcltest adds tests/pulse.test and the
+characteriser's search on a narrowed SDFFR_X1. The characterisation and
+the benches account for 289 CPU-seconds; the fault and the tests were
+not timed apart, and no measurement accounts for the rest of the growth.
+The library stage took 1625, 3082, 2269 and 2985 CPU-seconds in the runs
+of ee085ad, 73908bc, 2b43f14 and a14962a, so this machine's load moves
+these figures by several hundred CPU-seconds, and the margin to the
+budget is smaller than any one run shows.
+
+Since the run of ee085ad the signoff stage has grown from 432
+CPU-seconds to 2818. It runs the functional and writes benches at 24
+supply and temperature points per flip-flop and the writes bench in 600
+mismatch runs (three flip-flops, 100 samples at each of tt and ss). A
+``signoff sim`` of SDFFR_X1's writes bench in 100 samples at tt alone, on
+the cells of 57ab8e9, took 388 CPU-seconds, so the mismatch runs are the
+larger part. The next cells or corners must come with a cheaper
+characterisation (``plan:characterisation-budget``) and fewer mismatch
+runs per row.
 
 In the run of 73908bc the library stage took 1.8 times its CPU time in the
 CI run of d844371 (1669 s) with the same three flip-flops. The

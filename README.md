@@ -28,7 +28,7 @@ make
 make test
 ```
 
-`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, the flip-flops' timing and energy benches (`make bench`), and the Liberty files, Verilog models with specify blocks and datasheets that follow from them, all into build/. The cells are those of the `[library]` table of signoff/ebbs.toml, the one list that the Makefile, the characteriser and the kit comparison read (`tclsh tcl/cells.tcl`). The library stage, characterisation included, took about 10 minutes on 8 cores in the run that doc/budget.rst names, and the whole of `make test` about 21 minutes. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds, the margins, writes and functional benches at the skewed corners and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
+`make` builds the library: every cell's GDS, LEF, CDL and Verilog, the extraction through `signoff extract`, the characterisation at tt and ss, the flip-flops' timing and energy benches (`make bench`), and the Liberty files, Verilog models with specify blocks and datasheets that follow from them, all into build/. The cells are those of the `[library]` table of signoff/ebbs.toml, the one list that the Makefile, the characteriser and the kit comparison read (`tclsh tcl/cells.tcl`). The library stage, characterisation included, took about 13 minutes on 8 cores in the run that doc/budget.rst names, and the whole of `make test` about 28 minutes. `make test` builds the library, runs every test (tcltest, pytest, the range-end builds, the margins, writes and functional benches at the skewed corners and the kit comparison) and `signoff run signoff/ebbs.toml` whole, and then prints signoff/pending.
 
 After a cell changes, `make views` copies the built CDL, LEF, Verilog, Liberty files and datasheets over the committed ones. After a flip-flop's ports or function change, `tclsh tcl/contention.tcl CELL` rewrites its reset-contention deck (benches/reset_contention_CELL.sp), and tests/contention.test fails until it has. `make compare`, which `make test` runs, sets our flip-flops beside the kit's in build/compare, with the kit cells' figures read from reports/kit_reference.csv. `make comparison` measures the kit cells again and rewrites reports/kit_reference.csv, reports/kit_comparison.csv and doc/kit_comparison.rst, and should be run from a committed tree so that the page names its commit. `make sweep` runs the sizing loop (tcl/loop.tcl) on DFFR_X1 after building it at both ends of every free width; it is not run in CI, and writes the cell's sizing file only from a feasible point, keeping its log as reports/loop/CELL.csv. `make loop-check`, which `make test` runs, holds each committed sizing to the chosen point of its log. `bash .ci/run` runs what CI runs.
 
