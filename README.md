@@ -1,6 +1,6 @@
 # Ebbs
 
-Ebbs is a standard-cell library of low-energy flip-flops for IHP SG13G2 at 1.2 V. Its cells sit on a row of their own, 4.62 um high (11 tracks of 0.42 um), on the site EbbsSite, which is 0.48 um wide. Flip-flop widths are chosen by a sizing loop that runs on extracted netlists and scores energy per clock cycle. Its one run so far, on DFFR_X1, found no point that meets every row of the specification (reports/loop/DFFR_X1.csv), so it wrote no sizing, and every flip-flop still carries the start widths written in its sizing file.
+Ebbs is a standard-cell library of low-energy flip-flops for IHP SG13G2 at 1.2 V. Its cells sit on a row of their own, 4.62 um high (11 tracks of 0.42 um), on the site EbbsSite, which is 0.48 um wide. The cells are meant for 1.08 to 1.32 V and -40 to 125 C, the span of the tt, ss and ff corners. The Liberty files cover tt and ss. Flip-flop widths are chosen by a sizing loop that runs on extracted netlists and scores energy per clock cycle. Its one run so far, on DFFR_X1, found no point that meets every row of the specification (reports/loop/DFFR_X1.csv), so it wrote no sizing, and every flip-flop still carries the start widths written in its sizing file.
 
 ## Requirements
 
