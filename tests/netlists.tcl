@@ -1,19 +1,17 @@
-# Copy of NETLIST with the master write gate's devices (the channel from dg
-# to m1, gated by the local clocks) turned off for good
-proc shut_write_gate {netlist file} {
+# Copy of NETLIST in FILE with EDIT, a lambda of the line, applied to each
+# device line that MATCH accepts; EXPECT such lines, each one of WHAT
+proc edit_devices {netlist file expect what match edit} {
     set lines {}
-    set shut 0
+    set count 0
     foreach line [split [::ebbs::slurp "netlist" $netlist] \n] {
-        if {[string match -nocase x* $line] && [llength $line] > 5
-            && [lsort [lmap i {1 3} {lindex $line $i}]] eq {dg m1} && [lindex $line 2] in {clkn clkp}} {
-            set off [expr {[string match *nmos* [lindex $line 5]] ? "VSS" : "VDD"}]
-            set line [join [lreplace $line 2 2 $off]]
-            incr shut
+        if {[string match -nocase x* $line] && [llength $line] > 5 && [apply $match $line]} {
+            set line [apply $edit $line]
+            incr count
         }
         lappend lines $line
     }
-    if {$shut != 2} {
-        error "$netlist: $shut master write gate devices, not 2"
+    if {$count != $expect} {
+        error "$netlist: $count $what, not $expect"
     }
     file mkdir [file dirname $file]
     set fh [open $file w]
@@ -22,25 +20,22 @@ proc shut_write_gate {netlist file} {
     return $file
 }
 
+# Copy of NETLIST with the master write gate's devices (the channel from dg
+# to m1, gated by the local clocks) turned off for good
+proc shut_write_gate {netlist file} {
+    edit_devices $netlist $file 2 "master write gate devices" {line {
+        expr {[lsort [lmap i {1 3} {lindex $line $i}]] eq {dg m1} && [lindex $line 2] in {clkn clkp}}
+    }} {line {
+        set off [expr {[string match *nmos* [lindex $line 5]] ? "VSS" : "VDD"}]
+        join [lreplace $line 2 2 $off]
+    }}
+}
+
 # Copy of NETLIST with the five mux PMOS of a scan or enable flip-flop (the
 # PMOS on the mux nets z and dg, other than the write gate) at WIDTH um
 proc narrow_mux_pullup {netlist file width} {
-    set lines {}
-    set narrowed 0
-    foreach line [split [::ebbs::slurp "netlist" $netlist] \n] {
-        if {[string match -nocase x* $line] && [llength $line] > 5 && [string match *pmos* [lindex $line 5]]
-            && ([lindex $line 1] in {z dg} || [lindex $line 3] in {z dg}) && [lindex $line 2] ni {clkn clkp}} {
-            set line [regsub {\mw=\S+} $line "w=${width}u"]
-            incr narrowed
-        }
-        lappend lines $line
-    }
-    if {$narrowed != 5} {
-        error "$netlist: $narrowed mux PMOS, not 5"
-    }
-    file mkdir [file dirname $file]
-    set fh [open $file w]
-    puts -nonewline $fh [join $lines \n]
-    close $fh
-    return $file
+    edit_devices $netlist $file 5 "mux PMOS" {line {
+        expr {[string match *pmos* [lindex $line 5]] && ([lindex $line 1] in {z dg} || [lindex $line 3] in {z dg})
+            && [lindex $line 2] ni {clkn clkp}}
+    }} [list line [format {regsub {\mw=\S+} $line w=%su} $width]]
 }
