@@ -73,7 +73,10 @@ The whole run used about 110 CPU-minutes, over the budget of about 100
 (``plan:ci-budget``), so a 2-core runner would need roughly 55 minutes,
 near the limit of 60. The run of 2b43f14 had used 84. Its library stage
 took 2269 CPU-seconds against 2985 here, its signoff stage 2171 against
-2818 and its tcltest stage 302 against 443.
+2818 and its tcltest stage 302 against 443. The next fresh-clone run, of
+3c45a00 on the same day, which differs from a14962a in documents and a
+test helper only, took 1318 s wall and 5233 CPU-seconds (about 87
+CPU-minutes): library 2424, tcltest 303 and signoff 2231.
 
 Part of that growth is the pulse-width work of dfdba69 and a14962a. The
 characterisation of DFFR_X1, SDFFR_X1 and EDFFR_X1 at tt and ss, timed
