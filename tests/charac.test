@@ -813,17 +813,13 @@ set root [file dirname $here]
 set runs [file join $root build test charac]
 source [file join $here netlists.tcl]
 
-proc extracted {cell} {
-    set dir [file join $::root build extracted]
-    if {![file exists [file join $dir $cell.spice]]} {
-        error "no build/extracted/$cell.spice; make library extracts it"
-    }
-    ::ebbs::charac::netlist $cell $dir
+proc extractedNet {cell} {
+    ::ebbs::charac::netlist $cell [file dirname [extracted $cell]]
 }
 
 # Limits of the pulse searches of CELL at the last constraint slew, by kind
 proc pulseLimits {cell} {
-    set net [extracted $cell]
+    set net [extractedNet $cell]
     set pins [pinsOf $cell]
     set last [expr {[llength $::ebbs::charac::constraint_slews] - 1}]
     set searches {}
@@ -854,7 +850,7 @@ test charac-pulse-below-ramp {DFFR_X1 at a 1 ns slew takes clock and clear pulse
 # slew must cover it within the 5% to which Liberty figures re-simulate.
 test charac-pulse-slow-path {the low pulse width of SDFFR_X1 with a narrow mux pull-up covers its slowest state} -body {
     set net [::ebbs::charac::netlist SDFFR_X1 [file dirname [narrow_mux_pullup \
-        [file join $::root build extracted SDFFR_X1.spice] [file join $::runs narrow SDFFR_X1.spice] 0.63]]]
+        [extracted SDFFR_X1] [file join $::runs narrow SDFFR_X1.spice] 0.63]]]
     set pins [pinsOf SDFFR_X1]
     set liberty {}
     foreach search [::ebbs::charac::flop_searches $pins] {
@@ -873,7 +869,7 @@ test charac-pulse-slow-path {the low pulse width of SDFFR_X1 with a narrow mux p
 } -result {1 1}
 
 test charac-pulse-no-netlist {a run on a cell that was not extracted fails and says so} -body {
-    extracted NOCELL
+    extractedNet NOCELL
 } -returnCodes error -result {no build/extracted/NOCELL.spice; make library extracts it}
 
 # INTERPOLATION
@@ -896,7 +892,7 @@ proc inverterPoint {file slew load} {
     if {![file exists $file]} {
         error "no [file tail $file] in [file dirname $file]; make library writes it"
     }
-    set net [extracted INV_X1]
+    set net [extractedNet INV_X1]
     set topo [::ebbs::topology::load INV_X1]
     set saved [list $::ebbs::charac::slews $::ebbs::charac::loads]
     set ::ebbs::charac::slews [list $slew]

@@ -16,14 +16,6 @@ proc flop {cell} {
     list $topo [::ebbs::charac::flop_pins $topo]
 }
 
-proc extracted {cell} {
-    set file [file join $::root build extracted $cell.spice]
-    if {![file exists $file]} {
-        error "no build/extracted/$cell.spice; make library extracts it"
-    }
-    return $file
-}
-
 proc run {cell corner {netlist ""}} {
     if {$netlist eq ""} {
         set netlist [extracted $cell]

@@ -1,3 +1,12 @@
+# Extracted netlist of CELL from the library stage
+proc extracted {cell} {
+    set file [file join $::root build extracted $cell.spice]
+    if {![file exists $file]} {
+        error "no build/extracted/$cell.spice; make library extracts it"
+    }
+    return $file
+}
+
 # Copy of NETLIST in FILE with EDIT, a lambda of the line, applied to each
 # device line that MATCH accepts; EXPECT such lines, each one of WHAT
 proc edit_devices {netlist file expect what match edit} {

@@ -8,19 +8,12 @@ package require ebbs
 source [file join $root tcl bench.tcl]
 set cases [file join $here cases pulse]
 set runs [file join $root build test pulse]
+source [file join $here netlists.tcl]
 set tt [::ebbs::spice::corner tt]
 
 # A settled pulse search of KIND: limit in ns
 proc settled {kind limit {done 1}} {
     dict create key [list CLK $kind 1 0 0] kind $kind hi $limit done $done
-}
-
-proc extracted {cell} {
-    set file [file join $::root build extracted $cell.spice]
-    if {![file exists $file]} {
-        error "no build/extracted/$cell.spice; make library extracts it"
-    }
-    return $file
 }
 
 # SEARCHES

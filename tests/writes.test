@@ -15,14 +15,6 @@ proc flop {cell} {
     list $topo [::ebbs::charac::flop_pins $topo]
 }
 
-proc extracted {cell} {
-    set file [file join $::root build extracted $cell.spice]
-    if {![file exists $file]} {
-        error "no build/extracted/$cell.spice; make library extracts it"
-    }
-    return $file
-}
-
 proc dffrCases {} {
     lassign [flop DFFR_X1] topo pins
     ::ebbs::writes::cases $topo $pins
