@@ -448,5 +448,6 @@ These came up while the first cells were drawn and signed off.
   mismatch at tt: the mux's series PMOS lost to the keeper's NMOS stack.
   The mux PMOS are now 1.00 um (``CELL_writes`` rows).
 - The Liberty pulse-width searches of CLK stored a 1 through D alone. With
-  0.63 um mux PMOS, SDFFR_X1 needed 575 ps low at tt against 268 ps. Widths
-  are now the worst over every data state (``CELL_pulse`` rows).
+  0.63 um mux PMOS, SDFFR_X1 needs 578 ps low at tt against 268 ps
+  (charac-pulse-slow-path). Widths are now the worst over every data state
+  (``CELL_pulse`` rows).
